@@ -1,0 +1,41 @@
+# iffy-chain: build every cell, route the chain block and sign off
+
+PYTHON ?= .venv/bin/python
+CELLS ?= MAJ3_X1
+CONFIG = signoff/iffy.toml
+
+PYTHON312 ?= $(shell command -v python3.12 || echo /root/.pyenv/versions/3.12.1/bin/python)
+PACKAGES = 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf pytest
+
+.PHONY: all setup cells views block signoff test clean
+
+all: cells block signoff
+
+# Python 3.12 venv. ihp-gdsfactory goes in with --no-deps because it requires gdsfactoryplus, which we do not use.
+setup:
+	rm -rf .venv
+	$(PYTHON312) -m venv .venv
+	.venv/bin/python -m pip install -q uv
+	.venv/bin/uv pip install -q --python .venv/bin/python $(PACKAGES)
+	.venv/bin/uv pip install -q --python .venv/bin/python --no-deps ihp-gdsfactory==2.0.1
+	.venv/bin/uv pip install -q --python .venv/bin/python --no-deps -e .
+
+# fresh views under build/ only; the committed ones are what signoff compares them with
+cells:
+	$(PYTHON) -m iffy_chain.cli cells build $(CELLS) --keep-committed
+
+# rebuild and update the committed views
+views:
+	$(PYTHON) -m iffy_chain.cli cells build $(CELLS)
+
+block:
+	IFFY_CELLS="$(CELLS)" IFFY_LEF_DIR=$(CURDIR)/build/lef IFFY_LIB_DIR=$(CURDIR)/build/lib PYTHON=$(PYTHON) bash block/run.sh
+
+signoff:
+	signoff run $(CONFIG)
+
+test:
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

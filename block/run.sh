@@ -1,0 +1,57 @@
+#!/usr/bin/env bash
+# Place and route the chain block with ORFS, then time it with our own STA
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+cd "$root"
+
+export IFFY_ROOT=$root
+export IFFY_CELLS=${IFFY_CELLS:-MAJ3_X1}
+export IFFY_LEF_DIR=${IFFY_LEF_DIR:-$root/lef}
+export IFFY_GDS_DIR=${IFFY_GDS_DIR:-$root/build/gds}
+export IFFY_LIB_DIR=${IFFY_LIB_DIR:-$root/lib}
+export NUM_CORES=${NUM_CORES:-$(nproc)}
+export TMPDIR=/tmp
+python=${PYTHON:-$root/.venv/bin/python}
+out=$root/build/block
+
+# views
+missing=0
+for cell in $IFFY_CELLS; do
+    for view in "$IFFY_LEF_DIR/$cell.lef" "$IFFY_GDS_DIR/$cell.gds" "$root/cells/$cell.cdl"; do
+        [[ -f $view ]] || { echo "run.sh: missing $view" >&2; missing=1; }
+    done
+done
+for corner in typ slow; do
+    [[ -f $IFFY_LIB_DIR/iffy_$corner.lib ]] || { echo "run.sh: missing $IFFY_LIB_DIR/iffy_$corner.lib" >&2; missing=1; }
+done
+(( missing == 0 )) || exit 1
+
+# platform copy
+# ORFS reads the platform from PLATFORM_DIR, so we give it a private copy
+# with our CDL added and leave the installed one alone.
+scratch=$(mktemp -d /tmp/iffy-chain-block.XXXXXX)
+trap 'rm -rf "$scratch"' EXIT
+export IFFY_PLATFORM=$scratch/platform
+mkdir -p "$IFFY_PLATFORM"
+tar -C "$FLOW_HOME/platforms/ihp-sg13g2" --exclude='RM_IHPSG13_*' -cf - . | tar -C "$IFFY_PLATFORM" -xf -
+cat "$IFFY_PLATFORM/cdl/sg13g2_stdcell.cdl" $(for cell in $IFFY_CELLS; do echo "$root/cells/$cell.cdl"; done) \
+    > "$IFFY_PLATFORM/cdl/iffy_chain.cdl"
+
+# flow
+rm -rf "$out"
+mkdir -p "$out"
+start=$(date +%s)
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/block/config.mk" \
+    > "$out/flow.log" 2>&1 || { tail -n 40 "$out/flow.log" >&2; echo "run.sh: ORFS failed, see build/block/flow.log" >&2; exit 1; }
+echo "run.sh: ORFS finished in $(( $(date +%s) - start )) s"
+
+# results
+results=$out/flow/results/ihp-sg13g2/chain/base
+for file in 6_final.odb 6_final.gds 6_final.v 6_final.sdc 6_final.spef; do
+    [[ -s $results/$file ]] || { echo "run.sh: ORFS wrote no $file" >&2; exit 1; }
+    cp "$results/$file" "$out/$file"
+done
+
+# timing
+"$python" "$root/block/sta.py" --block "$out" --lib-dir "$IFFY_LIB_DIR" --report "$root/reports/block_sta.md" --command "make -C block"

@@ -1,0 +1,240 @@
+"""Static timing of the routed chain block with OpenSTA at typ and slow."""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_LIBERTY = {
+    "typ": "sg13g2_stdcell_typ_1p20V_25C.lib",
+    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+}
+CHECKS = {"setup": "max", "hold": "min"}
+ROW_CELLS = os.environ.get("IFFY_CELLS", "MAJ3_X1").split()
+MARKER = "iffy-sta"
+STA_TIMEOUT = 300
+
+
+class StaError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class TimingPath:
+    corner: str
+    check: str
+    slack: float
+    start: str
+    end: str
+
+
+@dataclass(frozen=True)
+class Result:
+    paths: list[TimingPath]
+    unannotated: int
+    cells: dict[str, int]
+
+
+def kit_liberty_dir() -> Path:
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return pdk / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+
+
+def tcl_script(block: Path, kit_dir: Path, lib_dir: Path) -> str:
+    lines = [
+        "set sta_recovery_removal_checks_enabled 1",
+        f"define_corners {' '.join(KIT_LIBERTY)}",
+    ]
+    for corner, kit_file in KIT_LIBERTY.items():
+        lines.append(f"read_liberty -corner {corner} {{{kit_dir / kit_file}}}")
+        lines.append(f"read_liberty -corner {corner} {{{lib_dir / f'iffy_{corner}.lib'}}}")
+    lines += [
+        f"read_verilog {{{block / '6_final.v'}}}",
+        "link_design chain",
+        f"read_sdc {{{block / '6_final.sdc'}}}",
+        f"read_spef {{{block / '6_final.spef'}}}",
+        "report_parasitic_annotation",
+        "",
+        "# worst path of every path group",
+        f"foreach corner {{{' '.join(KIT_LIBERTY)}}} {{",
+        f"  foreach {{check delay}} {{{' '.join(f'{c} {d}' for c, d in CHECKS.items())}}} {{",
+        "    foreach path [find_timing_paths -path_delay $delay -corner $corner -group_path_count 1] {",
+        "      set start [get_full_name [get_property $path startpoint]]",
+        "      set end [get_full_name [get_property $path endpoint]]",
+        f'      puts "{MARKER} path $corner $check [get_property $path slack] $start $end"',
+        "    }",
+        "    report_checks -path_delay $delay -corner $corner -digits 3",
+        "  }",
+        "}",
+        "",
+        f"foreach cell {{{' '.join(ROW_CELLS)}}} {{",
+        f'  puts "{MARKER} cells $cell [llength [get_cells -quiet -filter "ref_name == $cell" *]]"',
+        "}",
+        f'puts "{MARKER} done"',
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def parse(log: str) -> Result:
+    paths: list[TimingPath] = []
+    cells: dict[str, int] = {}
+    annotation: dict[str, int] = {}
+    done = False
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) in (4, 5) and words[0] == "Found" and words[1].isdigit() and words[-1] == "drivers.":
+            annotation[" ".join(words[2:-1])] = int(words[1])
+            continue
+        if not words or words[0] != MARKER:
+            continue
+        if done:
+            raise StaError(f"output after the end marker: {line!r}")
+        if words[1:] == ["done"]:
+            done = True
+        elif len(words) == 7 and words[1] == "path":
+            corner, check, slack, start, end = words[2:]
+            if corner not in KIT_LIBERTY or check not in CHECKS:
+                raise StaError(f"unknown corner or check: {line!r}")
+            try:
+                value = float(slack)
+            except ValueError:
+                raise StaError(f"unparsed slack: {line!r}") from None
+            if not math.isfinite(value):
+                raise StaError(f"slack is not a number: {line!r}")
+            paths.append(TimingPath(corner, check, value, start, end))
+        elif len(words) == 4 and words[1] == "cells" and words[3].isdigit():
+            cells[words[2]] = int(words[3])
+        else:
+            raise StaError(f"unparsed line: {line!r}")
+    if not done:
+        raise StaError("OpenSTA stopped before the end of the script")
+    if set(annotation) != {"unannotated", "partially unannotated"}:
+        raise StaError("no parasitic annotation report")
+    return Result(paths, sum(annotation.values()), cells)
+
+
+def worst(paths: list[TimingPath]) -> TimingPath:
+    if not paths:
+        raise StaError("no timed path")
+    return min(paths, key=lambda path: path.slack)
+
+
+def judge(result: Result) -> tuple[list[TimingPath], list[str]]:
+    """Worst path of each corner and check, and the reasons the block fails."""
+    rows = []
+    failures = []
+    for corner in KIT_LIBERTY:
+        for check in CHECKS:
+            found = [p for p in result.paths if p.corner == corner and p.check == check]
+            if not found:
+                raise StaError(f"no {check} path at {corner}")
+            path = worst(found)
+            rows.append(path)
+            if path.slack < 0:
+                failures.append(f"{check} slack {path.slack:.3f} ns at {corner} ({path.start} to {path.end})")
+    if result.unannotated:
+        failures.append(f"{result.unannotated} drivers without full parasitics")
+    return rows, failures
+
+
+def revision() -> str:
+    try:
+        run = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                             capture_output=True, text=True, timeout=30)
+    except OSError:
+        return "unknown"
+    return run.stdout.strip() if run.returncode == 0 and run.stdout.strip() else "none (no commit)"
+
+
+def markdown(rows: list[TimingPath], failures: list[str], result: Result, command: str) -> str:
+    cells = ", ".join(f"{count} {cell}" for cell, count in sorted(result.cells.items())) or "none"
+    lines = [
+        f"<!-- generated by {command}; do not edit -->",
+        "# Chain block timing",
+        "",
+        f"Made by `{command}` at revision {revision()}.",
+        "OpenSTA reads the routed netlist, its SDC and the SPEF that OpenRCX extracted at the end of the ORFS run.",
+        "Each corner links the kit's sg13g2_stdcell Liberty and our own of the same corner,",
+        "and the one SPEF is used at both corners.",
+        f"The block contains {cells}.",
+        "",
+        "| Corner | Check | Worst slack (ns) | Startpoint | Endpoint |",
+        "|---|---|---|---|---|",
+    ]
+    for path in rows:
+        lines.append(f"| {path.corner} | {path.check} | {path.slack:.3f} | {path.start} | {path.end} |")
+    lines.append("")
+    if failures:
+        lines.append("The block fails timing:")
+        lines.append("")
+        lines += [f"- {failure}" for failure in failures]
+    else:
+        lines.append("Every setup and hold slack, recovery and removal included, is at least zero.")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def unjudged(error: StaError, command: str) -> str:
+    return "\n".join([
+        f"<!-- generated by {command}; do not edit -->",
+        "# Chain block timing",
+        "",
+        f"Made by `{command}` at revision {revision()}.",
+        f"The block's timing could not be judged, so it fails: {error}.",
+        "",
+    ])
+
+
+def run_sta(script: Path, log: Path) -> str:
+    try:
+        run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                             capture_output=True, text=True, timeout=STA_TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise StaError(f"OpenSTA did not run: {error}") from None
+    text = run.stdout + run.stderr
+    log.write_text(text)
+    if run.returncode != 0:
+        raise StaError(f"OpenSTA exited with {run.returncode}, see {log}")
+    return text
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--block", type=Path, default=ROOT / "build" / "block")
+    parser.add_argument("--lib-dir", type=Path, default=ROOT / "lib")
+    parser.add_argument("--kit-lib-dir", type=Path, default=kit_liberty_dir())
+    parser.add_argument("--report", type=Path, default=ROOT / "reports" / "block_sta.md")
+    parser.add_argument("--command", default="python block/sta.py", help="command named in the report")
+    args = parser.parse_args(argv)
+
+    work = args.block / "sta"
+    work.mkdir(parents=True, exist_ok=True)
+    script = work / "chain_sta.tcl"
+    script.write_text(tcl_script(args.block.resolve(), args.kit_lib_dir.resolve(), args.lib_dir.resolve()))
+
+    args.report.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        result = parse(run_sta(script, work / "sta.log"))
+        rows, failures = judge(result)
+    except StaError as error:
+        args.report.write_text(unjudged(error, args.command))
+        print(f"sta.py: {error}", file=sys.stderr)
+        return 1
+
+    args.report.write_text(markdown(rows, failures, result, args.command))
+    for path in rows:
+        print(f"{path.corner:5} {path.check:6} {path.slack:8.3f} ns  {path.start} -> {path.end}")
+    for failure in failures:
+        print(f"sta.py: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

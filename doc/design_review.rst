@@ -1,0 +1,233 @@
+Design review
+=============
+
+The plan of iffy-chain was put through a design review before any design
+work. That review worked concrete cases through the plan and gave DR-1 to
+DR-11, and the plan was changed for each of them. A second review, made by
+reading the plan and the specification only, gave R2-1 to R2-4. All four
+cases hold for the plan, and each fix is a rule that goes into the
+description of its cell when that cell is built. None of the cells that they concern is built yet, so none
+of these four cases has been simulated.
+
+Each row gives the failing case, its severity, the fix that the plan now
+carries and the test or run that covers it. Where that part is not built, the
+last column says pending and names what will cover it, and that part has a
+row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 37 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - In a chain with Q wired straight to D, a stage's Q moves 0.2 to 0.6 ns
+       after CLK, but the next stage keeps LA open until T1 and LB until T2.
+       LB (and LA too with a longer delta1) then takes the new bit, so the
+       redundancy is lost or a bit skips a stage. A stand-in run on kit cells
+       showed stage 2 following stage 1 in the same cycle. STA reports nothing
+       because SYNCA and SYNCB are not clocks to it.
+     - XSEUFF2_X1 is characterised with a SYNCGEN_X1 in its fixture, so its D
+       hold to CLK includes T2 and LB's hold, and STA and OpenROAD's hold
+       repair pad the chain. The chains on the die are padded for the fast
+       corner. R2-3 changes how this hold is measured.
+     - pending: the XSEUFF2_X1 chain bench (four extracted stages with
+       SYNCGEN_X1, alternating data, every corner, PH2, LA and LB equal in
+       every stage after T2) and our OpenSTA report on the routed block once
+       it holds XSEUFF2_X1.
+   * - DR-2
+     - high
+     - In the first plan PH1 voted only while it was transparent. With CLK
+       low it was a plain latch, and a 10 fC hit on its storage node flipped
+       Q until the next edge although LA and LB still held the right bit. The
+       single-hit upset row would fail on the clean cell, and voter_ph2_cut
+       could not be caught.
+     - PH1 takes maj(PH2, LA, LB) while CLK is high, and its own loop runs
+       through maj(PH1, LA, LB) while CLK is low, as the slides of "Efficient
+       Flip-Flop Designs for SET/SEU Mitigation with Tolerance to Crosstalk
+       Induced Signal Delays" describe (Working of the XSEUFF2).
+     - pending: the upset single-hit row on PH1's nodes in the low phase and
+       the voter_ph2_cut fault.
+   * - DR-3
+     - high
+     - SYNCGEN_X1's outputs settle to constants. In a stand-in run, a Liberty
+       with function "1" and CLK arcs failed signoff's liberty check (arcs
+       against the function) and its logic check (no two known levels).
+     - SYNCGEN_X1 is a bench cell in signoff, judged on its pulse widths at
+       the far pin of eight loads at every corner, with the reason in its
+       cell entry. XSEUFF2_X1's timing no longer depends on SYNCGEN arcs
+       (DR-1). SYNCGEN's own arcs are kept only if signoff accepts them,
+       otherwise a 'tool:' row is written.
+     - pending: the SYNCGEN pulse rows and the syncgen_short fault.
+   * - DR-4
+     - medium
+     - XSEUFF2_X1's Q can only follow once LA has opened. In a stand-in chain
+       clock-to-Q was 610 ps against 205 ps for PH1 alone, and signoff's arcs
+       check, which holds SYNCA and SYNCB static, accepted the 205 ps table.
+     - The fixture of DR-1 puts the SYNCA path into every XSEUFF2_X1 delay. A
+       bench row measures clock-to-Q with SYNCGEN_X1 and eight loads, and the
+       printed ratio to BSFF_X1 is taken from that row.
+     - pending: the XSEUFF2 clock-to-Q bench row.
+   * - DR-5
+     - high
+     - OpenSTA checks a hold_falling arc against the falling edge before
+       launch. At a 20 ns period with 0.45 ns clock-to-Q and 0.03 ns hold it
+       reported 10.42 ns of slack where the true check, against the falling
+       edge after launch, gives -9.58 ns. No padding would be added and an
+       XSEUFF1_X1 chain would fail.
+     - The block SDC puts a hold multicycle, with its reason, on the
+       XSEUFF1_X1 D pins to move the check to the right edge. The minimum high
+       pulse width is at least Delta1 plus the voter delay. The half-period
+       padding of the first fix is replaced by a latch between stages (R2-2).
+     - pending: our OpenSTA report on the routed block once it holds
+       XSEUFF1_X1, and the XSEUFF1_X1 chain bench at every corner.
+   * - DR-6
+     - medium
+     - The planned fault replaced only XSEUFF1_X1's setup with a plain flop's
+       value. With Delta1 inside the cell the setup to CLK is LA's, which is
+       close to a plain flop's (the kit's two flops differ by 2% at signoff's
+       grid point), so the arcs check would pass the fault.
+     - xseuff1_plain_arc replaces the setup and hold pair and must fail arcs
+       on the hold item. xseuff1_plain_setup replaces the setup alone and
+       must fail our own test that bisects the setup again and holds it to
+       5%.
+     - pending: both faults, with XSEUFF1_X1.
+   * - DR-7
+     - high
+     - An sg13g2_io slot is 80 um wide with one pad pin. An LVDS block one
+       slot wide cannot hold two 70 um bond pads (148.4 um with Pad.bR), the
+       ORFS pad script places bond pads only on sg13g2_IOPad* cells, and vdd
+       and vss change places between Metal3, Metal4 and Metal5, so one band
+       per net on every layer shorts them.
+     - Each LVDS block spans two slots with a pad pin in each. Rails and pad
+       pins are copied layer by layer from the kit's LEF, and the die script
+       places a bond pad on every pad pin.
+     - pending: the lef check, DRC of each LVDS block between two kit I/O
+       cells, the die DRC and the lvds_tx_pn_swap fault.
+   * - DR-8
+     - medium
+     - The pad blocks use the kit's ESD devices, which signoff's Magic
+       extraction cannot handle, and Magic writes rppd without EXTBlock. lvs
+       and pex would fail, and the pads rows would run on a wrong netlist.
+     - The pad blocks and RTERM100 are extracted with klayout-pex and named
+       with ``extracted =`` in signoff. rppd gets EXTBlock in the GDS.
+     - pending: lvs and pex of those blocks and a test that the klayout-pex
+       netlist holds at least half of Magic's capacitance.
+   * - DR-9
+     - high
+     - In the review's own runs, loading the models took 0.43 s and one 2.5 ns
+       transient of a 42-transistor flop 0.74 to 2.4 s (25 s for nine flops). The first
+       window grid of about 4,300 runs on an eight-load netlist would need 15
+       to 30 hours on 2 cores, with about 16,000 characterisation runs and
+       1,600 upset runs on top.
+     - Window sweeps run on one cell driven by waveforms measured once on the
+       eight-load netlist, bisecting the width at about ten arrival times.
+       Constraint tables are 2 x 2 with seeded six-step bisection, a table row
+       shares one transient and leakage is taken in named states only. Upset
+       strikes are placed by phase and pruned by a first run at Qmax. The CI
+       budget is replaced by times measured on 2 cores.
+     - The characteriser's run counts per cell and corner (MAJ3_X1 today) and
+       the step times of a 2-core CI run. pending: the run counts of the
+       flops and of the upset and window grids.
+   * - DR-10
+     - medium
+     - A 3.78 um row leaves about seven Metal1 tracks (the kit's flops use at
+       most six bands), while XSEUFF2_X1 must carry six to eight nets across
+       the LA/LB cut. Horizontal Metal2 in a cell would block the router's
+       Via1 access to the pins below it.
+     - In-cell Metal2 is vertical, short and off the columns above pins, clock
+       complements are made next to each latch, each cell has a width budget,
+       and pin access is shown by routing every cell in the chain block.
+     - signoff's routed check of the chain block, which holds MAJ3_X1 today.
+       pending: the flops in the block.
+   * - DR-11
+     - medium
+     - A minimum output stage on SYNCGEN_X1 driving eight XSEUFF2_X1 loads (65
+       to 108 fF) gives 0.27 to 0.45 ns edges, so a short delta1 pulse
+       reaches the far pins as a runt.
+     - SYNCGEN_X1's output stages are sized for eight loads and their wire,
+       the pulse width is measured at the far pin, and the block puts at most
+       eight XSEUFF2_X1 on one SYNCGEN_X1.
+     - pending: the SYNCGEN pulse rows.
+   * - R2-1
+     - high
+     - With SCANMODE high, CLK low and Q at 1, shifting a 0 in sets LA and
+       then LB to 0. PH1's loop then gives maj(1, 0, 0) = 0 and Q falls with
+       no UPDATE, and with CLK high maj(PH2, 0, 0) does the same. Shifting out
+       a captured state during an irradiation run destroys it. signoff's logic
+       check cannot see this because the Verilog is written from the same
+       function. Not simulated, because the cell is not built.
+     - While SCANMODE is high the voter is bypassed. PH1 takes PH2 while CLK
+       is high and holds itself while CLK is low, and only UPDATE loads it
+       from LB, as in BSFF_X1. The voter test of the paper (Section III-B),
+       which scans opposite values into LA and LB and then runs in functional
+       mode, is not affected. This is a rule in XSEUFF2_X1's description.
+     - pending: an XSEUFF2_X1 scan bench that shifts in the complement of Q
+       and requires Q to stay unchanged until UPDATE, at typ and slow.
+   * - R2-2
+     - high
+     - Delay padding cannot give an XSEUFF1_X1 chain its half-period hold. At
+       a 10 ns period the next bit must reach D after 5 ns at fast, so that
+       LB closes on the old bit, and before 10 ns at slow. That allows less
+       than 2:1 of spread, while the kit's Liberty gives sg13g2_dlygate4sd3_1 a
+       rise delay of 0.24 ns at fast and 0.54 ns at slow (smallest slew and
+       load). Padding that works at one period
+       also fails at a slower clock (at 50 ns LB closes at 25 ns). Q stays
+       right because the keeper and PH1 outvote LB, so the chain bench passes
+       (it checks latch agreement for XSEUFF2_X1 only), and one hit on PH1
+       then upsets the cell. Not simulated, because the
+       cell is not built.
+     - Stages of an XSEUFF1_X1 chain are joined through a latch that is
+       transparent while CLK is low (the kit's sg13g2_dllrq_1 with RESET_B
+       tied high). It holds the next stage's D through the whole high phase at
+       any period and corner, and leaves only a same-edge race with LB at the
+       falling CLK. The chain bench requires keeper, LB and PH1 to agree after
+       the falling CLK, at two clock periods. This is a rule in XSEUFF1_X1's
+       description.
+     - pending: the XSEUFF1_X1 chain bench with the latch, at every corner
+       and two clock periods.
+   * - R2-3
+     - high
+     - At typ T2 is 250 ps after T1. If D changes 100 ps after T1, PH2 and LA
+       keep the right bit and LB takes the next one, but the voter still
+       gives the right Q with no push-out. A hold bisection on a 10%
+       clock-to-Q push-out therefore stops near T1, about 250 ps short. Hold
+       repair pads to that value and STA is clean, yet on alternating data LB
+       is wrong in every cycle and one hit on PH2 or LA upsets the flop. The
+       four-stage chain bench has none of the routed padding and cannot show
+       it. Not simulated, because the cell is not built.
+     - XSEUFF2_X1's hold is bisected on the bit that LB holds after T2
+       (watched at SO), and its setup on the bit that PH2 holds after T0,
+       because the voter hides a miss of one latch from Q. The latch-agreement
+       bench runs with the stage-to-stage padding taken from the routed chain.
+       This is a rule in XSEUFF2_X1's description.
+     - pending: XSEUFF2_X1's constraint characterisation on LB and PH2 and
+       the latch-agreement bench with routed padding.
+   * - R2-4
+     - high
+     - The fixture and the SYNCGEN bench drive SYNCGEN_X1 and its flops from
+       one CLK node, but clock tree synthesis can put them on different
+       branches. If SYNCGEN's CLK arrives 150 ps early, T1 - T0 shrinks by
+       150 ps and a much shorter D pulse corrupts both PH2 and LA. If it
+       arrives 150 ps late, T2 moves out by 150 ps and LB takes the next bit
+       while STA shows hold met. The constraints refer to each flop's own CLK
+       with the fixture's delays built in, so STA sees neither case, and a
+       buffer on SYNCA or SYNCB acts the same way. Not simulated, because the
+       cell is not built.
+     - Each SYNCGEN_X1 and its flops (at most eight) sit on one clock leaf
+       net, and the SYNCA and SYNCB nets are never buffered. T1 - T0 and T2 -
+       T1 are checked at every flop with the routed parasitics of the block
+       and of the die. This is a rule in SYNCGEN_X1's description.
+     - pending: a check of T1 - T0 and T2 - T1 at every XSEUFF2_X1 on the
+       routed block and on the die.
+
+One finding left the plan unchanged. We expect the measured WMTT to come out
+near half of Eq. (2) of "Efficient Flip-Flop Designs for SET/SEU Mitigation
+with Tolerance to Crosstalk Induced Signal Delays" (Section III-B), because a
+pulse that covers two neighbouring samples already outvotes the third. This
+stays a known risk and a possible result of the window study, and the gate is
+kept as the specification gives it.

@@ -1,0 +1,126 @@
+"""Characterised figures of one cell at one corner, and the choice of what goes into its Liberty."""
+
+from dataclasses import dataclass, field
+
+TIMING = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+DELAYS = ("cell_rise", "cell_fall")
+ENERGY = ("rise_energy", "fall_energy")
+
+# Side states whose delays lie further apart than this get an arc each, with its when condition
+SPREAD_LIMIT = 0.05
+
+
+class SelectionError(ValueError):
+    pass
+
+
+@dataclass
+class Arc:
+    related: str
+    output: str
+    sense: str
+    when: str  # "" for the arc that holds whatever the side state
+    tables: dict  # TIMING name -> rows over slew, each over load, in seconds
+
+
+@dataclass
+class Power:
+    related: str
+    output: str
+    tables: dict  # rise_energy, fall_energy -> rows, in joules
+
+
+@dataclass
+class Model:
+    cell: str
+    corner: object
+    inputs: list
+    outputs: list
+    functions: dict
+    slews: tuple
+    loads: tuple
+    capacitance: dict = field(default_factory=dict)  # pin -> farads
+    leakage: list = field(default_factory=list)  # (levels, watts)
+    arcs: list = field(default_factory=list)
+    power: list = field(default_factory=list)
+    runs: int = 0
+
+    @property
+    def cell_leakage(self):
+        if not self.leakage:
+            raise SelectionError(f"{self.cell} has no leakage state")
+        return sum(watts for _, watts in self.leakage) / len(self.leakage)
+
+
+def check_shape(rows, slews, loads, what):
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise SelectionError(f"{what} is not {len(slews)} by {len(loads)}")
+
+
+def elementwise(tables, pick):
+    first = tables[0]
+    if any(len(other) != len(first) or any(len(a) != len(b) for a, b in zip(other, first)) for other in tables):
+        raise SelectionError("tables of different shapes cannot be combined")
+    return [[pick(table[i][j] for table in tables) for j in range(len(first[0]))] for i in range(len(first))]
+
+
+def slowest(measured):
+    """{table: rows}, each entry the greatest over the side states. measured is {side state: {table: rows}}."""
+    if not measured:
+        raise SelectionError("no side state was measured")
+    return {name: elementwise([tables[name] for tables in measured.values()], max) for name in TIMING}
+
+
+def average(values):
+    values = list(values)
+    return sum(values) / len(values)
+
+
+def mean(measured, names):
+    if not measured:
+        raise SelectionError("no side state was measured")
+    return {name: elementwise([tables[name] for tables in measured.values()], average) for name in names}
+
+
+def spread(measured):
+    """The largest relative difference between side states, over every delay entry."""
+    widest = 0.0
+    for name in DELAYS:
+        for i, row in enumerate(next(iter(measured.values()))[name]):
+            for j in range(len(row)):
+                values = [tables[name][i][j] for tables in measured.values()]
+                low, high = min(values), max(values)
+                if high > 0:
+                    widest = max(widest, (high - low) / high)
+    return widest
+
+
+def arcs_for(related, output, measured, limit=SPREAD_LIMIT):
+    """Timing groups for one input and output. measured is {SideState: {table: rows}}.
+
+    Each sense gets one arc of its slowest side state; where the side states differ by more than the limit, every
+    state gets its own arc with a when condition as well. An input that moves the output both ways (XOR) gets only
+    the arcs with conditions, since no single sense holds."""
+    senses = {}
+    for state, tables in measured.items():
+        if (state.related, state.output) != (related, output):
+            raise SelectionError(f"side state of {state.related} to {state.output} given for {related} to {output}")
+        senses.setdefault(state.sense, {})[state] = tables
+    found = []
+    for sense, states in senses.items():
+        if len(senses) == 1:
+            found.append(Arc(related, output, sense, "", slowest(states)))
+        if len(senses) > 1 or (len(states) > 1 and spread(states) > limit):
+            found += [Arc(related, output, sense, state.when, {name: tables[name] for name in TIMING}) for state, tables in states.items()]
+    return found
+
+
+def power_for(related, output, measured):
+    return Power(related, output, mean(measured, ENERGY))
+
+
+def capacitance(values):
+    """Charge over swing, averaged over both edges and every level of the other inputs."""
+    if not values:
+        raise SelectionError("no capacitance was measured")
+    return average(values)

@@ -1,0 +1,121 @@
+"""The iffy-chain command: argument parsing and the order of the build steps."""
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from . import circuits, tech
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/iffy.toml"
+COMMITTED = {"cells": "cdl", "lef": "lef", "lib": "lib", "verilog": "v"}
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+def lef_area(path, name):
+    found = re.search(rf"MACRO {name}\b.*?SIZE\s+(\S+)\s+BY\s+(\S+)", path.read_text(), re.S)
+    if not found:
+        raise BuildError(f"no SIZE for {name} in {path}")
+    return round(float(found[1]) * float(found[2]), 4)
+
+
+def extract(names):
+    command = ["signoff", "extract", CONFIG, *names]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode:
+        raise BuildError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
+    for name in names:
+        netlist = ROOT / "build" / "extracted" / f"{name}.spice"
+        if not netlist.is_file():
+            raise BuildError(f"signoff extract wrote no {netlist}")
+
+
+def build_cells(names, keep_committed=False, jobs=None):
+    from . import characterise, report
+    from .layout import rowcell
+    from .views import cdl, lef
+
+    build = ROOT / "build"
+    circuits_ = {name: circuits.get(name) for name in names}
+
+    # schematics and layouts
+    for name, circuit in circuits_.items():
+        cdl.write(circuit, build / "cells" / f"{name}.cdl")
+        drawing = rowcell.draw(circuit)
+        rowcell.write_gds(drawing, build / "gds" / f"{name}.gds")
+        lef.write(circuit, drawing, build / "lef" / f"{name}.lef")
+        print(f"{name}: drawn, {drawing.width / 1000:g} x {drawing.height / 1000:g} um")
+    if not keep_committed:
+        for name in names:
+            shutil.copyfile(build / "cells" / f"{name}.cdl", ROOT / "cells" / f"{name}.cdl")
+
+    # extraction and characterisation of the whole library
+    library = sorted(circuits.CELLS)
+    missing = [name for name in library if not (build / "gds" / f"{name}.gds").is_file()]
+    if missing:
+        raise BuildError(f"the Liberty holds every cell; build these too: {', '.join(missing)}")
+    extract(library)
+    characterise.build(
+        library, ("typ", "slow"),
+        netlist_for=lambda name: build / "extracted" / f"{name}.spice",
+        area_for=lambda name: lef_area(build / "lef" / f"{name}.lef", name),
+        jobs=jobs, lib_folder=build / "lib", verilog_folder=build / "verilog")
+    run = f"iffy-chain cells build {' '.join(names)} at revision {report.revision(ROOT)}"
+    report.write(build / "lib", library, build / "reports" / "cells.md", run)
+    if not keep_committed:
+        (ROOT / "reports").mkdir(exist_ok=True)
+        shutil.copyfile(build / "reports" / "cells.md", ROOT / "reports" / "cells.md")
+        for folder in ("lef", "lib", "verilog"):
+            (ROOT / folder).mkdir(exist_ok=True)
+            for path in sorted((build / folder).glob(f"*.{COMMITTED[folder]}")):
+                shutil.copyfile(path, ROOT / folder / path.name)
+
+
+def not_built(command):
+    def run(arguments):
+        raise BuildError(f"{command} is not built yet; it is listed in signoff/pending")
+    return run
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="iffy-chain")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    cells = commands.add_parser("cells", help="build the cell library")
+    cells_commands = cells.add_subparsers(dest="action", required=True)
+    build = cells_commands.add_parser("build", help="layout, CDL, LEF, Liberty and Verilog of the named cells")
+    build.add_argument("names", nargs="+", metavar="CELL")
+    build.add_argument("--keep-committed", action="store_true",
+                       help="write only under build/, so that signoff compares the committed views with fresh ones")
+    build.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: the core count)")
+
+    for name, text in (("upset", "critical charge per node"), ("window", "sampling window against Eq. (2) and Eq. (3)"),
+                       ("pads", "LVDS pad figures"), ("die", "test die assembly")):
+        study = commands.add_parser(name, help=text)
+        study.add_argument("arguments", nargs="*")
+        study.add_argument("--corner", default="typ")
+        study.set_defaults(run=not_built(name))
+
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "cells":
+            for name in arguments.names:
+                circuits.get(name)
+            build_cells(arguments.names, arguments.keep_committed, arguments.jobs)
+        else:
+            arguments.run(arguments)
+    except (KeyError, BuildError, tech.KitError) as error:
+        message = error.args[0] if error.args else str(error)
+        print(f"iffy-chain: {message}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

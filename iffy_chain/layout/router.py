@@ -1,0 +1,261 @@
+"""Grid router for row cells on Metal1 (both directions) and Metal2 (vertical only).
+
+Every wire, pad and cut is a rectangle checked against the kit's spacing rules as it is
+placed, so that a route found is clean by construction. Nets are routed one at a time;
+when one fails, the order is changed and all are routed again.
+"""
+
+import heapq
+from dataclasses import dataclass, field
+
+from .geometry import Rect
+
+M1, M2 = "Metal1", "Metal2"
+COSTS = {"m1_along": 1.0, "m1_across": 2.5, "m2": 1.2, "via": 4.0, "contact": 1.0}
+
+
+class RouteError(RuntimeError):
+    pass
+
+
+@dataclass
+class Terminal:
+    net: str
+    kind: str  # diffusion, gate, rail
+    candidates: list  # grid nodes (column index, row index) where a contact may go
+    key: tuple = ()
+    placed: list = field(default_factory=list)
+
+
+@dataclass
+class Shape:
+    rect: Rect
+    net: str
+    wide: bool = False
+
+
+class Board:
+    """Shapes placed so far, by layer, with the spacing each layer needs."""
+
+    def __init__(self, rules):
+        self.rules = rules
+        self.layers = {name: [] for name in ("Metal1", "Metal2", "Via1", "Cont", "GatPoly")}
+        self.space = {"Metal1": rules["M1_b"], "Metal2": rules["M2_b"], "Via1": rules["V1_b"],
+                      "Cont": rules["Cnt_b"], "GatPoly": rules["Gat_b"]}
+
+    def clear(self, layer, rect, net):
+        for shape in self.layers[layer]:
+            gap = rect.distance(shape.rect)
+            if shape.net != net:
+                if gap < (self.rules["M1_e"] if shape.wide else self.space[layer]):
+                    return False
+            elif layer in ("Cont", "Via1") and 0 < gap < self.space[layer]:
+                return False
+        return True
+
+    def all_clear(self, shapes, net):
+        return all(self.clear(layer, rect, net) for layer, rect in shapes)
+
+    def add(self, layer, rect, net, wide=False):
+        self.layers[layer].append(Shape(rect, net, wide))
+
+    def add_all(self, shapes, net):
+        for layer, rect in shapes:
+            self.add(layer, rect, net)
+
+    def snapshot(self):
+        return {layer: list(shapes) for layer, shapes in self.layers.items()}
+
+    def restore(self, saved):
+        self.layers = {layer: list(shapes) for layer, shapes in saved.items()}
+
+
+class Grid:
+    def __init__(self, xs, ys, rules, rail_low, rail_high):
+        self.xs, self.ys, self.rules = xs, ys, rules
+        self.rail_low, self.rail_high = rail_low, rail_high  # y of the VSS and VDD rails
+        half = rules["M1_a"] // 2
+        self.m1_half, self.m2_half = half, rules["M2_a"] // 2
+
+    def point(self, column, row):
+        if row == -1:
+            return self.xs[column], self.rail_low
+        if row == len(self.ys):
+            return self.xs[column], self.rail_high
+        return self.xs[column], self.ys[row]
+
+    def wire(self, layer, a, b):
+        (xa, ya), (xb, yb) = self.point(*a), self.point(*b)
+        half = self.m1_half if layer == M1 else self.m2_half
+        return Rect(min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+    def via(self, node):
+        x, y = self.point(*node)
+        rule = self.rules
+        cut = rule["V1_a"]
+        return [("Via1", Rect.centred(x, y, cut, cut)),
+                (M1, Rect.centred(x, y, cut + 2 * rule["V1_c1"], cut + 2 * rule["V1_c"])),
+                (M2, Rect.centred(x, y, max(cut + 2 * rule["M2_c"], rule["M2_a"]), cut + 2 * rule["M2_c1"]))]
+
+    def contact(self, node, kind):
+        x, y = self.point(*node)
+        rule = self.rules
+        cut = rule["Cnt_a"]
+        shapes = [("Cont", Rect.centred(x, y, cut, cut))]
+        if kind == "gate":
+            pad = cut + 2 * rule["Cnt_d"]
+            shapes += [(M1, Rect.centred(x, y, cut + 2 * rule["M1_c1"], cut)), ("GatPoly", Rect.centred(x, y, pad, pad))]
+        else:
+            shapes.append((M1, Rect.centred(x, y, cut, cut + 2 * rule["M1_c1"])))
+        return shapes
+
+
+class Router:
+    def __init__(self, grid, board):
+        self.grid, self.board = grid, board
+        self.wires = []  # (layer, Rect, net), for the drawing
+        self.cuts = []  # (kind, node, net): contacts and vias
+        self.nodes = {}  # net -> set of (layer, column, row) in its routed tree
+
+    def moves(self, state):
+        layer, column, row = state
+        rows = len(self.grid.ys)
+        if layer == M1:
+            for step in (-1, 1):
+                if 0 <= column + step < len(self.grid.xs) and 0 <= row < rows:
+                    yield (M1, column + step, row), COSTS["m1_along"], "wire"
+            for step in (-1, 1):
+                if -1 <= row + step <= rows:
+                    yield (M1, column, row + step), COSTS["m1_across"], "wire"
+            if 0 <= row < rows:
+                yield (M2, column, row), COSTS["via"], "via"
+        else:
+            for step in (-1, 1):
+                if 0 <= row + step < rows:
+                    yield (M2, column, row + step), COSTS["m2"], "wire"
+            yield (M1, column, row), COSTS["via"], "via"
+
+    def step_shapes(self, state, following, kind):
+        if kind == "via":
+            return self.grid.via(state[1:])
+        return [(state[0], self.grid.wire(state[0], state[1:], following[1:]))]
+
+    def rail_row(self, net, row):
+        return (row == -1 and net == "VSS") or (row == len(self.grid.ys) and net == "VDD")
+
+    def connect(self, net, terminals):
+        """Joins the terminals of one net into a tree; raises RouteError when one cannot be reached."""
+        pending = list(terminals)
+        tree = self.nodes.setdefault(net, set())
+        if not tree:
+            start = pending.pop(0)
+            if start.kind == "rail":
+                tree.update((M1, column, row) for column, row in start.candidates)
+            else:
+                first = self.search(net, None, [start])
+                if first is None:
+                    raise RouteError(f"net {net}: no room for a contact on {start.key}")
+        while pending:
+            found = self.search(net, tree, pending)
+            if found is None:
+                raise RouteError(f"net {net}: cannot reach {', '.join(str(t.key) for t in pending)}")
+            pending.remove(found)
+
+    def search(self, net, tree, targets):
+        """Cheapest path from the tree to a contact on any target; a lone target gets a contact only."""
+        board, grid = self.board, self.grid
+        goal = {}
+        for terminal in targets:
+            for node in terminal.candidates:
+                goal.setdefault(node, []).append(terminal)
+        queue, best, parent = [], {}, {}
+        count = 0
+        if tree is None:
+            terminal = targets[0]
+            for node in sorted(terminal.candidates, key=lambda n: abs(n[1] - len(grid.ys) // 2)):
+                shapes = grid.contact(node, terminal.kind)
+                if board.all_clear(shapes, net):
+                    self.place_contact(net, terminal, node)
+                    return terminal
+            return None
+        for state in sorted(tree):
+            best[state] = 0.0
+            heapq.heappush(queue, (0.0, count, state))
+            count += 1
+        finished = None
+        while queue:
+            cost, _, state = heapq.heappop(queue)
+            if cost > best.get(state, float("inf")):
+                continue
+            if isinstance(state[0], str) and state[0] == "done":
+                finished = state
+                break
+            layer, column, row = state
+            if layer == M1 and (column, row) in goal:
+                for terminal in goal[(column, row)]:
+                    if board.all_clear(grid.contact((column, row), terminal.kind), net):
+                        done = ("done", id(terminal), (column, row))
+                        total = cost + COSTS["contact"]
+                        if total < best.get(done, float("inf")):
+                            best[done], parent[done] = total, (state, "contact", terminal)
+                            heapq.heappush(queue, (total, count, done))
+                            count += 1
+            for following, weight, kind in self.moves(state):
+                if following[2] in (-1, len(grid.ys)) and not self.rail_row(net, following[2]):
+                    continue
+                if following in tree:
+                    continue
+                total = cost + weight
+                if total >= best.get(following, float("inf")):
+                    continue
+                if not board.all_clear(self.step_shapes(state, following, kind), net):
+                    continue
+                best[following], parent[following] = total, (state, kind, None)
+                heapq.heappush(queue, (total, count, following))
+                count += 1
+        if finished is None:
+            return None
+        _, _, node = finished
+        previous, _, terminal = parent[finished]
+        state = previous
+        path = []
+        while state not in tree:
+            path.append(state)
+            state = parent[state][0]
+        for state in path:
+            before, kind, _ = parent[state]
+            shapes = self.step_shapes(before, state, kind)
+            board.add_all(shapes, net)
+            if kind == "via":
+                self.cuts.append(("via", state[1:], net))
+            else:
+                self.wires.append((state[0], shapes[0][1], net))
+            self.nodes[net].add(state)
+        self.place_contact(net, terminal, node)
+        return terminal
+
+    def place_contact(self, net, terminal, node):
+        shapes = self.grid.contact(node, terminal.kind)
+        self.board.add_all(shapes, net)
+        self.cuts.append((terminal.kind, node, net))
+        terminal.placed.append(node)
+        self.nodes.setdefault(net, set()).add((M1, *node))
+
+    def extend(self, net, layer, start, step, stop=None):
+        """A wire from start in direction step (columns, rows) while the board allows; returns the nodes added."""
+        added = []
+        state = (layer, *start)
+        while True:
+            following = (layer, state[1] + step[0], state[2] + step[1])
+            if not (0 <= following[1] < len(self.grid.xs) and 0 <= following[2] < len(self.grid.ys)):
+                return added
+            if following in self.nodes.get(net, ()) or (stop and not stop(following)):
+                return added
+            shapes = self.step_shapes(state, following, "wire")
+            if not self.board.all_clear(shapes, net):
+                return added
+            self.board.add_all(shapes, net)
+            self.wires.append((layer, shapes[0][1], net))
+            self.nodes[net].add(following)
+            added.append(following)
+            return added

@@ -1,0 +1,45 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from iffy_chain import tech  # noqa: E402
+from iffy_chain.characterise import logic, tables  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "ngspice: runs ngspice with the kit's models (a few seconds each)")
+    config.addinivalue_line("markers", "tools: runs OpenSTA, Yosys or Icarus Verilog")
+
+
+def close(value, rel=1e-6):
+    """pytest.approx with no absolute slack, which would swallow femtojoules and picowatts whole."""
+    return pytest.approx(value, rel=rel, abs=0)
+
+
+def grid(base, slews, loads, step=1.0):
+    """Rows that grow with slew and load, so that every entry differs."""
+    return [[base * (1 + i * 0.5 + j * step) for j in range(len(loads))] for i in range(len(slews))]
+
+
+@pytest.fixture
+def model():
+    """A characterised MAJ3_X1 at typ made of invented figures, for the writers."""
+    slews, loads = (20e-12, 100e-12, 400e-12), (1e-15, 10e-15, 50e-15)
+    corner = tech.corner("typ")
+    result = tables.Model("MAJ3_X1", corner, ["A", "B", "C"], ["Y"], {"Y": "(A&B)|(B&C)|(C&A)"}, slews, loads)
+    result.capacitance = {"A": 4.4e-15, "B": 4.5e-15, "C": 2.3e-15}
+    result.leakage = [(levels, 100e-12 + 10e-12 * k) for k, levels in enumerate(logic.states(["A", "B", "C"]))]
+    for related in ("A", "B", "C"):
+        result.arcs.append(tables.Arc(related, "Y", "positive_unate", "", {
+            "cell_rise": grid(100e-12, slews, loads), "rise_transition": grid(40e-12, slews, loads),
+            "cell_fall": grid(120e-12, slews, loads), "fall_transition": grid(35e-12, slews, loads)}))
+        result.power.append(tables.Power(related, "Y", {"rise_energy": grid(3e-15, slews, loads, 0.01),
+                                                        "fall_energy": grid(13e-15, slews, loads, 0.01)}))
+    return result

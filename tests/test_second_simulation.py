@@ -1,0 +1,143 @@
+"""MAJ3_X1 delay, internal energy and leakage of a written typ Liberty against a testbench that shares no code with the characteriser."""
+
+import os
+import re
+import subprocess
+
+import pytest
+from conftest import ROOT, close
+
+from iffy_chain import characterise, tech
+from iffy_chain.views import liberty
+
+SLEW, LOAD = 70e-12, 4e-15
+VDD = 1.2
+UP, DOWN, END = 1e-9, 4e-9, 7e-9
+
+
+def run_bench(folder):
+    """Both side states of A at once, each copy on its own supply and load; the operating point and the waves.
+
+    The side input at 1 has a source of its own, so that the charge that couples into its gate stays out of the
+    supply's energy, while the leakage at the operating point counts both."""
+    models = tech.kit_path("libs.tech", "ngspice", "models")
+    cell = re.sub(r"(?m)^M", "XM", (ROOT / "cells" / "MAJ3_X1.cdl").read_text())
+    (folder / "maj3.spice").write_text(cell)
+    full = SLEW / 0.6  # a straight ramp whose 20% to 80% takes SLEW
+    ramp = (f"pwl(0 0 {UP - full / 2:.6g} 0 {UP + full / 2:.6g} {VDD} {DOWN - full / 2:.6g} {VDD} "
+            f"{DOWN + full / 2:.6g} 0)")
+    lines = [
+        "* second simulation of MAJ3_X1, A to Y",
+        f".lib {models}/cornerMOSlv.lib mos_tt",
+        ".temp 25",
+        ".include maj3.spice",
+        f"va a 0 {ramp}",
+        f"vfirst supplyfirst 0 {VDD}",
+        f"vsecond supplysecond 0 {VDD}",
+        f"vfirstside sidefirst 0 {VDD}",
+        f"vsecondside sidesecond 0 {VDD}",
+        "xfirst a sidefirst 0 yfirst supplyfirst 0 MAJ3_X1",
+        "xsecond a 0 sidesecond ysecond supplysecond 0 MAJ3_X1",
+        f"cfirst yfirst 0 {LOAD}",
+        f"csecond ysecond 0 {LOAD}",
+        ".option method=gear reltol=1e-4",
+        ".control",
+        "op",
+        f"let standing_first = {VDD} * (i(vfirst) + i(vfirstside))",
+        f"let standing_second = {VDD} * (i(vsecond) + i(vsecondside))",
+        "print standing_first standing_second",
+        f"tran 0.5p {END:.6g} 0 10p",
+        "wrdata waves.txt v(a) v(yfirst) v(ysecond) i(vfirst) i(vsecond)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    (folder / "bench.sp").write_text("\n".join(lines) + "\n")
+    init = ["set num_threads=1", *(f"osdi {path}" for path in sorted(tech.kit_path("libs.tech", "ngspice", "osdi").glob("*.osdi")))]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    said = done.stdout + done.stderr
+    assert done.returncode == 0 and not re.search(r"(?im)^error", said), said
+    standing = {name: -float(value) for name, value in re.findall(r"(?m)^standing_(\w+) = (\S+)$", said)}
+    rows = [[float(word) for word in line.split()] for line in (folder / "waves.txt").read_text().splitlines() if line.strip()]
+    columns = list(zip(*rows))
+    waves = {"time": columns[0], "a": columns[1], "first": columns[3], "second": columns[5],
+             "supply first": columns[7], "supply second": columns[9]}
+    return standing, waves
+
+
+def energy(time, amperes, start, stop):
+    """Charge that the supply delivers between start and stop, less the current that it carries at stop, times VDD."""
+    total, held = 0.0, None
+    for k in range(1, len(time)):
+        if time[k - 1] >= start and time[k] <= stop:
+            total += (amperes[k] + amperes[k - 1]) / 2 * (time[k] - time[k - 1])
+            held = amperes[k]
+    return -VDD * (total - held * (stop - start))
+
+
+def crossing(time, volts, level, rising, after):
+    for k in range(1, len(time)):
+        if time[k] <= after:
+            continue
+        below, now = volts[k - 1] < level, volts[k] < level
+        if below != now and (not now) == rising:
+            return time[k - 1] + (level - volts[k - 1]) * (time[k] - time[k - 1]) / (volts[k] - volts[k - 1])
+    raise AssertionError("no crossing")
+
+
+@pytest.fixture(scope="module")
+def compared(tmp_path_factory):
+    """(the written typ Liberty's MAJ3_X1 cell group, the second simulation's operating point and waves)."""
+    folder = tmp_path_factory.mktemp("second")
+    models = characterise.characterise(["MAJ3_X1"], ["typ"], lambda name: ROOT / "cells" / f"{name}.cdl", root=folder / "spice",
+                                       slews=(20e-12, SLEW), loads=(1e-15, LOAD), report=lambda line: None)
+    path = liberty.write([models["MAJ3_X1", "typ"]], tech.corner("typ"), {"MAJ3_X1": 21.7728}, folder / "iffy_typ.lib")
+    (folder / "bench").mkdir()
+    return liberty.read(path).all("cell")[0], *run_bench(folder / "bench")
+
+
+def output_pin(cell):
+    return [pin for pin in cell.all("pin") if pin.names == ["Y"]][0]
+
+
+@pytest.mark.ngspice
+def test_maj3_delay_of_the_typ_liberty_matches_a_second_simulation(compared):
+    cell, _, waves = compared
+    arc = [timing for timing in output_pin(cell).all("timing") if timing.attributes["related_pin"] == "A" and "when" not in timing.attributes][0]
+    stated = {kind: liberty.lookup(arc.all(kind)[0], SLEW, LOAD, liberty.TIME) for kind in ("cell_rise", "cell_fall")}
+    time, half, simulated = waves["time"], VDD / 2, {}
+    for kind, rising, after in (("cell_rise", True, UP - 0.5e-9), ("cell_fall", False, DOWN - 0.5e-9)):
+        start = crossing(time, waves["a"], half, rising, after)
+        simulated[kind] = max(crossing(time, waves[copy], half, rising, after) - start for copy in ("first", "second"))
+
+    # a rise and a fall apart by more than the tolerance, so that exchanged edges cannot pass
+    assert abs(simulated["cell_rise"] - simulated["cell_fall"]) > 0.05 * max(simulated.values())
+    for kind in stated:
+        assert stated[kind] == close(simulated[kind], rel=0.05), (kind, stated, simulated)
+
+
+@pytest.mark.ngspice
+def test_maj3_internal_energy_of_the_typ_liberty_matches_a_second_simulation(compared):
+    cell, _, waves = compared
+    power = [group for group in output_pin(cell).all("internal_power") if group.attributes["related_pin"] == "A"][0]
+    stated = {kind: liberty.lookup(power.all(kind)[0], SLEW, LOAD, liberty.ENERGY) for kind in ("rise_power", "fall_power")}
+    full = SLEW / 0.6
+    rise_window, fall_window = (UP - full / 2, DOWN - full / 2), (DOWN - full / 2, END - 0.1e-9)
+    simulated = {"rise_power": 0.0, "fall_power": 0.0}
+    for copy in ("first", "second"):
+        # the supply charges the load on the output's rise, and that CV2 is not the cell's own
+        simulated["rise_power"] += (energy(waves["time"], waves[f"supply {copy}"], *rise_window) - LOAD * VDD ** 2) / 2
+        simulated["fall_power"] += energy(waves["time"], waves[f"supply {copy}"], *fall_window) / 2
+    assert simulated["fall_power"] > 2 * simulated["rise_power"] > 0
+    for kind in stated:
+        assert stated[kind] == close(simulated[kind], rel=0.05), (kind, stated, simulated)
+
+
+@pytest.mark.ngspice
+def test_maj3_leakage_of_the_typ_liberty_matches_a_second_simulation(compared):
+    cell, standing, _ = compared
+    stated = {group.attributes["when"]: float(group.attributes["value"]) * liberty.LEAKAGE for group in cell.all("leakage_power")}
+    assert stated["!A&B&!C"] == close(standing["first"], rel=0.05)
+    assert stated["!A&!B&C"] == close(standing["second"], rel=0.05)

@@ -1,0 +1,42 @@
+# Chain block
+
+The chain block is the routed design that proves our row cells work in a real place-and-route flow. It is signoff's [routed] block, so it must instantiate every row cell of the library as drawn, and its GDS must pass the kit's DRC and LVS.
+
+Today the block is built around MAJ3_X1. The serial input is shifted into three identical 8-stage lanes, and a MAJ3_X1 at each stage votes across the three lanes. A parallel-load register takes the eight voted bits while `load` is high and shifts them out on `dout` while `load` is low. The flip-flops are the kit's sg13g2_dfrbpq_1 until BSFF_X1 exists, and the load multiplexers are sg13g2_mux2_1. That is 48 cells before clock tree and buffering.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | clock, rising edge |
+| rst_n | input | asynchronous reset of every flop, active low |
+| din | input | serial data into the three lanes and into the first output stage |
+| load | input | high: the output register takes the voted bits; low: it shifts |
+| dout | output | last stage of the output register |
+
+The SDC (chain.sdc) sets a 10 ns clock with 2 ns input and output delays, which leaves wide margin at the slow corner.
+
+## Running it
+
+From the project root:
+
+    make -C block
+
+This calls run.sh, which checks that the views exist (lef/CELL.lef, build/gds/CELL.gds, cells/CELL.cdl, lib/iffy_typ.lib and lib/iffy_slow.lib), copies the ihp-sg13g2 platform of ORFS to a temporary folder under /tmp, adds our CDL to the copy and runs the ORFS flow with config.mk. The flow works in build/block/flow/ and its log is build/block/flow.log. The final database, GDS, netlist, SDC and SPEF are copied to build/block/6_final.*. The run takes about 2.5 minutes on 2 cores.
+
+The script stops with a non-zero exit when a view is missing, when any ORFS step fails, or when our own timing check fails.
+
+## Flow settings
+
+We keep the flow close to the platform defaults. The points worth knowing are:
+
+- Our LEF, GDS and Liberty (typ and slow) are added with ADDITIONAL_LEFS, ADDITIONAL_GDS and the per-corner ADDITIONAL_*_LIBS variables of the platform. Our cells are never put in DONT_USE.
+- dont_touch.tcl marks every instance of our row cells dont_touch before floorplanning, so the resizer can neither remove nor swap them. It fails if a row cell has no instance.
+- Only sg13g2_fill_1 and sg13g2_fill_2 are used as fillers, because the kit's decap cells break rule M1.b in the kit's DRC.
+- The die is 150 um square with a core of about 109 x 106 um, because the kit's power ring needs a core of at least 100 um and 20 um of margin.
+- Hold is repaired with a 50 ps margin at typ during CTS and global routing. Timing-driven global placement is off.
+- The flow's own `make lvs` is not used. signoff runs DRC and LVS on build/block/6_final.gds.
+
+## Timing
+
+sta.py runs OpenSTA on the routed netlist with the SPEF from the flow. The typ corner links the kit's sg13g2_stdcell_typ_1p20V_25C Liberty with our lib/iffy_typ.lib, and the slow corner links sg13g2_stdcell_slow_1p08V_125C with lib/iffy_slow.lib. Recovery and removal checks on rst_n are included. The worst setup and hold slack of each corner are written to reports/block_sta.md, and the script fails when any of them is negative, when a corner has no timed path, or when a driver is left without parasitics. It can be rerun alone on an existing build:
+
+    .venv/bin/python block/sta.py
