@@ -81,16 +81,21 @@ IHP_LAYER_NAMES = {
 
 
 def layer_map():
-    """Layers from ihp-gdsfactory where it is installed, else our own table."""
-    try:
-        from ihp.tech import LAYER
-    except ImportError:
+    """Layers from ihp-gdsfactory's layer map where it is installed, else our own table.
+
+    The map is read as text from the plugin's tech.py: importing the plugin pulls in gdsfactory
+    and sax, which takes seconds, for a table of numbers."""
+    import importlib.util
+
+    spec = importlib.util.find_spec("ihp")
+    if spec is None or not spec.submodule_search_locations:
         return dict(LAYERS)
-    found = {}
-    for name, number in LAYERS.items():
-        entry = getattr(LAYER, IHP_LAYER_NAMES[name], None)
-        found[name] = (int(entry[0]), int(entry[1])) if entry is not None else number
-    return found
+    source = Path(list(spec.submodule_search_locations)[0], "tech.py")
+    if not source.is_file():
+        return dict(LAYERS)
+    table = {name: (int(layer), int(datatype)) for name, layer, datatype in
+             re.findall(r"^\s+(\w+): Layer = \((\d+), (\d+)\)", source.read_text(), re.M)}
+    return {name: table.get(IHP_LAYER_NAMES[name], number) for name, number in LAYERS.items()}
 
 
 # Row cells

@@ -87,3 +87,14 @@ def test_too_narrow_device_fails():
     circuit = Circuit("NARROW", ["A"], ["Y"], devices, {"Y": "!A"}, [("MP", "MN")])
     with pytest.raises(Exception, match="narrow"):
         rowcell.draw(circuit)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss in signoff/pending (iffy-chain:generator:tg_flop): "
+                                       "the clock pass gates of a 20-transistor flop do not yet route")
+def test_transmission_gate_flop_routes():
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).parent / "cases"))
+    import tgff
+    drawing = rowcell.draw(tgff.circuit().check())
+    assert drawing.width % row().site == 0

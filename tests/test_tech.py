@@ -41,3 +41,7 @@ def test_corners():
     assert tech.corner("typ").process == "tt" and tech.corner("slow").vdd == pytest.approx(1.08)
     with pytest.raises(tech.KitError, match="fast"):
         tech.corner("fast")
+
+
+def test_layer_map_agrees_with_our_table():
+    assert tech.layer_map() == tech.LAYERS

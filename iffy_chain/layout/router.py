@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from .geometry import Rect
 
 M1, M2 = "Metal1", "Metal2"
+EDGE = "<edge>"
 COSTS = {"m1_along": 1.0, "m1_across": 2.5, "m2": 1.2, "via": 4.0, "contact": 1.0}
 
 
@@ -25,6 +26,7 @@ class Terminal:
     candidates: list  # grid nodes (column index, row index) where a contact may go
     key: tuple = ()
     placed: list = field(default_factory=list)
+    reach: int = None  # a gate contact's poly runs from its pad to this y, the edge of its own device
 
 
 @dataclass
@@ -32,19 +34,39 @@ class Shape:
     rect: Rect
     net: str
     wide: bool = False
+    fixed: bool = False
 
 
 class Board:
-    """Shapes placed so far, by layer, with the spacing each layer needs."""
+    """Shapes placed so far, by layer, with the spacing each layer needs, binned for quick look-up."""
+
+    BIN = 1000
 
     def __init__(self, rules):
         self.rules = rules
         self.layers = {name: [] for name in ("Metal1", "Metal2", "Via1", "Cont", "GatPoly")}
+        self.bins = {name: {} for name in self.layers}
         self.space = {"Metal1": rules["M1_b"], "Metal2": rules["M2_b"], "Via1": rules["V1_b"],
                       "Cont": rules["Cnt_b"], "GatPoly": rules["Gat_b"]}
+        self.reach = max(rules["M1_e"], *self.space.values())
+
+    def keys(self, rect, margin=0):
+        low_x, high_x = (rect.x0 - margin) // self.BIN, (rect.x1 + margin) // self.BIN
+        low_y, high_y = (rect.y0 - margin) // self.BIN, (rect.y1 + margin) // self.BIN
+        return [(x, y) for x in range(low_x, high_x + 1) for y in range(low_y, high_y + 1)]
+
+    def near(self, layer, rect):
+        seen, found = set(), []
+        bins = self.bins[layer]
+        for key in self.keys(rect, self.reach):
+            for shape in bins.get(key, ()):
+                if id(shape) not in seen:
+                    seen.add(id(shape))
+                    found.append(shape)
+        return found
 
     def clear(self, layer, rect, net):
-        for shape in self.layers[layer]:
+        for shape in self.near(layer, rect):
             gap = rect.distance(shape.rect)
             if shape.net != net:
                 if gap < (self.rules["M1_e"] if shape.wide else self.space[layer]):
@@ -56,18 +78,48 @@ class Board:
     def all_clear(self, shapes, net):
         return all(self.clear(layer, rect, net) for layer, rect in shapes)
 
+    def conflicts(self, shapes, net):
+        """(blocked, nets): blocked where a rail or the cell side is too near, else the nets in the way."""
+        found = set()
+        for layer, rect in shapes:
+            for shape in self.near(layer, rect):
+                gap = rect.distance(shape.rect)
+                if shape.net != net:
+                    if gap < (self.rules["M1_e"] if shape.wide else self.space[layer]):
+                        if shape.wide or shape.fixed or shape.net == EDGE:
+                            return True, found
+                        found.add(shape.net)
+                elif layer in ("Cont", "Via1") and 0 < gap < self.space[layer]:
+                    return True, found
+        return False, found
+
+    def fix(self, net):
+        """The net's shapes are never crossed from now on."""
+        for shapes in self.layers.values():
+            for shape in shapes:
+                if shape.net == net:
+                    shape.fixed = True
+
+    def remove(self, net):
+        """Every shape of a net but its rail and what is fixed."""
+        for layer in self.layers:
+            kept = [shape for shape in self.layers[layer] if shape.net != net or shape.wide or shape.fixed]
+            self.layers[layer] = []
+            self.bins[layer] = {}
+            for shape in kept:
+                self._insert(layer, shape)
+
+    def _insert(self, layer, shape):
+        self.layers[layer].append(shape)
+        for key in self.keys(shape.rect):
+            self.bins[layer].setdefault(key, []).append(shape)
+
     def add(self, layer, rect, net, wide=False):
-        self.layers[layer].append(Shape(rect, net, wide))
+        self._insert(layer, Shape(rect, net, wide))
 
     def add_all(self, shapes, net):
         for layer, rect in shapes:
             self.add(layer, rect, net)
-
-    def snapshot(self):
-        return {layer: list(shapes) for layer, shapes in self.layers.items()}
-
-    def restore(self, saved):
-        self.layers = {layer: list(shapes) for layer, shapes in saved.items()}
 
 
 class Grid:
@@ -97,7 +149,7 @@ class Grid:
                 (M1, Rect.centred(x, y, cut + 2 * rule["V1_c1"], cut + 2 * rule["V1_c"])),
                 (M2, Rect.centred(x, y, max(cut + 2 * rule["M2_c"], rule["M2_a"]), cut + 2 * rule["M2_c1"]))]
 
-    def contact(self, node, kind):
+    def contact(self, node, kind, reach=None):
         x, y = self.point(*node)
         rule = self.rules
         cut = rule["Cnt_a"]
@@ -105,6 +157,9 @@ class Grid:
         if kind == "gate":
             pad = cut + 2 * rule["Cnt_d"]
             shapes += [(M1, Rect.centred(x, y, cut + 2 * rule["M1_c1"], cut)), ("GatPoly", Rect.centred(x, y, pad, pad))]
+            if reach is not None:
+                half = rule["Gat_a"] // 2
+                shapes.append(("GatPoly", Rect(x - half, min(y, reach), x + half, max(y, reach))))
         else:
             shapes.append((M1, Rect.centred(x, y, cut, cut + 2 * rule["M1_c1"])))
         return shapes
@@ -116,6 +171,8 @@ class Router:
         self.wires = []  # (layer, Rect, net), for the drawing
         self.cuts = []  # (kind, node, net): contacts and vias
         self.nodes = {}  # net -> set of (layer, column, row) in its routed tree
+        self.sites = {}  # net -> its terminals, so that a ripped net starts again
+        self.history = {}  # grid node -> how often nets clashed there
 
     def moves(self, state):
         layer, column, row = state
@@ -143,41 +200,87 @@ class Router:
     def rail_row(self, net, row):
         return (row == -1 and net == "VSS") or (row == len(self.grid.ys) and net == "VDD")
 
-    def connect(self, net, terminals):
-        """Joins the terminals of one net into a tree; raises RouteError when one cannot be reached."""
+    def connect(self, net, terminals, weights=None):
+        """Joins the terminals of one net into a tree. With weights (net -> price), it may cross other
+        nets at that price, and the shapes then overlap until those nets are routed again. RouteError
+        where no way exists, or only one through the rails or past the cell's sides."""
         pending = list(terminals)
         tree = self.nodes.setdefault(net, set())
         if not tree:
             start = pending.pop(0)
             if start.kind == "rail":
                 tree.update((M1, column, row) for column, row in start.candidates)
-            else:
-                first = self.search(net, None, [start])
-                if first is None:
-                    raise RouteError(f"net {net}: no room for a contact on {start.key}")
+            elif self.search(net, None, [start], weights) is None:
+                raise RouteError(f"net {net}: no room for a contact on {start.key}")
         while pending:
-            found = self.search(net, tree, pending)
+            found = self.search(net, tree, pending, weights)
             if found is None:
                 raise RouteError(f"net {net}: cannot reach {', '.join(str(t.key) for t in pending)}")
             pending.remove(found)
 
-    def search(self, net, tree, targets):
-        """Cheapest path from the tree to a contact on any target; a lone target gets a contact only."""
+    def clashes(self):
+        """Nets whose shapes break the spacing to another net's; the places where they do grow dearer."""
+        found = set()
+        for layer, shapes in self.board.layers.items():
+            for shape in shapes:
+                if shape.wide or shape.fixed or shape.net == EDGE:
+                    continue
+                blocked, nets = self.board.conflicts([(layer, shape.rect)], shape.net)
+                if nets:
+                    found |= nets | {shape.net}
+                    self.mark(layer, shape.rect)
+        return found - {EDGE}
+
+    def mark(self, layer, rect):
+        area = rect.grow(self.board.space.get(layer, 0))
+        routing = layer if layer in (M1, M2) else M1
+        for column, x in enumerate(self.grid.xs):
+            if area.x0 <= x <= area.x1:
+                for row, y in enumerate(self.grid.ys):
+                    if area.y0 <= y <= area.y1:
+                        key = (routing, column, row)
+                        self.history[key] = self.history.get(key, 0.0) + 1.0
+
+    def rip(self, net):
+        self.board.remove(net)
+        self.wires = [wire for wire in self.wires if wire[2] != net]
+        self.cuts = [cut for cut in self.cuts if cut[2] != net]
+        self.nodes.pop(net, None)
+        for terminal in self.sites.get(net, []):
+            terminal.placed = []
+
+    def search(self, net, tree, targets, weights=None):
+        """Cheapest path from the tree to a contact on any target; a lone target (no tree) gets a contact only.
+        With weights, other nets may be crossed at their price."""
         board, grid = self.board, self.grid
+        soft = weights is not None
+
+        def price(shapes):
+            if not soft:
+                return 0.0 if board.all_clear(shapes, net) else None
+            blocked, nets = board.conflicts(shapes, net)
+            if blocked:
+                return None
+            return sum(weights.get(other, 1.0) for other in nets)
+
         goal = {}
         for terminal in targets:
             for node in terminal.candidates:
                 goal.setdefault(node, []).append(terminal)
-        queue, best, parent = [], {}, {}
-        count = 0
         if tree is None:
             terminal = targets[0]
+            options = []
             for node in sorted(terminal.candidates, key=lambda n: abs(n[1] - len(grid.ys) // 2)):
-                shapes = grid.contact(node, terminal.kind)
-                if board.all_clear(shapes, net):
-                    self.place_contact(net, terminal, node)
-                    return terminal
-            return None
+                extra = price(grid.contact(node, terminal.kind, terminal.reach))
+                if extra is not None:
+                    options.append((extra + self.history.get((M1, *node), 0.0), node))
+            if not options:
+                return None
+            node = min(options, key=lambda option: option[0])[1]
+            self.place_contact(net, terminal, node)
+            return terminal
+        queue, best, parent = [], {}, {}
+        count = 0
         for state in sorted(tree):
             best[state] = 0.0
             heapq.heappush(queue, (0.0, count, state))
@@ -193,9 +296,11 @@ class Router:
             layer, column, row = state
             if layer == M1 and (column, row) in goal:
                 for terminal in goal[(column, row)]:
-                    if board.all_clear(grid.contact((column, row), terminal.kind), net):
+                    extra = price(grid.contact((column, row), terminal.kind, terminal.reach))
+                    if extra is not None:
+                        extra += self.history.get(state, 0.0) if soft else 0.0
                         done = ("done", id(terminal), (column, row))
-                        total = cost + COSTS["contact"]
+                        total = cost + COSTS["contact"] + extra
                         if total < best.get(done, float("inf")):
                             best[done], parent[done] = total, (state, "contact", terminal)
                             heapq.heappush(queue, (total, count, done))
@@ -205,10 +310,13 @@ class Router:
                     continue
                 if following in tree:
                     continue
-                total = cost + weight
-                if total >= best.get(following, float("inf")):
+                if cost + weight >= best.get(following, float("inf")):
                     continue
-                if not board.all_clear(self.step_shapes(state, following, kind), net):
+                extra = price(self.step_shapes(state, following, kind))
+                if extra is None:
+                    continue
+                total = cost + weight + extra + (self.history.get(following, 0.0) if soft else 0.0)
+                if total >= best.get(following, float("inf")):
                     continue
                 best[following], parent[following] = total, (state, kind, None)
                 heapq.heappush(queue, (total, count, following))
@@ -235,7 +343,7 @@ class Router:
         return terminal
 
     def place_contact(self, net, terminal, node):
-        shapes = self.grid.contact(node, terminal.kind)
+        shapes = self.grid.contact(node, terminal.kind, terminal.reach)
         self.board.add_all(shapes, net)
         self.cuts.append((terminal.kind, node, net))
         terminal.placed.append(node)

@@ -5,10 +5,11 @@ from dataclasses import dataclass, field
 from .. import tech
 from .geometry import Rect
 from .placement import RAILS, place
-from .router import M1, M2, Board, Grid, RouteError, Router, Terminal
+from .router import EDGE, M1, M2, Board, Grid, RouteError, Router, Terminal
 from .rules import row as row_rules
 
-ATTEMPTS = 24
+ROUNDS = 40
+PRESENT, GROWTH = 0.5, 1.4  # price of crossing another net, and its growth each round
 
 
 @dataclass
@@ -40,21 +41,27 @@ def terminals(circuit, placement, grid, rules):
         found.setdefault(diffusion.net, []).append(
             Terminal(diffusion.net, "diffusion", [(column, row) for row in rows], (diffusion.strip, diffusion.slot)))
     for column in placement.columns:
-        parts = [("pn", column.pmos.gate)] if column.pmos and column.nmos and not column.split else \
-            [(part, device.gate) for part, device in (("p", column.pmos), ("n", column.nmos)) if device]
-        if column.split:
-            raise RouteError(f"{circuit.name}: split gate columns are not drawn yet (slot {column.slot})")
-        for part, net in parts:
+        x = placement.x(column.slot)
+        if column.pmos and column.nmos and not column.split:
+            parts = [("pn", column.pmos.gate, None)]
+        else:
+            # a lone or split gate: its poly runs from its own device to its contact
+            parts = [(part, device.gate, edge) for part, device, edge in (
+                ("p", column.pmos, column.pmos and rules.p_top - round(column.pmos.width * 1000)),
+                ("n", column.nmos, column.nmos and rules.n_bottom + round(column.nmos.width * 1000))) if device]
+        for part, net, reach in parts:
             rows = []
             for index, y in enumerate(grid.ys):
-                x = placement.x(column.slot)
                 cut = Rect.centred(x, y, rules.rule["Cnt_a"], rules.rule["Cnt_a"])
                 pad = cut.grow(rules.rule["Cnt_d"])
+                if reach is not None and ((part == "p") != (y < reach)):
+                    continue
                 if all(cut.distance(rect) >= rules.rule["Cnt_e"] and pad.distance(rect) >= rules.rule["Gat_d"] for rect in activ):
                     rows.append(index)
             if not rows:
                 raise RouteError(f"{circuit.name}: no room for a gate contact in slot {column.slot}")
-            found.setdefault(net, []).append(Terminal(net, "gate", [(column.slot, row) for row in rows], ("gate", column.slot, part)))
+            found.setdefault(net, []).append(
+                Terminal(net, "gate", [(column.slot, row) for row in rows], ("gate", column.slot, part), reach=reach))
     for net, row in (("VSS", -1), ("VDD", len(grid.ys))):
         found.setdefault(net, []).insert(0, Terminal(net, "rail", [(column, row) for column in range(len(grid.xs))], ("rail", net)))
     return found
@@ -81,36 +88,47 @@ def draw(circuit):
             board.add(M1, Rect(0, y - rules.rail // 2, width, y + rules.rail // 2), "VSS" if y == 0 else "VDD", wide=True)
         # keep signal metal half a spacing inside the cell's sides
         for layer, space in ((M1, rule["M1_b"]), (M2, rule["M2_b"])):
-            board.add(layer, Rect(-space // 2 - space, 0, -space // 2, height), "<edge>")
-            board.add(layer, Rect(width + space // 2, 0, width + space // 2 + space, height), "<edge>")
+            board.add(layer, Rect(-space // 2 - space, 0, -space // 2, height), EDGE)
+            board.add(layer, Rect(width + space // 2, 0, width + space // 2 + space, height), EDGE)
         return board
 
-    nets = terminals(circuit, placement, grid, rules)
-    order = order_nets(nets, circuit)
-    for attempt in range(ATTEMPTS):
-        board = fresh_board()
-        router = Router(grid, board)
-        sites = terminals(circuit, placement, grid, rules)
-        failed = None
-        for net in order:
-            try:
-                router.connect(net, sites[net])
-            except RouteError as error:
-                failed = (net, error)
-                break
-        if failed is None:
-            break
-        net = failed[0]
-        order.remove(net)
-        order.insert(2 if net not in RAILS else 0, net)
-    else:
-        raise RouteError(f"{circuit.name}: routing failed after {ATTEMPTS} orders; last: {failed[1]}")
+    sites = terminals(circuit, placement, grid, rules)
+    router = Router(grid, fresh_board())
+    router.sites = sites
+    negotiate(router, sites, order_nets(sites, circuit), circuit)
 
     fill_contacts(router, sites, rules)
     fill_notches(router, rules, circuit)
     fix_areas(router, rules, circuit)
     fill_notches(router, rules, circuit)
     return render(circuit, placement, router, grid, rules, width, height)
+
+
+def negotiate(router, sites, order, circuit):
+    """Routes every net, letting nets overlap at a price that grows with each round for the nets that
+    keep clashing, until no two nets clash."""
+    history, present = {}, PRESENT
+
+    # supplies first and for good: a short strap from each diffusion to its rail
+    for net in order:
+        if net in RAILS:
+            router.connect(net, sites[net])
+            router.board.fix(net)
+    routed = [net for net in order if net not in RAILS]
+    for round_ in range(ROUNDS):
+        for net in routed:
+            router.rip(net)
+        for net in routed:
+            weights = {other: present * (1 + history.get(other, 0)) for other in sites}
+            router.connect(net, sites[net], weights)
+        clashing = router.clashes()
+        if not clashing:
+            return round_ + 1
+        for net in clashing:
+            history[net] = history.get(net, 0) + 1
+        present *= GROWTH
+        routed = sorted(routed, key=lambda net: (net not in RAILS, net not in clashing, -history.get(net, 0), order.index(net)))
+    raise RouteError(f"{circuit.name}: nets still clash after {ROUNDS} rounds: {', '.join(sorted(clashing))}")
 
 
 def fill_contacts(router, sites, rules):
@@ -252,20 +270,21 @@ def render(circuit, placement, router, grid, rules, width, height):
         drawing.add("Activ", rect)
     for column in placement.columns:
         x = placement.x(column.slot)
-        low = rules.n_bottom - rule["Gat_c"] if column.nmos else None
-        high = rules.p_top + rule["Gat_c"] if column.pmos else None
-        contacts = [grid.point(*node)[1] for kind, node, _ in router.cuts if kind == "gate" and node[0] == column.slot]
-        if low is None:
-            low = min(contacts) - rule["Cnt_a"] // 2 - rule["Cnt_d"]
-        if high is None:
-            high = max(contacts) + rule["Cnt_a"] // 2 + rule["Cnt_d"]
-        gate = (column.pmos or column.nmos).gate
-        drawing.add("GatPoly", Rect(x - rule["Gat_a"] // 2, low, x + rule["Gat_a"] // 2, high), gate)
+        half = rule["Gat_a"] // 2
+        pads = sorted(grid.point(*node)[1] for kind, node, _ in router.cuts if kind == "gate" and node[0] == column.slot)
+        reach = rule["Cnt_a"] // 2 + rule["Cnt_d"]
+        if column.pmos and column.nmos and not column.split:
+            drawing.add("GatPoly", Rect(x - half, rules.n_bottom - rule["Gat_c"], x + half, rules.p_top + rule["Gat_c"]), column.pmos.gate)
+            continue
+        if column.pmos:
+            drawing.add("GatPoly", Rect(x - half, pads[-1] - reach, x + half, rules.p_top + rule["Gat_c"]), column.pmos.gate)
+        if column.nmos:
+            drawing.add("GatPoly", Rect(x - half, rules.n_bottom - rule["Gat_c"], x + half, pads[0] + reach), column.nmos.gate)
 
     # routed shapes
     for layer, shapes in router.board.layers.items():
         for shape in shapes:
-            if shape.net == "<edge>" or (layer == M1 and shape.wide):
+            if shape.net == EDGE or (layer == M1 and shape.wide):
                 continue
             drawing.add(layer, shape.rect, shape.net)
 
@@ -284,8 +303,8 @@ def render(circuit, placement, router, grid, rules, width, height):
         anchor = max(rects, key=lambda r: r.area)
         drawing.labels[port] = ((anchor.x0 + anchor.x1) // 2, (anchor.y0 + anchor.y1) // 2)
     drawing.obstructions[M1] = [shape.rect for shape in router.board.layers[M1]
-                                if shape.net not in circuit.ports and shape.net != "<edge>" and not shape.wide]
-    drawing.obstructions[M2] = [shape.rect for shape in router.board.layers[M2] if shape.net != "<edge>"]
+                                if shape.net not in circuit.ports and shape.net != EDGE and not shape.wide]
+    drawing.obstructions[M2] = [shape.rect for shape in router.board.layers[M2] if shape.net != EDGE]
     return drawing
 
 

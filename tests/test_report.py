@@ -1,0 +1,40 @@
+import pytest
+
+from iffy_chain import report
+from iffy_chain.views import liberty
+
+
+def test_worst_picks_the_largest_in_either_order():
+    assert report.worst([("A to Y", 1.0), ("B to Y", 2.0)]) == ("B to Y", 2.0)
+    assert report.worst([("B to Y", 2.0), ("A to Y", 1.0)]) == ("B to Y", 2.0)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(report.ReportError):
+        report.worst([])
+
+
+def test_missing_cell_fails():
+    library = liberty.read("lib/iffy_typ.lib")
+    with pytest.raises(report.ReportError, match="NOPE_X1"):
+        report.cell_figures(library, "NOPE_X1")
+
+
+def test_garbled_library_fails(tmp_path):
+    path = tmp_path / "iffy_typ.lib"
+    path.write_text("library (broken) { cell (MAJ3_X1) { area : 1; ")
+    with pytest.raises(liberty.LibertyError, match="braces do not balance"):
+        report.text(tmp_path, ["MAJ3_X1"], "test")
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="not found"):
+        report.text(tmp_path, ["MAJ3_X1"], "test")
+
+
+def test_maj3_figures_are_plausible():
+    figures = report.cell_figures(liberty.read("lib/iffy_typ.lib"), "MAJ3_X1")
+    slow = report.cell_figures(liberty.read("lib/iffy_slow.lib"), "MAJ3_X1")
+    assert figures["area"] == pytest.approx(3.84 * 3.78, abs=0.01)
+    assert 20e-12 < figures["rise"][1] < 500e-12 and 20e-12 < figures["fall"][1] < 500e-12
+    assert slow["rise"][1] > figures["rise"][1] and slow["fall"][1] > figures["fall"][1]
