@@ -76,8 +76,10 @@ def test_plan_without_every_device_fails():
 
 def test_forced_break_costs_a_slot():
     circuit = get("MAJ3_X1")
+    columns = [entry for entry in circuit.plan if entry]
+    circuit.plan = columns
     plain = place(circuit)
-    circuit.plan = circuit.plan[:3] + [None] + circuit.plan[3:]
+    circuit.plan = columns[:3] + [None] + columns[3:]
     broken = place(circuit)
     assert broken.slots == plain.slots + 2
 

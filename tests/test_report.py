@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from iffy_chain import report
@@ -35,6 +37,7 @@ def test_missing_library_fails(tmp_path):
 def test_maj3_figures_are_plausible():
     figures = report.cell_figures(liberty.read("lib/iffy_typ.lib"), "MAJ3_X1")
     slow = report.cell_figures(liberty.read("lib/iffy_slow.lib"), "MAJ3_X1")
-    assert figures["area"] == pytest.approx(3.84 * 3.78, abs=0.01)
+    size = re.search(r"SIZE (\S+) BY (\S+)", open("lef/MAJ3_X1.lef").read())
+    assert figures["area"] == pytest.approx(float(size[1]) * float(size[2]), abs=0.01)
     assert 20e-12 < figures["rise"][1] < 500e-12 and 20e-12 < figures["fall"][1] < 500e-12
     assert slow["rise"][1] > figures["rise"][1] and slow["fall"][1] > figures["fall"][1]

@@ -24,7 +24,8 @@ def circuit():
         Device("MP5", "pmos", "Y", "YN", "VDD", P_OUT),
         Device("MN5", "nmos", "Y", "YN", "VSS", N_OUT),
     ]
-    plan = [("MP0", "MN0"), ("MP1", "MN1"), ("MP2", "MN2"), ("MP3", "MN3"), ("MP4", "MN4"), ("MP5", "MN5")]
+    # The break beside C leaves room for C's pin and its via; without it C is boxed in by A, B and YN.
+    plan = [("MP0", "MN0"), ("MP1", "MN1"), None, ("MP2", "MN2"), ("MP3", "MN3"), ("MP4", "MN4"), ("MP5", "MN5")]
     return Circuit(
         name="MAJ3_X1",
         inputs=["A", "B", "C"],

@@ -12,6 +12,7 @@ from .geometry import Rect
 
 M1, M2 = "Metal1", "Metal2"
 EDGE = "<edge>"
+ACCESS_REACH = 145  # Metal2 kept clear above and below a pin's via spot, so that the block's router can leave it
 COSTS = {"m1_along": 1.0, "m1_across": 2.5, "m2": 1.2, "via": 4.0, "contact": 1.0}
 
 
@@ -35,6 +36,7 @@ class Shape:
     net: str
     wide: bool = False
     fixed: bool = False
+    virtual: bool = False  # room kept free for the block's router; never drawn
 
 
 class Board:
@@ -76,12 +78,12 @@ class Board:
         return True
 
     def all_clear(self, shapes, net):
-        return all(self.clear(layer, rect, net) for layer, rect in shapes)
+        return all(self.clear(layer, rect, net) for layer, rect, *_ in shapes)
 
     def conflicts(self, shapes, net):
         """(blocked, nets): blocked where a rail or the cell side is too near, else the nets in the way."""
         found = set()
-        for layer, rect in shapes:
+        for layer, rect, *_ in shapes:
             for shape in self.near(layer, rect):
                 gap = rect.distance(shape.rect)
                 if shape.net != net:
@@ -114,12 +116,12 @@ class Board:
         for key in self.keys(shape.rect):
             self.bins[layer].setdefault(key, []).append(shape)
 
-    def add(self, layer, rect, net, wide=False):
-        self._insert(layer, Shape(rect, net, wide))
+    def add(self, layer, rect, net, wide=False, virtual=False):
+        self._insert(layer, Shape(rect, net, wide, virtual=virtual))
 
     def add_all(self, shapes, net):
-        for layer, rect in shapes:
-            self.add(layer, rect, net)
+        for layer, rect, *virtual in shapes:
+            self.add(layer, rect, net, virtual=bool(virtual and virtual[0]))
 
 
 class Grid:
@@ -160,6 +162,12 @@ class Grid:
             if reach is not None:
                 half = rule["Gat_a"] // 2
                 shapes.append(("GatPoly", Rect(x - half, min(y, reach), x + half, max(y, reach))))
+        elif kind == "access":
+            via = rule["V1_a"]
+            landing = max(via + 2 * rule["M2_c"], rule["M2_a"])
+            shapes = [(M1, Rect.centred(x, y, via + 2 * rule["V1_c1"], via + 2 * rule["V1_c"])),
+                      ("Via1", Rect.centred(x, y, via, via), True),
+                      (M2, Rect(x - landing // 2, y - ACCESS_REACH, x + landing // 2, y + ACCESS_REACH), True)]
         else:
             shapes.append((M1, Rect.centred(x, y, cut, cut + 2 * rule["M1_c1"])))
         return shapes
@@ -345,7 +353,8 @@ class Router:
     def place_contact(self, net, terminal, node):
         shapes = self.grid.contact(node, terminal.kind, terminal.reach)
         self.board.add_all(shapes, net)
-        self.cuts.append((terminal.kind, node, net))
+        if terminal.kind != "access":
+            self.cuts.append((terminal.kind, node, net))
         terminal.placed.append(node)
         self.nodes.setdefault(net, set()).add((M1, *node))
 

@@ -1,5 +1,6 @@
 """Row cell generator: PMOS over NMOS in one row, routed on Metal1 and Metal2."""
 
+import random
 from dataclasses import dataclass, field
 
 from .. import tech
@@ -8,6 +9,7 @@ from .placement import RAILS, place
 from .router import EDGE, M1, M2, Board, Grid, RouteError, Router, Terminal
 from .rules import row as row_rules
 
+ORDERS = 40
 ROUNDS = 40
 PRESENT, GROWTH = 0.5, 1.4  # price of crossing another net, and its growth each round
 
@@ -79,7 +81,7 @@ def draw(circuit):
     placement = place(circuit)
     width, height = placement.width, rules.height
     xs = [placement.x(slot) for slot in range(placement.slots)]
-    ys = [rules.row_first + index * rules.row_step for index in range(rules.row_count)]
+    ys = list(rules.rows)
     grid = Grid(xs, ys, rule, 0, height)
 
     def fresh_board():
@@ -92,16 +94,46 @@ def draw(circuit):
             board.add(layer, Rect(width + space // 2, 0, width + space // 2 + space, height), EDGE)
         return board
 
-    sites = terminals(circuit, placement, grid, rules)
-    router = Router(grid, fresh_board())
-    router.sites = sites
-    negotiate(router, sites, order_nets(sites, circuit), circuit)
+    # first every net in turn with no crossing, in a few orders; then by negotiation
+    order, failures = order_nets(terminals(circuit, placement, grid, rules), circuit), {}
+    for attempt in range(ORDERS + 1):
+        sites = terminals(circuit, placement, grid, rules)
+        router = Router(grid, fresh_board())
+        router.sites = sites
+        if attempt == ORDERS:
+            negotiate(router, sites, order, circuit)
+            for port in (*circuit.inputs, *circuit.outputs):
+                if not reserve_access(router, port):
+                    raise RouteError(f"{circuit.name}: pin {port} has no spot for a Via1 from above")
+            break
+        failed = in_turn(router, sites, order, circuit)
+        if failed is None:
+            break
+        # a net that failed goes earlier, the more often it failed; ties in a shuffled order with a fixed seed
+        failures[failed] = failures.get(failed, 0) + 1
+        shuffled = order_nets(sites, circuit)
+        random.Random(attempt).shuffle(shuffled)
+        order = sorted(shuffled, key=lambda net: (net not in RAILS, -failures.get(net, 0)))
 
     fill_contacts(router, sites, rules)
     fill_notches(router, rules, circuit)
     fix_areas(router, rules, circuit)
     fill_notches(router, rules, circuit)
     return render(circuit, placement, router, grid, rules, width, height)
+
+
+def in_turn(router, sites, order, circuit):
+    """Routes the nets one by one, none crossing another, then a via spot on every pin; returns the
+    first net that fails."""
+    for net in order:
+        try:
+            router.connect(net, sites[net])
+        except RouteError:
+            return net
+    for port in (*circuit.inputs, *circuit.outputs):
+        if not reserve_access(router, port):
+            return port
+    return None
 
 
 def negotiate(router, sites, order, circuit):
@@ -129,6 +161,35 @@ def negotiate(router, sites, order, circuit):
         present *= GROWTH
         routed = sorted(routed, key=lambda net: (net not in RAILS, net not in clashing, -history.get(net, 0), order.index(net)))
     raise RouteError(f"{circuit.name}: nets still clash after {ROUNDS} rounds: {', '.join(sorted(clashing))}")
+
+
+def reserve_access(router, port, spots_wanted=1):
+    """Spots on a pin where the block's router can drop a Via1: a landing pad on Metal1, and
+    the via and its Metal2 landing kept free of other nets. False where there is none."""
+    board, grid = router.board, router.grid
+    spots = []
+    for layer, column, row in sorted(router.nodes.get(port, ())):
+        if layer != M1 or not 0 <= row < len(grid.ys):
+            continue
+        shapes = grid.contact((column, row), "access")
+        turned = (M1, Rect.centred(*grid.point(column, row), shapes[0][1].height, shapes[0][1].width))
+        for pad in (shapes[0], turned):
+            if board.all_clear([pad, *shapes[1:]], port):
+                spots.append((min(column, len(grid.xs) - 1 - column), -abs(row - len(grid.ys) // 2), column, row, [pad, *shapes[1:]]))
+                break
+    taken = []
+    for *_, shapes in sorted(spots):
+        if len(taken) == spots_wanted:
+            break
+        if board.all_clear(shapes, port):
+            board.add_all(shapes, port)
+            taken.append(shapes)
+    if taken:
+        return True
+
+    # none on the pin as routed: grow the pin to the nearest free spot
+    every = [(column, row) for column in range(len(grid.xs)) for row in range(len(grid.ys))]
+    return router.search(port, router.nodes[port], [Terminal(port, "access", every, ("access", port))]) is not None
 
 
 def fill_contacts(router, sites, rules):
@@ -167,7 +228,7 @@ def merged(rects):
 
 
 def net_shapes(router, net, layer):
-    return [shape.rect for shape in router.board.layers[layer] if shape.net == net]
+    return [shape.rect for shape in router.board.layers[layer] if shape.net == net and not shape.virtual]
 
 
 def fix_areas(router, rules, circuit):
@@ -284,7 +345,7 @@ def render(circuit, placement, router, grid, rules, width, height):
     # routed shapes
     for layer, shapes in router.board.layers.items():
         for shape in shapes:
-            if shape.net == EDGE or (layer == M1 and shape.wide):
+            if shape.net == EDGE or shape.virtual or (layer == M1 and shape.wide):
                 continue
             drawing.add(layer, shape.rect, shape.net)
 
@@ -302,9 +363,9 @@ def render(circuit, placement, router, grid, rules, width, height):
         drawing.pins[port] = rects
         anchor = max(rects, key=lambda r: r.area)
         drawing.labels[port] = ((anchor.x0 + anchor.x1) // 2, (anchor.y0 + anchor.y1) // 2)
-    drawing.obstructions[M1] = [shape.rect for shape in router.board.layers[M1]
-                                if shape.net not in circuit.ports and shape.net != EDGE and not shape.wide]
-    drawing.obstructions[M2] = [shape.rect for shape in router.board.layers[M2] if shape.net != EDGE]
+    drawing.obstructions[M1] = [shape.rect for shape in router.board.layers[M1] if shape.net not in circuit.ports
+                                and shape.net != EDGE and not shape.wide and not shape.virtual]
+    drawing.obstructions[M2] = [shape.rect for shape in router.board.layers[M2] if shape.net != EDGE and not shape.virtual]
     return drawing
 
 

@@ -35,9 +35,7 @@ class Row:
     tap_half: int
     n_bottom: int
     p_top: int
-    row_first: int
-    row_step: int
-    row_count: int
+    rows: tuple  # routing rows, bottom to top
 
     def area(self, layer):
         return {"Metal1": self.rule["M1_d"] * 1000, "Metal2": self.rule["M2_d"] * 1000}[layer]
@@ -73,7 +71,8 @@ def row():
             break
     else:
         raise tech.KitError(f"no routing row step divides {span} nm")
+    rows = [first + index * step for index in range(count + 1)]
     if first - rule["M1_a"] // 2 - rail // 2 < rule["M1_e"]:
         raise tech.KitError("first routing row is too close to the rail")
-    return Row(rule, height, site, rail, slot, end_extension, shared_extension, tap_half,
-               n_bottom, p_top, first, step, span // step + 1)
+    return Row(rule, height, site, rail, slot, end_extension, shared_extension, tap_half, n_bottom, p_top,
+               tuple(rows))

@@ -8,7 +8,7 @@ The first cell is MAJ3_X1, the three-input majority gate that the voters and the
 
 | Cell | Function | Pins | Size (um) | State |
 |---|---|---|---|---|
-| MAJ3_X1 | Y = AB + BC + CA | A, B, C, Y, VDD, VSS | 3.84 x 3.78 | built |
+| MAJ3_X1 | Y = AB + BC + CA | A, B, C, Y, VDD, VSS | 4.32 x 3.78 | built |
 | BSFF_X1, SYNCGEN_X1, XSEUFF2_X1, XSEUFF1_X1 | scan flip-flops and the pulse generator | | | pending |
 | LVDS_TX, LVDS_RX, RTERM100, ROTAP_X1 | pad blocks and test cells | | | pending |
 
