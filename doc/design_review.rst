@@ -143,7 +143,9 @@ row in signoff/pending.
        complements are made next to each latch, each cell has a width budget,
        and pin access is shown by routing every cell in the chain block.
      - signoff's routed check of the chain block, which holds MAJ3_X1 today.
-       pending: the flops in the block.
+       The row-cell generator keeps one Via1 spot on every signal pin with
+       its Metal2 landing free of in-cell Metal2, and fails the cell where it
+       cannot. pending: the flops in the block.
    * - DR-11
      - medium
      - A minimum output stage on SYNCGEN_X1 driving eight XSEUFF2_X1 loads (65

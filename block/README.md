@@ -20,7 +20,7 @@ From the project root:
 
     make -C block
 
-This calls run.sh, which checks that the views exist (lef/CELL.lef, build/gds/CELL.gds, cells/CELL.cdl, lib/iffy_typ.lib and lib/iffy_slow.lib), copies the ihp-sg13g2 platform of ORFS to a temporary folder under /tmp, adds our CDL to the copy and runs the ORFS flow with config.mk. The flow works in build/block/flow/ and its log is build/block/flow.log. The final database, GDS, netlist, SDC and SPEF are copied to build/block/6_final.*. The run takes about 2.5 minutes on 2 cores.
+This calls run.sh, which checks that the views exist (lef/CELL.lef, build/gds/CELL.gds, cells/CELL.cdl, lib/iffy_typ.lib and lib/iffy_slow.lib), copies the ihp-sg13g2 platform of ORFS to a temporary folder under /tmp, adds our CDL to the copy and runs the ORFS flow with config.mk. The flow works in build/block/flow/ and its log is build/block/flow.log. The final database, GDS, netlist, SDC and SPEF are copied to build/block/6_final.*. The run took 3 minutes on this machine when held to 2 cores with taskset.
 
 The script stops with a non-zero exit when a view is missing, when any ORFS step fails, or when our own timing check fails.
 
@@ -29,7 +29,7 @@ The script stops with a non-zero exit when a view is missing, when any ORFS step
 We keep the flow close to the platform defaults. The points worth knowing are:
 
 - Our LEF, GDS and Liberty (typ and slow) are added with ADDITIONAL_LEFS, ADDITIONAL_GDS and the per-corner ADDITIONAL_*_LIBS variables of the platform. Our cells are never put in DONT_USE.
-- dont_touch.tcl marks every instance of our row cells dont_touch before floorplanning, so the resizer can neither remove nor swap them. It fails if a row cell has no instance.
+- dont_touch.tcl marks every instance of our row cells dont_touch before floorplanning, so the resizer can neither remove nor swap them. It fails if a row cell has no instance. Because global_connect skips dont_touch instances, the script joins every VDD and VSS pin to its supply net first; without that the cells' supplies float in the database and signoff's LVS of the block fails.
 - Only sg13g2_fill_1 and sg13g2_fill_2 are used as fillers, because the kit's decap cells break rule M1.b in the kit's DRC.
 - The die is 150 um square with a core of about 109 x 106 um, because the kit's power ring needs a core of at least 100 um and 20 um of margin.
 - Hold is repaired with a 50 ps margin at typ during CTS and global routing. Timing-driven global placement is off.
