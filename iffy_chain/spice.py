@@ -106,7 +106,7 @@ def workers():
         if not given.isdigit() or int(given) < 1:
             raise SpiceError(f"IFFY_CHAIN_JOBS is {given!r}; give a whole number of parallel runs")
         return int(given)
-    return os.cpu_count() or 1
+    return len(os.sched_getaffinity(0)) or 1
 
 
 def run_all(decks, root=None, jobs=None):
