@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 CELLS ?= MAJ3_X1
 CONFIG = signoff/iffy.toml
 
-PYTHON312 ?= $(shell command -v python3.12 || echo /root/.pyenv/versions/3.12.1/bin/python)
+PYTHON312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
 PACKAGES = 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf pytest
 
 .PHONY: all setup cells views block signoff test clean
@@ -13,6 +13,7 @@ all: cells block signoff
 
 # Python 3.12 venv. ihp-gdsfactory goes in with --no-deps because it requires gdsfactoryplus, which we do not use.
 setup:
+	$(PYTHON312) -c 'import sys; assert sys.version_info[:2] == (3, 12), sys.version'
 	rm -rf .venv
 	$(PYTHON312) -m venv .venv
 	.venv/bin/python -m pip install -q uv

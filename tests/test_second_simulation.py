@@ -15,13 +15,13 @@ VDD = 1.2
 UP, DOWN, END = 1e-9, 4e-9, 7e-9
 
 
-def run_bench(folder):
+def run_bench(folder, netlist=None):
     """Both side states of A at once, each copy on its own supply and load; the operating point and the waves.
 
     The side input at 1 has a source of its own, so that the charge that couples into its gate stays out of the
     supply's energy, while the leakage at the operating point counts both."""
     models = tech.kit_path("libs.tech", "ngspice", "models")
-    cell = re.sub(r"(?m)^M", "XM", (ROOT / "cells" / "MAJ3_X1.cdl").read_text())
+    cell = re.sub(r"(?m)^M", "XM", (netlist or ROOT / "cells" / "MAJ3_X1.cdl").read_text())
     (folder / "maj3.spice").write_text(cell)
     full = SLEW / 0.6  # a straight ramp whose 20% to 80% takes SLEW
     ramp = (f"pwl(0 0 {UP - full / 2:.6g} 0 {UP + full / 2:.6g} {VDD} {DOWN - full / 2:.6g} {VDD} "
@@ -141,3 +141,33 @@ def test_maj3_leakage_of_the_typ_liberty_matches_a_second_simulation(compared):
     stated = {group.attributes["when"]: float(group.attributes["value"]) * liberty.LEAKAGE for group in cell.all("leakage_power")}
     assert stated["!A&B&!C"] == close(standing["first"], rel=0.05)
     assert stated["!A&!B&C"] == close(standing["second"], rel=0.05)
+
+
+def extracted_netlist():
+    """build/extracted/MAJ3_X1.spice as signoff extract writes it; drawn and extracted here when a build has not."""
+    netlist = ROOT / "build" / "extracted" / "MAJ3_X1.spice"
+    if not netlist.is_file():
+        from iffy_chain import circuits
+        from iffy_chain.layout import rowcell
+        rowcell.write_gds(rowcell.draw(circuits.get("MAJ3_X1")), ROOT / "build" / "gds" / "MAJ3_X1.gds")
+        done = subprocess.run(["signoff", "extract", "signoff/iffy.toml", "MAJ3_X1"], cwd=ROOT, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+    assert netlist.is_file()
+    return netlist
+
+
+@pytest.mark.ngspice
+def test_committed_typ_delay_matches_a_second_simulation_of_the_extracted_netlist(tmp_path):
+    """The committed lib/iffy_typ.lib, A to Y at the slowest side state, against our own bench on the extracted cell."""
+    cell = [group for group in liberty.read(ROOT / "lib" / "iffy_typ.lib").all("cell") if group.names == ["MAJ3_X1"]][0]
+    arc = [timing for timing in output_pin(cell).all("timing")
+           if timing.attributes["related_pin"] == "A" and "when" not in timing.attributes][0]
+    stated = {kind: liberty.lookup(arc.all(kind)[0], SLEW, LOAD, liberty.TIME) for kind in ("cell_rise", "cell_fall")}
+    _, waves = run_bench(tmp_path, extracted_netlist())
+    time, half, simulated = waves["time"], VDD / 2, {}
+    for kind, rising, after in (("cell_rise", True, UP - 0.5e-9), ("cell_fall", False, DOWN - 0.5e-9)):
+        start = crossing(time, waves["a"], half, rising, after)
+        simulated[kind] = max(crossing(time, waves[copy], half, rising, after) - start for copy in ("first", "second"))
+    assert abs(simulated["cell_rise"] - simulated["cell_fall"]) > 0.05 * max(simulated.values())
+    for kind in stated:
+        assert stated[kind] == close(simulated[kind], rel=0.05), (kind, stated, simulated)
