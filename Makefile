@@ -4,7 +4,9 @@ PYTHON ?= .venv/bin/python
 CELLS ?= MAJ3_X1
 CONFIG = signoff/iffy.toml
 
-PYTHON312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
+# pyenv's shims need a pyenv home, so its 3.12 is taken from the folder that the pyenv command lives in
+PYENV_VERSIONS = $(abspath $(dir $(realpath $(shell command -v pyenv)))/../versions)
+PYTHON312 ?= $(firstword $(wildcard $(PYENV_VERSIONS)/3.12*/bin/python3.12) $(shell command -v python3.12))
 PACKAGES = 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf pytest
 
 .PHONY: all setup cells views block signoff test clean

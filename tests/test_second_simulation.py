@@ -87,6 +87,15 @@ def crossing(time, volts, level, rising, after):
     raise AssertionError("no crossing")
 
 
+def delays(waves):
+    """A to Y rise and fall at 50%, the slower of the two side states."""
+    time, half, found = waves["time"], VDD / 2, {}
+    for kind, rising, after in (("cell_rise", True, UP - 0.5e-9), ("cell_fall", False, DOWN - 0.5e-9)):
+        start = crossing(time, waves["a"], half, rising, after)
+        found[kind] = max(crossing(time, waves[copy], half, rising, after) - start for copy in ("first", "second"))
+    return found
+
+
 @pytest.fixture(scope="module")
 def compared(tmp_path_factory):
     """(the written typ Liberty's MAJ3_X1 cell group, the second simulation's operating point and waves)."""
@@ -107,10 +116,7 @@ def test_maj3_delay_of_the_typ_liberty_matches_a_second_simulation(compared):
     cell, _, waves = compared
     arc = [timing for timing in output_pin(cell).all("timing") if timing.attributes["related_pin"] == "A" and "when" not in timing.attributes][0]
     stated = {kind: liberty.lookup(arc.all(kind)[0], SLEW, LOAD, liberty.TIME) for kind in ("cell_rise", "cell_fall")}
-    time, half, simulated = waves["time"], VDD / 2, {}
-    for kind, rising, after in (("cell_rise", True, UP - 0.5e-9), ("cell_fall", False, DOWN - 0.5e-9)):
-        start = crossing(time, waves["a"], half, rising, after)
-        simulated[kind] = max(crossing(time, waves[copy], half, rising, after) - start for copy in ("first", "second"))
+    simulated = delays(waves)
 
     # a rise and a fall apart by more than the tolerance, so that exchanged edges cannot pass
     assert abs(simulated["cell_rise"] - simulated["cell_fall"]) > 0.05 * max(simulated.values())
@@ -164,10 +170,7 @@ def test_committed_typ_delay_matches_a_second_simulation_of_the_extracted_netlis
            if timing.attributes["related_pin"] == "A" and "when" not in timing.attributes][0]
     stated = {kind: liberty.lookup(arc.all(kind)[0], SLEW, LOAD, liberty.TIME) for kind in ("cell_rise", "cell_fall")}
     _, waves = run_bench(tmp_path, extracted_netlist())
-    time, half, simulated = waves["time"], VDD / 2, {}
-    for kind, rising, after in (("cell_rise", True, UP - 0.5e-9), ("cell_fall", False, DOWN - 0.5e-9)):
-        start = crossing(time, waves["a"], half, rising, after)
-        simulated[kind] = max(crossing(time, waves[copy], half, rising, after) - start for copy in ("first", "second"))
+    simulated = delays(waves)
     assert abs(simulated["cell_rise"] - simulated["cell_fall"]) > 0.05 * max(simulated.values())
     for kind in stated:
         assert stated[kind] == close(simulated[kind], rel=0.05), (kind, stated, simulated)

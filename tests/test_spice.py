@@ -115,7 +115,7 @@ def test_decks_sharing_a_folder_are_refused(tmp_path):
 
 def test_pool_size_follows_the_core_count_unless_overridden(monkeypatch):
     monkeypatch.delenv("IFFY_CHAIN_JOBS", raising=False)
-    assert spice.workers() == os.cpu_count()
+    assert spice.workers() == len(os.sched_getaffinity(0))
     monkeypatch.setenv("IFFY_CHAIN_JOBS", "3")
     assert spice.workers() == 3
     monkeypatch.setenv("IFFY_CHAIN_JOBS", "0")
