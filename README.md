@@ -26,7 +26,7 @@ and the tests:
 
     make setup test
 
-`make setup` makes a Python 3.12 venv with uv, with gdsfactory 9.51, gplugins[sax] 2.1, pdk-schema and scikit-rf, then ihp-gdsfactory 2.0.1 with `--no-deps`. Every package that the specification names is served, so nothing was replaced. The layer map is read from ihp-gdsfactory; the kit's own sg13g2_* cells are never used.
+`make setup` makes a Python 3.12 venv with uv, with gdsfactory 9.51, gplugins[sax] 2.1, pdk-schema and scikit-rf, then ihp-gdsfactory 2.0.1 with `--no-deps`. gdsfactory 9.51 and ihp-gdsfactory 2.0.1 are served and used as named. klayout-pex is not installed yet: the row cells' parasitics come from Magic through `signoff extract`, and klayout-pex joins with the pad blocks. The layer map is read from ihp-gdsfactory; the kit's own sg13g2_* cells are never used.
 
 Other targets: `make cells` writes fresh views under `build/` only, `make views` rebuilds and updates the committed views (`cells/`, `lef/`, `lib/`, `verilog/`, `reports/cells.md`), `make block` places and routes the chain block, and `make signoff` runs `signoff run signoff/iffy.toml`. The command line is `iffy-chain cells build CELL...`; the studies (`upset`, `window`, `pads`, `die`) exit with an error until they are built.
 
