@@ -80,8 +80,8 @@ IHP_LAYER_NAMES = {
 }
 
 
-def layer_map():
-    """Layers from ihp-gdsfactory's layer map where it is installed, else our own table.
+def plugin_layers():
+    """ihp-gdsfactory's layer map, {name: (layer, datatype)}, or {} where the plugin is not installed.
 
     The map is read as text from the plugin's tech.py: importing the plugin pulls in gdsfactory
     and sax, which takes seconds, for a table of numbers."""
@@ -89,12 +89,17 @@ def layer_map():
 
     spec = importlib.util.find_spec("ihp")
     if spec is None or not spec.submodule_search_locations:
-        return dict(LAYERS)
+        return {}
     source = Path(list(spec.submodule_search_locations)[0], "tech.py")
     if not source.is_file():
-        return dict(LAYERS)
-    table = {name: (int(layer), int(datatype)) for name, layer, datatype in
-             re.findall(r"^\s+(\w+): Layer = \((\d+), (\d+)\)", source.read_text(), re.M)}
+        return {}
+    return {name: (int(layer), int(datatype)) for name, layer, datatype in
+            re.findall(r"^\s+(\w+): Layer = \((\d+), (\d+)\)", source.read_text(), re.M)}
+
+
+def layer_map():
+    """Layers from ihp-gdsfactory where it names them, else our own table."""
+    table = plugin_layers()
     return {name: table.get(IHP_LAYER_NAMES[name], number) for name, number in LAYERS.items()}
 
 

@@ -12,7 +12,6 @@ from .geometry import Rect
 
 M1, M2 = "Metal1", "Metal2"
 EDGE = "<edge>"
-ACCESS_REACH = 145  # Metal2 kept clear above and below a pin's via spot, so that the block's router can leave it
 COSTS = {"m1_along": 1.0, "m1_across": 2.5, "m2": 1.2, "via": 4.0, "contact": 1.0}
 
 
@@ -68,14 +67,8 @@ class Board:
         return found
 
     def clear(self, layer, rect, net):
-        for shape in self.near(layer, rect):
-            gap = rect.distance(shape.rect)
-            if shape.net != net:
-                if gap < (self.rules["M1_e"] if shape.wide else self.space[layer]):
-                    return False
-            elif layer in ("Cont", "Via1") and 0 < gap < self.space[layer]:
-                return False
-        return True
+        blocked, nets = self.conflicts([(layer, rect)], net)
+        return not blocked and not nets
 
     def all_clear(self, shapes, net):
         return all(self.clear(layer, rect, net) for layer, rect, *_ in shapes)
@@ -167,7 +160,7 @@ class Grid:
             landing = max(via + 2 * rule["M2_c"], rule["M2_a"])
             shapes = [(M1, Rect.centred(x, y, via + 2 * rule["V1_c1"], via + 2 * rule["V1_c"])),
                       ("Via1", Rect.centred(x, y, via, via), True),
-                      (M2, Rect(x - landing // 2, y - ACCESS_REACH, x + landing // 2, y + ACCESS_REACH), True)]
+                      (M2, Rect.centred(x, y, landing, via + 2 * rule["M2_c1"]), True)]
         else:
             shapes.append((M1, Rect.centred(x, y, cut, cut + 2 * rule["M1_c1"])))
         return shapes
@@ -176,7 +169,6 @@ class Grid:
 class Router:
     def __init__(self, grid, board):
         self.grid, self.board = grid, board
-        self.wires = []  # (layer, Rect, net), for the drawing
         self.cuts = []  # (kind, node, net): contacts and vias
         self.nodes = {}  # net -> set of (layer, column, row) in its routed tree
         self.sites = {}  # net -> its terminals, so that a ripped net starts again
@@ -251,7 +243,6 @@ class Router:
 
     def rip(self, net):
         self.board.remove(net)
-        self.wires = [wire for wire in self.wires if wire[2] != net]
         self.cuts = [cut for cut in self.cuts if cut[2] != net]
         self.nodes.pop(net, None)
         for terminal in self.sites.get(net, []):
@@ -344,8 +335,6 @@ class Router:
             board.add_all(shapes, net)
             if kind == "via":
                 self.cuts.append(("via", state[1:], net))
-            else:
-                self.wires.append((state[0], shapes[0][1], net))
             self.nodes[net].add(state)
         self.place_contact(net, terminal, node)
         return terminal
@@ -358,21 +347,17 @@ class Router:
         terminal.placed.append(node)
         self.nodes.setdefault(net, set()).add((M1, *node))
 
-    def extend(self, net, layer, start, step, stop=None):
-        """A wire from start in direction step (columns, rows) while the board allows; returns the nodes added."""
-        added = []
+    def extend(self, net, layer, start, step):
+        """One grid step of wire from start in direction step (columns, rows), where the board allows."""
         state = (layer, *start)
-        while True:
-            following = (layer, state[1] + step[0], state[2] + step[1])
-            if not (0 <= following[1] < len(self.grid.xs) and 0 <= following[2] < len(self.grid.ys)):
-                return added
-            if following in self.nodes.get(net, ()) or (stop and not stop(following)):
-                return added
-            shapes = self.step_shapes(state, following, "wire")
-            if not self.board.all_clear(shapes, net):
-                return added
-            self.board.add_all(shapes, net)
-            self.wires.append((layer, shapes[0][1], net))
-            self.nodes[net].add(following)
-            added.append(following)
-            return added
+        following = (layer, state[1] + step[0], state[2] + step[1])
+        if not (0 <= following[1] < len(self.grid.xs) and 0 <= following[2] < len(self.grid.ys)):
+            return False
+        if following in self.nodes.get(net, ()):
+            return False
+        shapes = self.step_shapes(state, following, "wire")
+        if not self.board.all_clear(shapes, net):
+            return False
+        self.board.add_all(shapes, net)
+        self.nodes[net].add(following)
+        return True

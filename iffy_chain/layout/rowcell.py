@@ -211,8 +211,6 @@ def fill_contacts(router, sites, rules):
                     if not board.all_clear(shapes, net):
                         break
                     board.add_all(shapes, net)
-                    for layer, rect in shapes[:2]:
-                        router.wires.append((layer, rect, net))
                     router.cuts.append(("diffusion", target, net))
                     terminal.placed.append(target)
                     router.nodes[net].update(path)
