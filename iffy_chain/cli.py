@@ -39,7 +39,7 @@ def extract(names):
 def build_cells(names, keep_committed=False, jobs=None):
     from . import characterise, report
     from .layout import rowcell
-    from .views import cdl, lef
+    from .views import cdl, gds, lef
 
     build = ROOT / "build"
     circuits_ = {name: circuits.get(name) for name in names}
@@ -48,7 +48,7 @@ def build_cells(names, keep_committed=False, jobs=None):
     for name, circuit in circuits_.items():
         cdl.write(circuit, build / "cells" / f"{name}.cdl")
         drawing = rowcell.draw(circuit)
-        rowcell.write_gds(drawing, build / "gds" / f"{name}.gds")
+        gds.write(drawing, build / "gds" / f"{name}.gds")
         lef.write(circuit, drawing, build / "lef" / f"{name}.lef")
         print(f"{name}: drawn, {drawing.width / 1000:g} x {drawing.height / 1000:g} um")
     if not keep_committed:

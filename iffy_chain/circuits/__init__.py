@@ -34,6 +34,7 @@ class Circuit:
     functions: dict  # output -> Liberty function
     plan: list  # gate columns, each (pmos name or None, nmos name or None); None alone is a diffusion break
     storage: list = field(default_factory=list)
+    tracks: dict = field(default_factory=dict)  # net -> trunk height in um, where the search cannot settle it
     description: str = ""
 
     @property

@@ -59,3 +59,12 @@ class Rect:
     def grow(self, dx, dy=None):
         dy = dx if dy is None else dy
         return Rect(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+
+def merged(rects):
+    """The rectangles as one merged KLayout region."""
+    import klayout.db as db
+    region = db.Region()
+    for rect in rects:
+        region.insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
+    return region.merged()

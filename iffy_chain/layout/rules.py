@@ -35,7 +35,9 @@ class Row:
     tap_half: int
     n_bottom: int
     p_top: int
-    rows: tuple  # routing rows, bottom to top
+    n_row: int  # contact rows at the rail side of each strip, where every device can be contacted
+    p_row: int
+    tracks: tuple  # trunk heights, bottom to top
 
     def area(self, layer):
         return {"Metal1": self.rule["M1_d"] * 1000, "Metal2": self.rule["M2_d"] * 1000}[layer]
@@ -62,17 +64,17 @@ def row():
     if p_top + rule["Gat_c"] + rule["Gat_d"] > height - tap_half:
         raise tech.KitError("gate end cap reaches the well tap")
 
-    # routing rows: contact centres at both strip edges lie on rows
-    first, last = n_bottom + end_extension, p_top - end_extension
-    span = last - first
-    for count in range(span // 170, span // 250, -1):
-        if span % count == 0 and (span // count) % 5 == 0:
-            step = span // count
-            break
-    else:
-        raise tech.KitError(f"no routing row step divides {span} nm")
-    rows = [first + index * step for index in range(count + 1)]
-    if first - rule["M1_a"] // 2 - rail // 2 < rule["M1_e"]:
-        raise tech.KitError("first routing row is too close to the rail")
+    # trunk heights: half a Metal1 pitch apart, counted from both contact rows, so that either row
+    # keeps its full pitch to the trunks next to it
+    n_row, p_row = n_bottom + end_extension, p_top - end_extension
+    if n_row - rule["V1_c1"] - rule["V1_a"] // 2 - rail // 2 < rule["M1_e"]:
+        raise tech.KitError("a via pad on the contact row is too close to the rail")
+    step = (rule["M1_a"] + rule["M1_b"]) // 2
+    tracks = {n_row + index * step for index in range((p_row - n_row) // step + 1)}
+    tracks |= {p_row - index * step for index in range((p_row - n_row) // step + 1)}
+
+    # a jumper keeps the block's via landing (long side across) and its spacing clear of an input pin's column
+    landing = rule["V1_a"] // 2 + rule["M2_c1"]
+    rule["M2_clear"] = -(-(landing + rule["M2_b"]) // 10) * 10
     return Row(rule, height, site, rail, slot, end_extension, shared_extension, tap_half, n_bottom, p_top,
-               tuple(rows))
+               n_row, p_row, tuple(sorted(tracks)))

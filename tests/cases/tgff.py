@@ -20,5 +20,7 @@ def circuit():
         Device("MP8", "pmos", "SP", "Q", "VDD", p), Device("MN8", "nmos", "SN", "Q", "VSS", n),
         Device("MP9", "pmos", "Q", "SA", "VDD", 1.12), Device("MN9", "nmos", "Q", "SA", "VSS", 0.74),
     ]
-    plan = [(f"MP{index}", f"MN{index}") for index in range(10)]
+    # no split column: each pass gate shares its column with the keeper device on the same clock
+    plan = [("MP0", "MN0"), ("MP1", "MN1"), (None, "MN4"), ("MP2", "MN3"), ("MP3", "MN2"), ("MP4", None),
+            ("MP5", "MN5"), (None, "MN8"), ("MP6", "MN7"), ("MP7", "MN6"), ("MP8", None), ("MP9", "MN9")]
     return Circuit("TGFF_TEST", ["D", "CLK"], ["Q"], devices, {"Q": "IQ"}, plan)
