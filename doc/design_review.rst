@@ -3,7 +3,9 @@ Design review
 
 The plan of iffy-chain was put through a design review before any design
 work. That review worked concrete cases through the plan and gave DR-1 to
-DR-11, and the plan was changed for each of them. A second review, made by
+DR-11, and the plan was changed for each of them. The change to the row-cell
+generator after the first landing had one more review of the same kind, which
+gave DR-12. A second review, made by
 reading the plan and the specification only, gave R2-1 to R2-4. All four
 cases hold for the plan, and each fix is a rule that goes into the
 description of its cell when that cell is built. None of the cells that they concern is built yet, so none
@@ -139,13 +141,14 @@ row in signoff/pending.
        most six bands), while XSEUFF2_X1 must carry six to eight nets across
        the LA/LB cut. Horizontal Metal2 in a cell would block the router's
        Via1 access to the pins below it.
-     - In-cell Metal2 is vertical, short and off the columns above pins, clock
-       complements are made next to each latch, each cell has a width budget,
-       and pin access is shown by routing every cell in the chain block.
+     - In-cell Metal2 is short and kept clear of the columns of input pins
+       (DR-12 sets the rule), clock complements are made next to each latch,
+       each cell has a width budget, and pin access is shown by routing every
+       cell in the chain block.
      - signoff's routed check of the chain block, which holds MAJ3_X1 today.
-       The row-cell generator keeps one Via1 spot on every signal pin with
-       its Metal2 landing free of in-cell Metal2, and fails the cell where it
-       cannot. pending: the flops in the block.
+       Every route of a pin that the generator's search may choose carries
+       one Via1 spot with its Metal2 landing free of in-cell Metal2, so a cell
+       without one fails. pending: the flops in the block.
    * - DR-11
      - medium
      - A minimum output stage on SYNCGEN_X1 driving eight XSEUFF2_X1 loads (65
@@ -155,6 +158,31 @@ row in signoff/pending.
        the pulse width is measured at the far pin, and the block puts at most
        eight XSEUFF2_X1 on one SYNCGEN_X1.
      - pending: the SYNCGEN pulse rows.
+   * - DR-12
+     - high
+     - The first generator change (Metal2 rows in the gap, Metal1 on a fixed
+       0.34 um pitch). A Metal2 row that drops to the gate at every column
+       costs more than it gives, because each Via1 pad is Metal1 that blocks
+       both neighbouring tracks over about 0.47 um, so a 0.42/0.42 um
+       transmission gate falls from 6 nets to 5. A pitch counted from one
+       rail-side contact row misses the other row's contact window for
+       0.42 um devices. A Metal2 row across a full-size input column leaves
+       that pin no Via1 spot, which undoes the fix of DR-10.
+     - Metal2 in a cell is a jumper with a Via1 at each end only (a branch
+       from a contact to its trunk, or a hop along the trunk between two of
+       the net's own contacts), and every Via1 pad is Metal1 to the search.
+       Both rail-side contact rows are tracks in every cell, and trunk
+       heights are counted from each of them. Extra gap room comes from
+       0.42 um internal devices. No Metal2 of the cell comes within 0.36 um
+       of an input pin's via column, and all in-cell Metal2 is LEF OBS.
+     - tests/test_layout.py: trunk heights from both rows, trunks one pitch
+       apart and 5 nm closer, Metal2 at the clearance from a pin column and
+       5 nm inside it, hops between own contacts only and never two in a row,
+       Metal2 branches of two slots and one height less, gate contacts at the
+       Activ clearance and 10 nm inside it. signoff's
+       routed check of the chain block with MAJ3_X1. pending: the flops,
+       whose test cases do not route yet (iffy-chain:generator:tg_flop and
+       iffy-chain:generator:scan_flop).
    * - R2-1
      - high
      - With SCANMODE high, CLK low and Q at 1, shifting a 0 in sets LA and

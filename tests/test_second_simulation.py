@@ -155,7 +155,8 @@ def extracted_netlist():
     if not netlist.is_file():
         from iffy_chain import circuits
         from iffy_chain.layout import rowcell
-        rowcell.write_gds(rowcell.draw(circuits.get("MAJ3_X1")), ROOT / "build" / "gds" / "MAJ3_X1.gds")
+        from iffy_chain.views import gds
+        gds.write(rowcell.draw(circuits.get("MAJ3_X1")), ROOT / "build" / "gds" / "MAJ3_X1.gds")
         done = subprocess.run(["signoff", "extract", "signoff/iffy.toml", "MAJ3_X1"], cwd=ROOT, capture_output=True, text=True)
         assert done.returncode == 0, done.stdout + done.stderr
     assert netlist.is_file()

@@ -50,7 +50,9 @@ def ends(device, flipped):
 
 
 def orient(columns):
-    """Orientations that need the fewest diffusion breaks; None in the plan forces one."""
+    """Orientations that need the fewest diffusion breaks, and of those the ones that put a net's PMOS and
+    NMOS ends in the same column most often, where a jumper joins them without crossing the gap; None in
+    the plan forces a break."""
     choices = []
     for column in columns:
         if column is None:
@@ -69,13 +71,20 @@ def orient(columns):
                 count = 1
         return count
 
-    best = {state: (0, [state]) for state in choices[0]}
+    def aligned(column, state):
+        if column is None or not all(column):
+            return 0
+        pmos, nmos = (ends(device, flipped) for device, flipped in zip(column, state))
+        return (pmos[0] == nmos[0]) + (pmos[1] == nmos[1])
+
+    best = {state: ((0, -aligned(columns[0], state)), [state]) for state in choices[0]}
     for position in range(1, len(columns)):
         step = {}
         for state in choices[position]:
             options = []
-            for previous, (cost, path) in best.items():
-                options.append((cost + breaks(columns[position - 1], previous, columns[position], state), path + [state]))
+            for previous, ((cost, matches), path) in best.items():
+                options.append(((cost + breaks(columns[position - 1], previous, columns[position], state),
+                                 matches - aligned(columns[position], state)), path + [state]))
             step[state] = min(options, key=lambda item: item[0])
         best = step
     return min(best.values(), key=lambda item: item[0])[1]

@@ -1,12 +1,12 @@
 """Channel router for row cells.
 
-Every signal net gets one horizontal Metal1 trunk at a height chosen for it, with Metal1 branches down
-from its PMOS contacts and up from its NMOS contacts, and its gate contacts sitting on the trunk. A net
-with a PMOS and an NMOS contact in one column joins them with a vertical Metal2 jumper, so that the gap
-stays open for the other trunks. The heights are found by a constraint search over every net at once.
+Every signal net gets one horizontal Metal1 trunk at a height chosen for it, with branches down from its
+PMOS contacts and up from its NMOS contacts, and its gate contacts sitting on the trunk. A branch on
+Metal2 leaves the gap's Metal1 free but for a via pad on the trunk, so that other trunks can pass the
+column on either side. The heights and layers are found by a constraint search over every net at once.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from itertools import product
 
 from .geometry import Rect
@@ -101,6 +101,28 @@ def clash(board, first, second):
     return False
 
 
+def _bound(rects):
+    return Rect(min(r.x0 for r in rects), min(r.y0 for r in rects), max(r.x1 for r in rects), max(r.y1 for r in rects))
+
+
+def _apart(space, first, second):
+    """True where no shape of one part comes within its layer's spacing of a shape of the other."""
+    for layer, (box, rects) in first.items():
+        if layer not in second:
+            continue
+        other_box, others = second[layer]
+        gap = space[layer]
+        if box.distance(other_box) >= gap:
+            continue
+        for one in rects:
+            for two in others:
+                dx = max(two.x0 - one.x1, one.x0 - two.x1, 0)
+                dy = max(two.y0 - one.y1, one.y0 - two.y1, 0)
+                if dx * dx + dy * dy < gap * gap:
+                    return False
+    return True
+
+
 @dataclass
 class Terminal:
     net: str
@@ -118,7 +140,6 @@ class Candidate:
     net: str
     y: int
     parts: list  # (key, shapes)
-    gates: list = field(default_factory=list)  # (column, y) of each gate contact
 
     @property
     def shapes(self):
@@ -177,20 +198,14 @@ class Channel:
                 ("Via1", Shape(Rect.centred(x, y, cut, cut), net, virtual=virtual)),
                 (M2, Shape(Rect.centred(x, y, *landing), net, virtual=virtual))]
 
-    def jumper(self, x, net):
-        """Vertical Metal2 from the NMOS contact row to the PMOS contact row, a Via1 at each end."""
+    def branch(self, net, x, row, y, layer):
+        """A diffusion contact on its row joined to the trunk at y: Metal1, or Metal2 with a Via1 at each end."""
+        if layer == M1:
+            return (net, M1, x, row, y), [self.m1(x, row, x, y, net)]
         half = self.rules["M2_a"] // 2
         landing = self.rules["V1_a"] // 2 + self.rules["M2_c1"]
-        return [*self.via(x, self.n_row, net), *self.via(x, self.p_row, net),
-                (M2, Shape(Rect(x - half, self.n_row - landing, x + half, self.p_row + landing), net))]
-
-    def join(self, net, x, side, y):
-        """A PMOS and an NMOS contact of one column joined as a part: a Metal2 jumper with a Metal1 branch
-        from the side's contact row to the trunk at y, or with side None a Metal1 strap."""
-        if side is None:
-            return (net, "strap", x), [self.m1(x, self.n_row, x, self.p_row, net)]
-        branch = [self.m1(x, side, x, y, net)] if y is not None else []
-        return (net, "jumper", x, side, y), self.jumper(x, net) + branch
+        return (net, M2, x, row, y), [*self.via(x, row, net), *self.via(x, y, net),
+                                      (M2, Shape(Rect(x - half, min(row, y) - landing, x + half, max(row, y) + landing), net))]
 
     def piece(self, net, layer, left, right, y):
         """A stretch of trunk as a part: Metal1, or a horizontal Metal2 hop with a Via1 at each end."""
@@ -207,21 +222,18 @@ class Channel:
         return (M2, Shape(Rect(x - half, 0, x + half, self.height), net, virtual=True))
 
 
-def candidates(channel, net, terminals, jumpers, port=False, pinned=None):
-    """Every way to route one net: the trunk's height, which stretches of it hop on Metal2, and for each
-    jumpered column the side its branch comes from. A pin's trunk may also run on past its contacts."""
-    bottoms = [t for t in terminals if t.kind == "bottom" and t.x not in jumpers]
-    tops = [t for t in terminals if t.kind == "top" and t.x not in jumpers]
+def candidates(channel, net, terminals, port=False, pinned=None):
+    """Every way to route one net: the trunk's height, the layer of its branches from each strip, and which
+    stretches of the trunk hop on Metal2. A pin's trunk may also run on past its contacts."""
+    bottoms = [t for t in terminals if t.kind == "bottom"]
+    tops = [t for t in terminals if t.kind == "top"]
     gates = [t for t in terminals if t.kind == "gate"]
-    xs = sorted({t.x for t in terminals} | set(jumpers))
-    if len(xs) == 1 and not gates and not port:
-        return [Candidate(net, None, [channel.join(net, xs[0], side, None)]) for side in (channel.n_row, None)]
-    found = []
+    xs = sorted({t.x for t in terminals})
+    found, seen = [], set()
 
     # a net of one strip may stay on its contact row, hopping over other nets' contacts on Metal2
-    kinds = {t.kind for t in terminals}
-    if not gates and not jumpers and not port and len(kinds) == 1 and pinned is None:
-        row = channel.n_row if kinds == {"bottom"} else channel.p_row
+    if not gates and not port and not (bottoms and tops) and pinned is None:
+        row = channel.n_row if bottoms else channel.p_row
         for layers in product((M1, M2), repeat=len(xs) - 1):
             parts = [channel.piece(net, layer, left, right, row) for left, right, layer in zip(xs, xs[1:], layers)]
             found.append(Candidate(net, row, parts))
@@ -231,29 +243,59 @@ def candidates(channel, net, terminals, jumpers, port=False, pinned=None):
     if port:
         slot = channel.slot
         reaches += [(-2 * slot, 0), (-slot, 0), (0, slot), (0, 2 * slot)]
+    styles = [(lower, upper) for lower in ((M1, M2) if bottoms else (M1,)) for upper in ((M1, M2) if tops else (M1,))]
+
+    def add(y, level, trunks):
+        """Routes whose terminals meet the trunk at level(terminal), with the given trunk layouts."""
+        # a gate whose contact cannot sit on the trunk gets it at the nearest height it may, on a stub
+        parts = []
+        for gate in gates:
+            trunk = level(gate)
+            height = min(max(trunk, gate.low), gate.high)
+            shapes = channel.gate_contact(gate.x, height, net, gate.reach)
+            if height != trunk:
+                shapes.append(channel.m1(gate.x, trunk, gate.x, height, net))
+            parts.append(((net, "gate", gate.x, height, trunk), shapes))
+
+        # branches of a strip on Metal2 leave the gap's Metal1 free but for a via pad on the trunk
+        for lower, upper in styles:
+            if (lower == M2 and min(level(t) for t in bottoms) - channel.n_row < 2 * channel.slot) or \
+                    (upper == M2 and channel.p_row - max(level(t) for t in tops) < 2 * channel.slot):
+                continue
+            branches = [channel.branch(net, t.x, channel.n_row, level(t), lower) for t in bottoms]
+            branches += [channel.branch(net, t.x, channel.p_row, level(t), upper) for t in tops]
+            for trunk in trunks(lower == upper == M1):
+                option = Candidate(net, y, parts + branches + trunk)
+                shape = frozenset(shape.rect for _, shape in option.shapes)
+                if shape not in seen:
+                    seen.add(shape)
+                    found.append(option)
+
     for y, (left, right) in product(heights, reaches):
         ends = sorted({xs[0] + left, xs[-1] + right} | set(xs))
         if not (0 < ends[0] and ends[-1] < channel.width):
             continue
-        parts = [((net, "branch", t.x, channel.n_row, y), [channel.m1(t.x, channel.n_row, t.x, y, net)]) for t in bottoms]
-        parts += [((net, "branch", t.x, channel.p_row, y), [channel.m1(t.x, channel.p_row, t.x, y, net)]) for t in tops]
 
-        # a gate whose contact cannot sit on the trunk gets it at the nearest height it may, on a stub
-        contacts = []
-        for gate in gates:
-            height = min(max(y, gate.low), gate.high)
-            shapes = channel.gate_contact(gate.x, height, net, gate.reach)
-            if height != y:
-                shapes.append(channel.m1(gate.x, y, gate.x, height, net))
-            parts.append(((net, "gate", gate.x, height, y), shapes))
-            contacts.append((gate.column, height))
+        def straight(plain, ends=ends, y=y):
+            layouts = hops(ends, xs, channel.slot) if plain else [(M1,) * (len(ends) - 1)]
+            return [[channel.piece(net, layer, a, b, y) for a, b, layer in zip(ends, ends[1:], layers)] for layers in layouts]
+        add(y, lambda terminal, y=y: y, straight)
 
-        # a jumpered column is a Metal2 jumper with a branch from either end, or a Metal1 strap
-        for sides in product((channel.n_row, channel.p_row, None), repeat=len(jumpers)):
-            branches = [channel.join(net, x, side, y) for x, side in zip(jumpers, sides)]
-            for layers in hops(ends, xs, channel.slot):
-                trunk = [channel.piece(net, layer, a, b, y) for a, b, layer in zip(ends, ends[1:], layers)]
-                found.append(Candidate(net, y, parts + branches + trunk, contacts))
+    # a dogleg: the trunk changes height at one of the net's inner columns, by up to three heights
+    if len(xs) >= 3 and pinned is None:
+        for turn, (index, first) in product(xs[1:-1], enumerate(heights)):
+            for second in heights[max(0, index - 3):index + 4]:
+                if second == first:
+                    continue
+                low, high = min(first, second), max(first, second)
+
+                def level(terminal, turn=turn, first=first, second=second, low=low, high=high):
+                    if terminal.x != turn:
+                        return first if terminal.x < turn else second
+                    return {"bottom": low, "top": high}.get(terminal.kind, first)
+                pieces = [channel.piece(net, M1, xs[0], turn, first), channel.piece(net, M1, turn, xs[-1], second),
+                          ((net, "turn", turn, low, high), [channel.m1(turn, low, turn, high, net)])]
+                add(first, level, lambda plain, pieces=pieces: [pieces])
     return found
 
 
@@ -290,21 +332,22 @@ def solve(board, options, limit=NODES):
     for net in nets:
         options[net] = [option for option in options[net] if not any(key in blocked for key, _ in option.parts)]
         if not options[net]:
-            raise RouteError(f"net {net} has no route clear of the supplies, contacts and jumpers")
+            raise RouteError(f"net {net} has no route clear of the contacts and supply straps")
 
     every = [option for net in nets for option in options[net]]
     holders = {}
     for number, option in enumerate(every):
         for key, _ in option.parts:
             holders.setdefault(key, []).append(number)
-    boxes, bins = {}, {}
+    # each part's shapes by layer, with the layer's bounding box, for a quick test of two parts of two nets
+    layered, boxes, bins = {}, {}, {}
     for key in holders:
-        rects = [shape.rect for _, shape in parts[key]]
-        box = rects[0]
-        for rect in rects[1:]:
-            box = box.union(rect)
-        boxes[key] = box
-        for cell in board.keys(box):
+        found = {}
+        for layer, shape in parts[key]:
+            found.setdefault(layer, []).append(shape.rect)
+        layered[key] = {layer: (_bound(rects), rects) for layer, rects in found.items()}
+        boxes[key] = _bound([box for box, _ in layered[key].values()])
+        for cell in board.keys(boxes[key]):
             bins.setdefault(cell, []).append(key)
     against = [set() for _ in every]
     for key, box in boxes.items():
@@ -312,11 +355,12 @@ def solve(board, options, limit=NODES):
         for other in near:
             if other[0] <= key[0] or box.distance(boxes[other]) >= board.reach:
                 continue
-            if clash(board, parts[key], parts[other]):
-                for number in holders[key]:
-                    against[number].update(holders[other])
-                for number in holders[other]:
-                    against[number].update(holders[key])
+            if _apart(board.space, layered[key], layered[other]):
+                continue
+            for number in holders[key]:
+                against[number].update(holders[other])
+            for number in holders[other]:
+                against[number].update(holders[key])
 
     start = {net: [] for net in nets}
     for number, option in enumerate(every):
@@ -325,31 +369,41 @@ def solve(board, options, limit=NODES):
         start[net].sort(key=lambda number: (len(against[number]), every[number].y or 0))
     steps, deepest = 0, (-1, None, ())
 
-    def search(chosen, domains):
+    # forward checking with conflict-directed backjumping: a net whose options all run out hands back the
+    # nets that took them, and the search goes back to the latest of those rather than to the last net
+    def search(chosen, domains, takers):
         nonlocal steps, deepest
         if len(chosen) == len(nets):
-            return chosen
+            return chosen, set()
         net = min((net for net in nets if net not in chosen), key=lambda net: (len(domains[net]), nets.index(net)))
+        blame = set(takers[net])
         for number in domains[net]:
             steps += 1
             if steps > limit:
-                return None
-            narrowed = {}
+                return None, set()
+            narrowed, took = {}, {}
             for other in nets:
                 if other in chosen or other == net:
                     continue
                 narrowed[other] = [value for value in domains[other] if value not in against[number]]
+                took[other] = takers[other] | {net} if len(narrowed[other]) < len(domains[other]) else takers[other]
                 if not narrowed[other]:
                     if len(chosen) >= deepest[0]:
                         deepest = (len(chosen), other, (*chosen, net))
+                    blame |= takers[other]
                     break
             else:
-                found = search({**chosen, net: number}, narrowed)
+                found, conflict = search({**chosen, net: number}, narrowed, took)
                 if found:
-                    return found
-        return None
+                    return found, set()
+                if steps > limit:
+                    return None, set()
+                if net not in conflict:
+                    return None, conflict
+                blame |= conflict - {net}
+        return None, blame
 
-    found = search({}, start)
+    found, _ = search({}, start, {net: frozenset() for net in nets})
     if found:
         return {net: every[number] for net, number in found.items()}
     _, starved, placed = deepest
@@ -357,10 +411,12 @@ def solve(board, options, limit=NODES):
     raise RouteError(f"{ending}; net {starved} ran out of room beside {', '.join(placed)}")
 
 
-def access(board, channel, option, band=False):
-    """A spot on a pin's Metal1 where the block's router can drop a Via1, clear of what the board holds:
-    the pad to draw, and the via and its Metal2 landing to keep free. With band, no Metal2 of the cell
-    may come within the jumper clearance of the spot's column. None where the pin has no such spot."""
+def access(board, channel, option, band=False, seen=None):
+    """A spot on a pin's Metal1 where the block's router can drop a Via1, clear of what the board holds and
+    of the route's own shapes: the pad to draw, and the via and its Metal2 landing to keep free. With band,
+    no Metal2 of the cell may come within the jumper clearance of the spot's column. None where the pin
+    has no such spot. seen keeps the board's answers for spots already tried."""
+    seen = {} if seen is None else seen
     net = option.net
     keep = f"<access {net}>"
     step = channel.rules["M1_a"] // 2 + 5
@@ -376,6 +432,8 @@ def access(board, channel, option, band=False):
             x = (rect.x0 + rect.x1) // 2
             points += [(1, x, y) for y in range(rect.y0 + rect.width // 2, rect.y1 - rect.width // 2 + 1, step)]
     middle = (option.box.x0 + option.box.x1) // 2
+    own = Board(board.rules)
+    own.add_all(option.shapes)
 
     # trunk before branches, its far ends first
     for vertical, x, y in sorted(set(points), key=lambda point: (point[0], -abs(point[1] - middle), point)):
@@ -384,6 +442,9 @@ def access(board, channel, option, band=False):
             shapes = [(M1, Shape(pad[1].rect, net)), cut, (M2, Shape(landing[1].rect, keep, virtual=True))]
             if band:
                 shapes.append(channel.access_band(x, keep))
-            if board.all_clear(shapes):
+            spot = (net, x, y, upright, band)
+            if spot not in seen:
+                seen[spot] = board.all_clear(shapes)
+            if seen[spot] and own.all_clear(shapes):
                 return shapes
     return None

@@ -106,34 +106,22 @@ def draw(circuit):
     placement = place(circuit)
     channel = Channel(rule, placement.width, rules.height, rules.n_row, rules.p_row, rules.tracks, rules.slot)
     nets = terminals(circuit, placement, rules)
-
-    # columns where a net has a PMOS and an NMOS contact
-    jumpers = {}
-    for net, found in nets.items():
-        if net in RAILS:
-            continue
-        bottoms = {t.x for t in found if t.kind == "bottom"}
-        jumpers[net] = sorted(bottoms & {t.x for t in found if t.kind == "top"})
-    fixed = fixed_shapes(channel, nets, rules)
-
-    def fresh_board():
-        board = Board(rule)
-        board.add_all(fixed)
-        return board
+    board = Board(rule)
+    board.add_all(fixed_shapes(channel, nets, rules))
 
     ports = [*circuit.inputs, *circuit.outputs]
     pinned = {net: nm(height) for net, height in circuit.tracks.items()}
-    options = {net: candidates(channel, net, found, jumpers[net], net in ports, pinned.get(net))
+    options = {net: candidates(channel, net, found, net in ports, pinned.get(net))
                for net, found in nets.items() if net not in RAILS}
 
     # each route of a pin carries its via spot, so that the search keeps the spots clear too
-    board = fresh_board()
+    seen = {}
     for port in ports:
         reachable = []
         for option in options[port]:
-            spot = access(board, channel, option, port in circuit.inputs)
+            spot = access(board, channel, option, port in circuit.inputs, seen)
             if spot:
-                reachable.append(Candidate(port, option.y, option.parts + [((port, "access", id(option)), spot)], option.gates))
+                reachable.append(Candidate(port, option.y, option.parts + [((port, "access", spot[0][1].rect), spot)]))
         if not reachable:
             raise RouteError(f"{circuit.name}: pin {port} has no spot for a Via1 from above on any of its routes")
         options[port] = reachable
@@ -148,10 +136,10 @@ def draw(circuit):
     repairs.fill_notches(board, rules, circuit.name)
     repairs.fix_areas(board, rules, circuit.name)
     repairs.fill_notches(board, rules, circuit.name)
-    return render(circuit, placement, board, choice, rules)
+    return render(circuit, placement, board, rules)
 
 
-def render(circuit, placement, board, choice, rules):
+def render(circuit, placement, board, rules):
     rule = rules.rule
     width, height = placement.width, rules.height
     drawing = Drawing(circuit.name, width, height)

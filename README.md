@@ -35,8 +35,8 @@ Other targets: `make cells` writes fresh views under `build/` only, `make views`
 | Folder | Contents |
 |---|---|
 | `iffy_chain/circuits` | one module per cell: transistors, sizes and the column plan (the schematic) |
-| `iffy_chain/layout` | rule table, column placement, grid router, GDS writer |
-| `iffy_chain/views` | CDL, LEF, Liberty and Verilog writers |
+| `iffy_chain/layout` | rule table, column placement, channel router, repairs (`doc/layout.md`) |
+| `iffy_chain/views` | GDS, CDL, LEF, Liberty and Verilog writers |
 | `iffy_chain/characterise`, `iffy_chain/spice.py` | ngspice decks, the run pool and the Liberty tables |
 | `cells`, `lef`, `lib`, `verilog` | committed views, generated; `make views` rewrites them |
 | `block` | the chain block: Verilog, SDC, ORFS configuration and our STA |

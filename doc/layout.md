@@ -1,36 +1,82 @@
 # Row-cell generator
 
-Every row cell is drawn by `iffy_chain/layout` from its circuit module: the transistor list with hand-written sizes and a column plan, which is the stick diagram. The generator places one PMOS strip over one NMOS strip in a 3.78 um CoreSite row, routes the nets on Metal1 and Metal2, and writes the GDS and the LEF abstract. Nothing is copied from the kit's cells; the few kit facts we take (rail width, the NWell and pSD edge of sg13g2_inv_1) are read from the kit's LEF and GDS at build time.
+Every row cell is drawn by `iffy_chain/layout` from its circuit module: the transistor list with hand-written sizes and a column plan, which is the stick diagram. The generator places one PMOS strip over one NMOS strip in a 3.78 um CoreSite row and routes the nets in the gap between the strips. Nothing is copied from the kit's cells. The few kit facts we take (rail width, the NWell and pSD edge of sg13g2_inv_1) are read from the kit's LEF and GDS at build time.
+
+The work is split the way a field generator splits it:
+
+| Module | Step |
+|---|---|
+| `placement.py` | device orientation, diffusion sharing and breaks |
+| `rowcell.py` | contact sites of every net, shapes that every route shares, drawing of wells, implants, devices and pins |
+| `router.py` | the board that holds spacing, the routes of each net, the search over all nets |
+| `repairs.py` | extra diffusion contacts, same-net notches, minimum area |
+| `views/gds.py`, `views/lef.py` | GDS and LEF abstract |
 
 ## Rules
 
-Every width, space and enclosure comes from the kit's rule table by name (`M1_b`, `Cnt_f`, `Gat_c` and so on) through `iffy_chain/tech.py`. Metal2 has no entries of its own there and takes the general metal ones (`Mn_a`, `Mn_b`, `Mn_c`, `Mn_d`, `Vn_c1`). `layout/rules.py` turns them into the row geometry:
+Every width, space and enclosure comes from the kit's rule table by name (`M1_b`, `Cnt_e`, `Gat_d` and so on) through `iffy_chain/tech.py`. Metal2 has no entries of its own there and takes the general metal ones (`Mn_a`, `Mn_b`, `Mn_c`, `Vn_c1`). `layout/rules.py` turns them into the row geometry:
 
-| Quantity | From | Value today |
+| Quantity | From | Value |
 |---|---|---|
-| gate to contact column | Gat.a / 2 + Cnt.f + Cnt.a / 2 | 0.255 um |
+| gate to contact column (slot) | Gat.a / 2 + Cnt.f + Cnt.a / 2 | 0.255 um |
 | NMOS strip bottom | tap Activ + pSD.c1 + pSD.j | 0.48 um |
 | PMOS strip top | mirror of the NMOS strip | 3.30 um |
-| routing rows | contact centres at both strip edges, equal steps | 15 rows, 0.18 um apart |
+| contact rows | strip edge + Cnt.a / 2 + Cnt.c | 0.63 and 3.15 um |
+| trunk heights | half a Metal1 pitch, (M1.a + M1.b) / 2, counted from both contact rows | 0.17 um steps, 30 heights |
+| gate contact to Activ | larger of Cnt.e + Cnt.a / 2 and Gat.d + Cnt.d + Cnt.a / 2 | 0.22 um |
+| Via1 pad on Metal1 | V1.a + 2 V1.c by V1.a + 2 V1.c1 | 0.21 x 0.29 um |
+| Metal2 clearance from an input pin's column | V1.a / 2 + Vn.c1 + Mn.b, rounded up to 10 nm | 0.36 um |
 
 The NWell and PMOS implant edge is the kit inverter's where the strips allow, so that our cells abut the kit's without a notch.
 
 ## Placement
 
-The plan lists gate columns as (PMOS, NMOS) pairs. A dynamic program picks each device's orientation so that neighbours share diffusion, and a diffusion break costs one empty gate slot. `None` in the plan forces a break; MAJ3_X1 uses one beside C to leave room for C's pin. A diffusion node that sits between two devices and is used nowhere else gets no contact.
+The plan lists gate columns as (PMOS, NMOS) pairs, and either half may be empty. A dynamic program picks each device's orientation so that neighbours share diffusion, and of the orientations with the fewest breaks it takes the one that puts a net's PMOS and NMOS ends in the same column most often. A diffusion break costs one empty gate slot, and `None` in the plan forces one. A diffusion node that sits between two devices and is used nowhere else gets no contact.
 
-## Routing
+Each device's Activ is as tall as the device, so a column of 0.42 um devices leaves a wider gap than one of 1.12/0.74 um drivers. The gate contact of a column may sit anywhere 0.22 um clear of every Activ near it: 1.12 to 2.66 um between two 0.42 um devices, 1.25 to 2.24 um between 0.84/0.55 um devices, 1.44 to 1.96 um beside a 1.12/0.74 um inverter.
 
-The router works on a grid of contact and gate columns by routing rows, with Metal1 in both directions and Metal2 vertical only. Every wire, pad and cut is a rectangle checked against the kit's spacing as it is placed, so a finished route is clean by construction; same-net notches and small islands are filled afterwards.
+A flop's plan should have no split column. Each pass gate shares its column with the keeper device on the same clock (in `tests/cases/tgff.py`, MP2 with MN3 on CLKP and MP3 with MN2 on CLKN), and a device without a partner stands alone in its column.
 
-1. VDD and VSS are routed first, each diffusion by a short strap to its rail, and are then fixed.
-2. The signal nets are routed one at a time without crossing one another, in up to 40 orders. A net that fails moves earlier, and ties are shuffled with a fixed seed.
-3. Every signal pin then gets one spot where the block's router can drop a Via1: a Metal1 landing pad, with the via and its Metal2 landing clear of the cell's own Metal2. Where the pin has no such spot, it is extended to the nearest free one. A pin with no spot fails the order.
-4. If no order succeeds, the nets are routed by negotiation: nets may overlap at a price that rises with each round and with each place where they clashed before, until none clash.
-5. More contacts are added along each diffusion strap where there is room, and Metal1 and Metal2 islands are grown to the minimum area.
+## Routing resource
 
-A split gate column (a PMOS and an NMOS gate on different nets, as in a transmission gate) gets a contact for each half, with the poly of each half running from its own device to its own contact.
+| Resource | What it is | Numbers |
+|---|---|---|
+| contacts | one on every diffusion at its rail-side contact row, more up the strip on the contact pitch where room is left | rows at 0.63 and 3.15 um, pitch 0.34 um |
+| trunk | one horizontal Metal1 wire a net, at one of the trunk heights, from its first to its last contact | 0.16 um wide, 0.34 um pitch |
+| dogleg | a trunk of three columns or more may change height at one of its own inner columns, by one to three heights | |
+| branch | Metal1 from a diffusion contact to its trunk, or Metal2 with a Via1 on the contact and one on the trunk; all branches of one strip of a net take the same layer | Metal2 0.20 um wide, at least two slots long |
+| gate contact | on the trunk, or on a Metal1 stub at the nearest height its range allows | 0.26 x 0.16 um Metal1, 0.30 um poly pad |
+| hop | a stretch of trunk on Metal2 between two of the net's own contacts at least two slots apart, a Via1 at each end, never two in a row | at most two a net |
+| row hop | a net of one strip with no gate stays on its contact row, hopping over other nets' contacts on Metal2 | |
+| pinned track | `Circuit.tracks` fixes a net's trunk height where the search cannot settle it | |
+| pin spot | every route of a pin carries one Via1 spot: the pad drawn, the via and its Metal2 landing kept free; an input's spot also keeps all Metal2 of the cell 0.36 um from its column | |
+
+A net with a PMOS and an NMOS contact in one column (an inverter's output) usually takes Metal2 for one or both strips, so that the other trunks pass its column at any height but that of its via pad. Where both strips take Metal2 in one column, the two branches meet in one via on the trunk. A pin's trunk may run on past its last contact by one or two slots, to a column where its spot fits. All in-cell Metal2 is LEF OBS.
+
+The board checks same-layer spacing on Metal1, Metal2, Via1, Cont and GatPoly, and the wide-metal spacing next to the rails; gate contacts are held clear of Activ when their range is worked out. signoff's drc is the judge of the finished cell.
+
+## Search
+
+Every net gets a list of routes: each trunk height, with each choice of branch layers, hops and pin extensions. A route is made of parts (a trunk stretch, a branch, a gate contact), and parts are shared between routes, so each part is checked once against the shapes that every route shares and once against every part of another net near it. Routes with a part that clashes with the contacts or supply straps are dropped.
+
+The search then picks one route a net so that no two clash. It takes the net with the fewest routes left, tries its routes in order of how few others they rule out, and after each choice drops every route of the other nets that clashes with it. When a net has no route left, the search goes back to the latest net that took one of its routes, not merely to the last net chosen. It stops after 200,000 tries. Where it fails, the error names the net that ran out of room deepest in the search and the nets already placed beside it.
+
+After routing, more contacts go up each diffusion, same-net notches are filled, and Metal1 and Metal2 islands under the minimum area are lengthened at their narrow end.
+
+## Results
+
+Each case was drawn by `rowcell.draw` on the generator of the commit that brought this page. MAJ3_X1 was then judged by `signoff run signoff/iffy.toml` in full (the README gives that run).
+
+| Case | Transistors | Placed width | Result |
+|---|---|---|---|
+| MAJ3_X1 | 12 | 4.32 um (9 sites) | routes; drc, abutment, lvs, lef and routed pass |
+| `tests/cases/tgff.py`, plan without split columns | 20 | 7.20 um | does not route in 200,000 steps: MB runs out of room beside CLK, MA, D, SA, Q, CLKN and CLKP |
+| the same with every column split | 20 | 6.24 um | does not route in 200,000 steps: CLKP runs out of room beside CLK, MA, MB, SA, Q and CLKN |
+| the same plan, internal devices at 0.42 um | 20 | 7.20 um | does not route in 200,000 steps: MB runs out of room beside CLK, MA, D, SA, Q, CLKN and CLKP |
+| `tests/cases/scanflop.py` (BSFF_X1's shape) | 48 | 20.16 um (42 sites) | does not route: Q runs out of room beside KNA, KPA, CAPTURE, CAPN and A |
 
 ## Limits
 
-The 20-transistor transmission-gate flop in `tests/cases/tgff.py` does not route yet: its two clock nets alternate between the upper and lower contacts of adjacent split columns and need more crossings than the gap offers. Its test is an expected failure and the case is a row of `signoff/pending`.
+Neither flop case routes, and both are expected failures in `tests/test_layout.py` and rows of `signoff/pending`. One trunk a net at one height is too little freedom for a flop. A long net such as MB or a clock must pass every column on one side of each branch there, the gate contacts of 0.84/0.55 um columns must sit between 1.25 and 2.24 um, and a Metal2 branch's via pad needs 0.405 um to a gate contact in the next column. In tgff the five nets that span the master (CLK, CLKN, CLKP, MA and MB) then need more heights inside that window than it holds. A Metal2 hop cannot cross a Metal2 branch, so hops seldom help once the outputs take Metal2.
+
+Doglegs take tgff's search further (seven nets placed before MB runs out of room, against four on the same plan without them) but not to a route, and a run with the step limit raised to 3,000,000 found none either. Two levers are not built yet: gate poly as a routing layer (runs that carry a clock past a branch under the Metal1) and offset PMOS and NMOS gates joined by a poly jog. They are the next step for the flops, because they add a crossing that Metal1 and Metal2 cannot give here.
