@@ -11,8 +11,8 @@ module MAJ3_X1 (Y, A, B, C);
   assign Y = ((A & B) | (B & C)) | (C & A);
 
   specify
-    (A +=> Y) = (0.117, 0.133);
-    (B +=> Y) = (0.115, 0.131);
+    (A +=> Y) = (0.116, 0.131);
+    (B +=> Y) = (0.116, 0.131);
     (C +=> Y) = (0.105, 0.118);
   endspecify
 endmodule
