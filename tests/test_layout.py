@@ -125,10 +125,23 @@ def test_scan_flop_routes_in_its_budget():
     assert drawing.width <= 44 * row().site
 
 
+@pytest.mark.xfail(strict=True, raises=RouteError,
+                   reason="listed miss in signoff/pending (iffy-chain:generator:scan_jam)")
+def test_scan_flop_of_pass_gate_latches_routes_in_its_budget():
+    drawing = rowcell.draw(case("scanjam"))
+    assert drawing.width <= 44 * row().site
+
+
 def test_scan_flop_places_in_its_budget():
     circuit = case("scanflop")
     assert 40 <= len(circuit.devices) <= 50
     assert not any(column.split for column in place(circuit).columns)
+    assert place(circuit).width <= 44 * row().site
+
+
+def test_scan_flop_of_pass_gate_latches_places_in_its_budget():
+    circuit = case("scanjam")
+    assert 40 <= len(circuit.devices) <= 50
     assert place(circuit).width <= 44 * row().site
 
 

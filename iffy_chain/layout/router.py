@@ -14,6 +14,7 @@ from .geometry import Rect
 M1, M2 = "Metal1", "Metal2"
 EDGE = "<edge>"
 NODES = 200_000  # search steps before a cell is given up
+SPOTS = 3  # via spots offered on each route of a pin
 
 
 class RouteError(RuntimeError):
@@ -411,11 +412,11 @@ def solve(board, options, limit=NODES):
     raise RouteError(f"{ending}; net {starved} ran out of room beside {', '.join(placed)}")
 
 
-def access(board, channel, option, band=False, seen=None):
-    """A spot on a pin's Metal1 where the block's router can drop a Via1, clear of what the board holds and
-    of the route's own shapes: the pad to draw, and the via and its Metal2 landing to keep free. With band,
-    no Metal2 of the cell may come within the jumper clearance of the spot's column. None where the pin
-    has no such spot. seen keeps the board's answers for spots already tried."""
+def access(board, channel, option, band=False, seen=None, most=SPOTS):
+    """Spots on a pin's Metal1 where the block's router can drop a Via1, clear of what the board holds and
+    of the route's own shapes, each in a column of its own: the pad to draw, and the via and its Metal2
+    landing to keep free. With band, no Metal2 of the cell may come within the jumper clearance of the
+    spot's column. seen keeps the board's answers for spots already tried."""
     seen = {} if seen is None else seen
     net = option.net
     keep = f"<access {net}>"
@@ -436,7 +437,10 @@ def access(board, channel, option, band=False, seen=None):
     own.add_all(option.shapes)
 
     # trunk before branches, its far ends first
+    found, columns = [], set()
     for vertical, x, y in sorted(set(points), key=lambda point: (point[0], -abs(point[1] - middle), point)):
+        if x in columns:
+            continue
         for upright in (bool(vertical), not vertical):
             pad, cut, landing = channel.via(x, y, net, upright, virtual=True)
             shapes = [(M1, Shape(pad[1].rect, net)), cut, (M2, Shape(landing[1].rect, keep, virtual=True))]
@@ -446,5 +450,9 @@ def access(board, channel, option, band=False, seen=None):
             if spot not in seen:
                 seen[spot] = board.all_clear(shapes)
             if seen[spot] and own.all_clear(shapes):
-                return shapes
-    return None
+                found.append(shapes)
+                columns.add(x)
+                break
+        if len(found) == most:
+            break
+    return found

@@ -119,8 +119,7 @@ def draw(circuit):
     for port in ports:
         reachable = []
         for option in options[port]:
-            spot = access(board, channel, option, port in circuit.inputs, seen)
-            if spot:
+            for spot in access(board, channel, option, port in circuit.inputs, seen):
                 reachable.append(Candidate(port, option.y, option.parts + [((port, "access", spot[0][1].rect), spot)]))
         if not reachable:
             raise RouteError(f"{circuit.name}: pin {port} has no spot for a Via1 from above on any of its routes")

@@ -49,7 +49,7 @@ A flop's plan should have no split column. Each pass gate shares its column with
 | hop | a stretch of trunk on Metal2 between two of the net's own contacts at least two slots apart, a Via1 at each end, never two in a row | at most two a net |
 | row hop | a net of one strip with no gate stays on its contact row, hopping over other nets' contacts on Metal2 | |
 | pinned track | `Circuit.tracks` fixes a net's trunk height where the search cannot settle it | |
-| pin spot | every route of a pin carries one Via1 spot: the pad drawn, the via and its Metal2 landing kept free; an input's spot also keeps all Metal2 of the cell 0.36 um from its column | |
+| pin spot | every route of a pin is offered with up to three Via1 spots in different columns, and the route chosen carries one: the pad drawn, the via and its Metal2 landing kept free; an input's spot also keeps all Metal2 of the cell 0.36 um from its column | |
 
 A net with a PMOS and an NMOS contact in one column (an inverter's output) usually takes Metal2 for one or both strips, so that the other trunks pass its column at any height but that of its via pad. Where both strips take Metal2 in one column, the two branches meet in one via on the trunk. A pin's trunk may run on past its last contact by one or two slots, to a column where its spot fits. All in-cell Metal2 is LEF OBS.
 
