@@ -12,7 +12,7 @@ module MAJ3_X1 (Y, A, B, C);
 
   specify
     (A +=> Y) = (0.116, 0.131);
-    (B +=> Y) = (0.116, 0.131);
+    (B +=> Y) = (0.117, 0.131);
     (C +=> Y) = (0.105, 0.118);
   endspecify
 endmodule
