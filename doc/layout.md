@@ -70,13 +70,16 @@ Each case was drawn by `rowcell.draw` on the generator of the commit that brough
 | Case | Transistors | Placed width | Result |
 |---|---|---|---|
 | MAJ3_X1 | 12 | 4.32 um (9 sites) | routes; drc, abutment, lvs, lef and routed pass |
-| `tests/cases/tgff.py`, plan without split columns | 20 | 7.20 um | does not route in 200,000 steps: MB runs out of room beside CLK, MA, D, SA, Q, CLKN and CLKP |
-| the same with every column split | 20 | 6.24 um | does not route in 200,000 steps: CLKP runs out of room beside CLK, MA, MB, SA, Q and CLKN |
-| the same plan, internal devices at 0.42 um | 20 | 7.20 um | does not route in 200,000 steps: MB runs out of room beside CLK, MA, D, SA, Q, CLKN and CLKP |
-| `tests/cases/scanflop.py` (BSFF_X1's shape) | 48 | 20.16 um (42 sites) | does not route: Q runs out of room beside KNA, KPA, CAPTURE, CAPN and A |
+| `tests/cases/tgff.py`, plan without split columns | 20 | 7.20 um | does not route in 200,000 steps: CLKN runs out of room beside MA, SA, D, CLKP and MB |
+| the same with every column split | 20 | 6.24 um | does not route in 200,000 steps: CLKP runs out of room beside MA, MB, SA, Q, CLK and CLKN |
+| the same plan, internal devices at 0.42 um | 20 | 7.20 um | does not route in 200,000 steps: CLKP runs out of room beside MA, SA, CLK, CLKN, Q and MB |
+| `tests/cases/scanflop.py` (BSFF_X1's shape, clocked keepers) | 48 | 20.16 um (42 sites) | does not route: Q runs out of room beside KNA, KPA, KPB, KNB, SCAN, CAPN and CAPTURE |
+| `tests/cases/scanjam.py` (BSFF_X1's shape, pass gates with weak feedback) | 40 | 15.36 um (32 sites) | does not route in 200,000 steps: Q runs out of room beside M, MB, UPDN, SCAN, SI and SCA |
+
+Fifty-four other orders of tgff's clock buffer, master and slave (each reversed or with its keeper device first) were drawn on the generator of revision dee8abb, which offered one via spot a route, and none routed. With the step limit raised to 2,000,000 on revision ba0c8a4, the search over scanjam ended with no route at all (A out of room beside M, MB, UPDN, SCAN, SI and SCA), so that case needs more resource and not a longer search.
 
 ## Limits
 
-Neither flop case routes, and both are expected failures in `tests/test_layout.py` and rows of `signoff/pending`. One trunk a net at one height is too little freedom for a flop. A long net such as MB or a clock must pass every column on one side of each branch there, the gate contacts of 0.84/0.55 um columns must sit between 1.25 and 2.24 um, and a Metal2 branch's via pad needs 0.405 um to a gate contact in the next column. In tgff the five nets that span the master (CLK, CLKN, CLKP, MA and MB) then need more heights inside that window than it holds. A Metal2 hop cannot cross a Metal2 branch, so hops seldom help once the outputs take Metal2.
+None of the three flop cases routes, and each is an expected failure in `tests/test_layout.py` and a row of `signoff/pending`. One trunk a net, with one dogleg at most, is too little freedom for a flop. A long net such as MB or a clock must pass every column on one side of each branch there, the gate contacts of 0.84/0.55 um columns must sit between 1.25 and 2.24 um, and a Metal2 branch's via pad needs 0.405 um to a gate contact in the next column. In tgff the nets that pass the master (CLKN, CLKP, MA, MB and D) compete for the few heights inside that window, and the search reports one of them out of room each time. A Metal2 hop cannot cross a Metal2 branch, so hops seldom help once the outputs take Metal2.
 
-Doglegs take tgff's search further (seven nets placed before MB runs out of room, against four on the same plan without them) but not to a route, and a run with the step limit raised to 3,000,000 found none either. Two levers are not built yet: gate poly as a routing layer (runs that carry a clock past a branch under the Metal1) and offset PMOS and NMOS gates joined by a poly jog. They are the next step for the flops, because they add a crossing that Metal1 and Metal2 cannot give here.
+Doglegs took tgff's search further on revision dee8abb (seven nets placed before MB ran out of room, against four on the same plan without them) but not to a route, and a run there with the step limit raised to 3,000,000 found none either. Two levers are not built yet: gate poly as a routing layer (runs that carry a clock past a branch under the Metal1) and offset PMOS and NMOS gates joined by a poly jog. They are the next step for the flops, because they add a crossing that Metal1 and Metal2 cannot give here.
