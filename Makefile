@@ -7,7 +7,7 @@ CONFIG = signoff/iffy.toml
 # pyenv's shims need a pyenv home, so its 3.12 is taken from the folder that the pyenv command lives in
 PYENV_VERSIONS = $(abspath $(dir $(realpath $(shell command -v pyenv)))/../versions)
 PYTHON312 ?= $(firstword $(wildcard $(PYENV_VERSIONS)/3.12*/bin/python3.12) $(shell command -v python3.12))
-PACKAGES = 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf pytest
+PACKAGES = 'gdsfactory==9.51.0' 'klayout==0.30.12' 'gplugins[sax]==2.1.5' 'pdk-schema==0.3.0' 'scikit-rf==1.13.0' 'pytest==9.2.0'
 
 .PHONY: all setup cells views block signoff test clean
 
@@ -27,12 +27,13 @@ setup:
 cells:
 	$(PYTHON) -m iffy_chain.cli cells build $(CELLS) --keep-committed
 
-# rebuild and update the committed views
+# rebuild and update the committed views, then the committed block timing report
 views:
 	$(PYTHON) -m iffy_chain.cli cells build $(CELLS)
+	$(MAKE) block IFFY_REPORT=$(CURDIR)/reports/block_sta.md
 
 block:
-	IFFY_CELLS="$(CELLS)" IFFY_LEF_DIR=$(CURDIR)/build/lef IFFY_LIB_DIR=$(CURDIR)/build/lib PYTHON=$(PYTHON) bash block/run.sh
+	IFFY_CELLS="$(CELLS)" IFFY_LEF_DIR=$(CURDIR)/build/lef IFFY_LIB_DIR=$(CURDIR)/build/lib IFFY_REPORT=$(IFFY_REPORT) PYTHON=$(PYTHON) bash block/run.sh
 
 signoff:
 	signoff run $(CONFIG)

@@ -54,4 +54,7 @@ for file in 6_final.odb 6_final.gds 6_final.v 6_final.sdc 6_final.spef; do
 done
 
 # timing
-"$python" "$root/block/sta.py" --block "$out" --lib-dir "$IFFY_LIB_DIR" --report "$root/reports/block_sta.md" --command "make -C block"
+# the committed report is written only through make views, which sets IFFY_REPORT
+report=${IFFY_REPORT:-$root/build/reports/block_sta.md}
+mkdir -p "$(dirname "$report")"
+"$python" "$root/block/sta.py" --block "$out" --lib-dir "$IFFY_LIB_DIR" --report "$report" --command "make -C block"

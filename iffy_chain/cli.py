@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from . import circuits, tech
+from .report import ReportError
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/iffy.toml"
@@ -26,7 +27,7 @@ def lef_area(path, name):
 
 
 def extract(names):
-    command = ["signoff", "extract", CONFIG, *names]
+    command = ["signoff", "extract", "-D", "schematics=build/cells", CONFIG, *names]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode:
         raise BuildError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
@@ -51,9 +52,6 @@ def build_cells(names, keep_committed=False, jobs=None):
         gds.write(drawing, build / "gds" / f"{name}.gds")
         lef.write(circuit, drawing, build / "lef" / f"{name}.lef")
         print(f"{name}: drawn, {drawing.width / 1000:g} x {drawing.height / 1000:g} um")
-    if not keep_committed:
-        for name in names:
-            shutil.copyfile(build / "cells" / f"{name}.cdl", ROOT / "cells" / f"{name}.cdl")
 
     # extraction and characterisation of the whole library
     library = sorted(circuits.CELLS)
@@ -66,9 +64,13 @@ def build_cells(names, keep_committed=False, jobs=None):
         netlist_for=lambda name: build / "extracted" / f"{name}.spice",
         area_for=lambda name: lef_area(build / "lef" / f"{name}.lef", name),
         jobs=jobs, lib_folder=build / "lib", verilog_folder=build / "verilog")
-    run = f"iffy-chain cells build {' '.join(names)} at revision {report.revision(ROOT)}"
+    run = f"iffy-chain cells build {' '.join(names)} at revision {report.revision(ROOT, dirty=keep_committed)}"
     report.write(build / "lib", library, build / "reports" / "cells.md", run)
+
+    # the committed views change only once the whole build has passed
     if not keep_committed:
+        for name in names:
+            shutil.copyfile(build / "cells" / f"{name}.cdl", ROOT / "cells" / f"{name}.cdl")
         (ROOT / "reports").mkdir(exist_ok=True)
         shutil.copyfile(build / "reports" / "cells.md", ROOT / "reports" / "cells.md")
         for folder in ("lef", "lib", "verilog"):
@@ -110,7 +112,7 @@ def main(argv=None):
             build_cells(arguments.names, arguments.keep_committed, arguments.jobs)
         else:
             arguments.run(arguments)
-    except (KeyError, BuildError, tech.KitError) as error:
+    except (KeyError, BuildError, tech.KitError, ReportError) as error:
         message = error.args[0] if error.args else str(error)
         print(f"iffy-chain: {message}", file=sys.stderr)
         return 1

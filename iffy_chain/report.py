@@ -13,11 +13,15 @@ class ReportError(RuntimeError):
     pass
 
 
-def revision(root):
+def revision(root, dirty=False):
+    """The commit that a report comes from; a tree with uncommitted changes only where dirty is allowed."""
     done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root, capture_output=True, text=True)
     if done.returncode:
         raise ReportError(f"git describe failed: {done.stderr.strip()}")
-    return done.stdout.strip()
+    name = done.stdout.strip()
+    if name.endswith("-dirty") and not dirty:
+        raise ReportError(f"{root} has uncommitted changes; a committed report is made from a committed revision")
+    return name
 
 
 def worst(values):

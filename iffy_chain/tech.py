@@ -81,20 +81,15 @@ IHP_LAYER_NAMES = {
 
 
 def plugin_layers():
-    """ihp-gdsfactory's layer map, {name: (layer, datatype)}, or {} where the plugin is not installed.
+    """ihp-gdsfactory's layer map, {name: (layer, datatype)}, from the plugin's LAYER.
 
-    The map is read as text from the plugin's tech.py: importing the plugin pulls in gdsfactory
-    and sax, which takes seconds, for a table of numbers."""
-    import importlib.util
-
-    spec = importlib.util.find_spec("ihp")
-    if spec is None or not spec.submodule_search_locations:
-        return {}
-    source = Path(list(spec.submodule_search_locations)[0], "tech.py")
-    if not source.is_file():
-        return {}
-    return {name: (int(layer), int(datatype)) for name, layer, datatype in
-            re.findall(r"^\s+(\w+): Layer = \((\d+), (\d+)\)", source.read_text(), re.M)}
+    Importing the plugin brings gdsfactory and sax with it, which takes half a minute here, so only the GDS
+    writer asks for it."""
+    try:
+        from ihp.tech import LAYER
+    except ImportError as error:
+        raise KitError(f"ihp-gdsfactory is not installed ({error}); make setup installs it") from None
+    return {member.name: tuple(int(value) for value in member) for member in LAYER}
 
 
 def layer_map():

@@ -104,6 +104,12 @@ def test_side_states_just_past_the_spread_limit_get_arcs_with_conditions():
     assert arcs[2].tables["cell_rise"][0][0] < arcs[1].tables["cell_rise"][0][0]
 
 
+@pytest.mark.parametrize("spread, conditional", [(0.04, False), (0.06, True)])
+def test_spread_limit_is_five_percent(spread, conditional):
+    arcs = arcs_at(spread)
+    assert any(arc.when for arc in arcs) is conditional
+
+
 def test_side_states_just_inside_the_spread_limit_share_the_slowest_arc():
     arcs = arcs_at(tables.SPREAD_LIMIT * 0.99)
     assert [(arc.when, arc.sense) for arc in arcs] == [("", "positive_unate")]
@@ -165,6 +171,13 @@ def test_input_ramp_meets_the_slew_between_thresholds_and_the_delay_threshold_on
     assert timeline.fall - timeline.rise > timeline.length + timeline.settle * 0.99
 
 
+def test_falling_ramp_has_ended_and_settled_by_the_last_time_at_the_largest_slew():
+    from iffy_chain import characterise
+    timeline = decks.Timeline(characterise.SLEWS[-1])
+    assert timeline.last == close(timeline.fall + timeline.length / 2 + timeline.settle)
+    assert timeline.windows()[1][1] - timeline.windows()[1][0] > timeline.length
+
+
 # Reading measurements
 
 VDD = 1.2
@@ -218,10 +231,19 @@ def test_inverting_arc_files_its_first_window_as_the_output_fall():
 
 def test_capacitance_is_charge_over_swing_and_no_charge_raises():
     timeline, cases = decks.Timeline(decks.QUICK_SLEW), [("A", {"B": 0})]
-    results = {"rise_input0": 6e-15, "rise_input_standing0": 0.0, "fall_input0": -6e-15, "fall_input_standing0": 0.0}
+    results = {"rise_input0": -6e-15, "rise_input_standing0": 0.0, "fall_input0": 6e-15, "fall_input_standing0": 0.0}
     assert decks.read_capacitance(results, timeline, cases, VDD) == {"A": [close(5e-15)] * 2}
     results["fall_input0"] = 0.0
     with pytest.raises(decks.MeasureError, match="no charge"):
+        decks.read_capacitance(results, timeline, cases, VDD)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_capacitance_of_the_reversed_sign_raises(edge):
+    timeline, cases = decks.Timeline(decks.QUICK_SLEW), [("A", {"B": 0})]
+    results = {"rise_input0": -6e-15, "rise_input_standing0": 0.0, "fall_input0": 6e-15, "fall_input_standing0": 0.0}
+    results[f"{edge}_input0"] *= -1
+    with pytest.raises(decks.MeasureError, match="wrong sign"):
         decks.read_capacitance(results, timeline, cases, VDD)
 
 

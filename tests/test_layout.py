@@ -4,7 +4,10 @@ from iffy_chain.circuits import Circuit, Device, get
 from iffy_chain.layout import rowcell
 from iffy_chain.layout.geometry import Rect
 from iffy_chain.layout.placement import orient, place
-from iffy_chain.layout.router import M1, M2, Board, Candidate, Channel, RouteError, Shape, Terminal, candidates, hops, solve
+from iffy_chain.layout import repairs
+from iffy_chain.layout.geometry import merged
+from iffy_chain.layout.router import (M1, M2, SPOTS, Board, Candidate, Channel, RouteError, Shape, Terminal, access, candidates,
+                                      hops, solve)
 from iffy_chain.layout.rules import row
 
 
@@ -297,3 +300,47 @@ def test_search_stops_at_its_step_count():
     options = {net: [route(net, 1500 + 340 * k, 500, 3000) for k in range(3)] for net in "ABCD"}
     with pytest.raises(RouteError, match="in 5 search steps"):
         solve(board, options, limit=5)
+
+
+def test_pin_boxed_in_by_another_net_has_no_via_spot():
+    rules = row()
+    rule = rules.rule
+    channel = Channel(rule, 5000, rules.height, rules.n_row, rules.p_row, rules.tracks, rules.slot)
+    pin = Candidate("A", 1800, [(("A", M1), [channel.m1(2000, 1800, 2200, 1800, "A")])])
+    board = Board(rule)
+    board.add_all([channel.m1(1500, 1800 - 260, 2700, 1800 - 260, "B"), channel.m1(1500, 1800 + 260, 2700, 1800 + 260, "B")])
+    assert access(board, channel, pin) == []
+    open_board = Board(rule)
+    assert len(access(open_board, channel, pin)) == SPOTS
+
+
+def test_notch_of_one_net_is_filled_and_one_with_another_net_in_it_fails():
+    rules = row()
+    board = Board(rules.rule)
+    board.add(M1, Rect(0, 1000, 1000, 1160), "A")
+    board.add(M1, Rect(1100, 1000, 2000, 1160), "A")
+    repairs.fill_notches(board, rules, "CASE")
+    assert len(merged(board.shapes("A", M1))) == 1
+    blocked = Board(rules.rule)
+    blocked.add(M1, Rect(0, 1000, 1000, 1160), "A")
+    blocked.add(M1, Rect(1100, 1000, 2000, 1160), "A")
+    blocked.add(M1, Rect(1040, 700, 1060, 1500), "B")
+    with pytest.raises(RouteError, match="cannot be filled"):
+        repairs.fill_notches(blocked, rules, "CASE")
+
+
+def test_island_under_the_minimum_area_grows_and_a_boxed_one_fails():
+    rules = row()
+    least = rules.area(M1)
+    board = Board(rules.rule)
+    board.add(M1, Rect(1000, 1000, 1160, 1160), "A")
+    repairs.fix_areas(board, rules, "CASE")
+    assert merged(board.shapes("A", M1)).area() >= least
+    boxed = Board(rules.rule)
+    boxed.add(M1, Rect(1000, 1000, 1160, 1160), "A")
+    space = rules.rule["M1_b"]
+    for rect in (Rect(1000 - space - 160, 700, 1000 - space, 1500), Rect(1160 + space, 700, 1160 + space + 160, 1500),
+                 Rect(700, 1000 - space - 160, 1500, 1000 - space), Rect(700, 1160 + space, 1500, 1160 + space + 160)):
+        boxed.add(M1, rect, "B")
+    with pytest.raises(RouteError, match="minimum area"):
+        repairs.fix_areas(boxed, rules, "CASE")

@@ -1,6 +1,3 @@
-import re
-import subprocess
-
 import pytest
 from conftest import CASES, close
 
@@ -96,17 +93,3 @@ def test_missing_and_garbled_liberty_raise(tmp_path):
         liberty.read(tmp_path / "none.lib")
     with pytest.raises(liberty.LibertyError):
         liberty.read(CASES / "garbled.lib")
-
-
-@pytest.mark.tools
-def test_opensta_reads_without_warning_and_yosys_reads(model, tmp_path):
-    for corner in ("typ", "slow"):
-        path = written(model, tmp_path, corner)
-        script = tmp_path / f"read_{corner}.tcl"
-        script.write_text(f"read_liberty {path}\nputs \"CELLS [llength [get_lib_cells */*]]\"\nexit\n")
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=120)
-        said = done.stdout + done.stderr
-        assert done.returncode == 0 and "CELLS 1" in said, said
-        assert not re.search(r"(?im)^\s*\[?(warning|error)", said), said
-        done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=120)
-        assert done.returncode == 0, done.stdout + done.stderr

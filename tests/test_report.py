@@ -41,3 +41,26 @@ def test_maj3_figures_are_plausible():
     assert figures["area"] == pytest.approx(float(size[1]) * float(size[2]), abs=0.01)
     assert 20e-12 < figures["rise"][1] < 500e-12 and 20e-12 < figures["fall"][1] < 500e-12
     assert slow["rise"][1] > figures["rise"][1] and slow["fall"][1] > figures["fall"][1]
+
+
+@pytest.mark.parametrize("largest", ["A", "C"])
+def test_input_capacitance_is_the_greatest_in_either_order(model, tmp_path, largest):
+    from iffy_chain import tech
+    model.capacitance = {pin: (6e-15 if pin == largest else 2e-15) for pin in ("A", "B", "C")}
+    path = liberty.write([model], tech.corner("typ"), {"MAJ3_X1": 21.7728}, tmp_path / "iffy_typ.lib")
+    figures = report.cell_figures(liberty.read(path), "MAJ3_X1")
+    assert figures["capacitance"] == pytest.approx(6e-15, rel=1e-3)
+
+
+def test_dirty_tree_is_refused_unless_allowed(tmp_path):
+    import subprocess
+    git = ["git", "-c", "user.name=iffy", "-c", "user.email=iffy@localhost"]
+    subprocess.run([*git, "init", "-q", str(tmp_path)], check=True)
+    (tmp_path / "file").write_text("one\n")
+    subprocess.run([*git, "-C", str(tmp_path), "add", "file"], check=True)
+    subprocess.run([*git, "-C", str(tmp_path), "commit", "-q", "-m", "one"], check=True)
+    clean = report.revision(tmp_path)
+    (tmp_path / "file").write_text("two\n")
+    with pytest.raises(report.ReportError, match="uncommitted"):
+        report.revision(tmp_path)
+    assert report.revision(tmp_path, dirty=True) == f"{clean}-dirty"

@@ -1,4 +1,6 @@
-"""MAJ3_X1 delay, internal energy and leakage of a written typ Liberty against a testbench that shares no code with the characteriser."""
+"""MAJ3_X1 internal energy and leakage of a written typ Liberty against a testbench that shares no code with the characteriser.
+
+signoff re-simulates the delays (arcs); energy and leakage are our own figures and are compared here."""
 
 import os
 import re
@@ -77,25 +79,6 @@ def energy(time, amperes, start, stop):
     return -VDD * (total - held * (stop - start))
 
 
-def crossing(time, volts, level, rising, after):
-    for k in range(1, len(time)):
-        if time[k] <= after:
-            continue
-        below, now = volts[k - 1] < level, volts[k] < level
-        if below != now and (not now) == rising:
-            return time[k - 1] + (level - volts[k - 1]) * (time[k] - time[k - 1]) / (volts[k] - volts[k - 1])
-    raise AssertionError("no crossing")
-
-
-def delays(waves):
-    """A to Y rise and fall at 50%, the slower of the two side states."""
-    time, half, found = waves["time"], VDD / 2, {}
-    for kind, rising, after in (("cell_rise", True, UP - 0.5e-9), ("cell_fall", False, DOWN - 0.5e-9)):
-        start = crossing(time, waves["a"], half, rising, after)
-        found[kind] = max(crossing(time, waves[copy], half, rising, after) - start for copy in ("first", "second"))
-    return found
-
-
 @pytest.fixture(scope="module")
 def compared(tmp_path_factory):
     """(the written typ Liberty's MAJ3_X1 cell group, the second simulation's operating point and waves)."""
@@ -109,19 +92,6 @@ def compared(tmp_path_factory):
 
 def output_pin(cell):
     return [pin for pin in cell.all("pin") if pin.names == ["Y"]][0]
-
-
-@pytest.mark.ngspice
-def test_maj3_delay_of_the_typ_liberty_matches_a_second_simulation(compared):
-    cell, _, waves = compared
-    arc = [timing for timing in output_pin(cell).all("timing") if timing.attributes["related_pin"] == "A" and "when" not in timing.attributes][0]
-    stated = {kind: liberty.lookup(arc.all(kind)[0], SLEW, LOAD, liberty.TIME) for kind in ("cell_rise", "cell_fall")}
-    simulated = delays(waves)
-
-    # a rise and a fall apart by more than the tolerance, so that exchanged edges cannot pass
-    assert abs(simulated["cell_rise"] - simulated["cell_fall"]) > 0.05 * max(simulated.values())
-    for kind in stated:
-        assert stated[kind] == close(simulated[kind], rel=0.05), (kind, stated, simulated)
 
 
 @pytest.mark.ngspice
@@ -147,31 +117,3 @@ def test_maj3_leakage_of_the_typ_liberty_matches_a_second_simulation(compared):
     stated = {group.attributes["when"]: float(group.attributes["value"]) * liberty.LEAKAGE for group in cell.all("leakage_power")}
     assert stated["!A&B&!C"] == close(standing["first"], rel=0.05)
     assert stated["!A&!B&C"] == close(standing["second"], rel=0.05)
-
-
-def extracted_netlist():
-    """build/extracted/MAJ3_X1.spice as signoff extract writes it; drawn and extracted here when a build has not."""
-    netlist = ROOT / "build" / "extracted" / "MAJ3_X1.spice"
-    if not netlist.is_file():
-        from iffy_chain import circuits
-        from iffy_chain.layout import rowcell
-        from iffy_chain.views import gds
-        gds.write(rowcell.draw(circuits.get("MAJ3_X1")), ROOT / "build" / "gds" / "MAJ3_X1.gds")
-        done = subprocess.run(["signoff", "extract", "signoff/iffy.toml", "MAJ3_X1"], cwd=ROOT, capture_output=True, text=True)
-        assert done.returncode == 0, done.stdout + done.stderr
-    assert netlist.is_file()
-    return netlist
-
-
-@pytest.mark.ngspice
-def test_committed_typ_delay_matches_a_second_simulation_of_the_extracted_netlist(tmp_path):
-    """The committed lib/iffy_typ.lib, A to Y at the slowest side state, against our own bench on the extracted cell."""
-    cell = [group for group in liberty.read(ROOT / "lib" / "iffy_typ.lib").all("cell") if group.names == ["MAJ3_X1"]][0]
-    arc = [timing for timing in output_pin(cell).all("timing")
-           if timing.attributes["related_pin"] == "A" and "when" not in timing.attributes][0]
-    stated = {kind: liberty.lookup(arc.all(kind)[0], SLEW, LOAD, liberty.TIME) for kind in ("cell_rise", "cell_fall")}
-    _, waves = run_bench(tmp_path, extracted_netlist())
-    simulated = delays(waves)
-    assert abs(simulated["cell_rise"] - simulated["cell_fall"]) > 0.05 * max(simulated.values())
-    for kind in stated:
-        assert stated[kind] == close(simulated[kind], rel=0.05), (kind, stated, simulated)

@@ -102,6 +102,18 @@ def test_run_writes_its_own_folder_with_spiceinit_deck_and_log(fake_ngspice, tmp
     assert (folder / "deck.sp").is_file() and (folder / "ngspice.log").read_text().strip() == "x = 1.5"
 
 
+def test_run_that_hangs_is_stopped(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\nsleep 20\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(spice, "HANG_SECONDS", 1)
+    with pytest.raises(spice.SpiceError, match="ran over 1 s"):
+        spice.run(deck("r1 a 0 1k", ["x"]), root=tmp_path / "runs")
+
+
 def test_run_without_ngspice_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(spice.SpiceError, match="not on PATH"):

@@ -1,3 +1,5 @@
+import sys
+
 import pytest
 
 from iffy_chain import tech
@@ -50,3 +52,10 @@ def test_layer_map_agrees_with_our_table():
 def test_plugin_layer_map_is_read():
     table = tech.plugin_layers()
     assert all(name in table for name in tech.IHP_LAYER_NAMES.values()), sorted(set(tech.IHP_LAYER_NAMES.values()) - set(table))
+
+
+def test_missing_plugin_stops_the_layer_map(monkeypatch):
+    monkeypatch.setitem(sys.modules, "ihp", None)
+    monkeypatch.setitem(sys.modules, "ihp.tech", None)
+    with pytest.raises(tech.KitError, match="ihp-gdsfactory is not installed"):
+        tech.layer_map()

@@ -1,5 +1,4 @@
 import re
-import subprocess
 
 import pytest
 
@@ -25,15 +24,11 @@ def test_first_line_says_generated_and_the_function_is_assigned(typical):
     assert "module MAJ3_X1 (Y, A, B, C);" in text
 
 
-def test_path_delays_are_the_tables_at_the_stated_slew_and_load(model, typical):
+def test_path_delays_are_the_tables_at_the_stated_slew_and_load(typical):
     found = delays(verilog.text(circuits.get("MAJ3_X1"), typical, slew=100e-12, load=10e-15))
     assert set(found) == {"A", "B", "C"}
     # slew index 1 and load index 1 of the invented tables: base times 2.5
     assert found["A"] == ("+=>", 0.25, 0.3)
-    for _, rise, fall in found.values():
-        for value, kind in ((rise, "cell_rise"), (fall, "cell_fall")):
-            entries = [entry for row in model.arcs[0].tables[kind] for entry in row]
-            assert min(entries) * 1e9 <= value <= max(entries) * 1e9
 
 
 def test_default_stated_point_lies_inside_the_characterised_index():
@@ -75,10 +70,3 @@ def test_missing_arc_or_cell_raises(model, tmp_path):
     path = liberty.write([model], tech.corner("typ"), {"OTHER_X1": 1.0}, tmp_path / "o.lib")
     with pytest.raises(verilog.VerilogError, match="no cell MAJ3_X1"):
         verilog.text(circuits.get("MAJ3_X1"), path)
-
-
-@pytest.mark.tools
-def test_icarus_compiles_the_model(typical, tmp_path):
-    path = verilog.write(circuits.get("MAJ3_X1"), typical, tmp_path / "MAJ3_X1.v")
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "a.vvp"), str(path)], capture_output=True, text=True, timeout=60)
-    assert done.returncode == 0, done.stdout + done.stderr

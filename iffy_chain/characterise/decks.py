@@ -21,10 +21,11 @@ SETTLE = 1.5e-9
 SETTLE_PER_FARAD = 40e-12 / 1e-15
 TAIL = 20e-12
 
-# Capacitance is measured with the short edge that signoff uses for edges that only lead up to a measurement
-QUICK_SLEW = 50e-12
+# Input edge of the capacitance decks: the 70 ps slew at which reports/cells.md reads delay and energy,
+# so that the cell's figures there are taken at one input edge
+QUICK_SLEW = 70e-12
 
-# Longest time step; 50 ps moved small slews by 0.5% and no limit at all ran ten times slower
+# Longest time step, kept at the smallest slew of the tables so that no input edge is stepped over
 MAX_STEP = 20e-12
 
 SIMULATOR = ".option method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17"
@@ -238,14 +239,17 @@ def capacitance_deck(netlist, circuit, corner, load, name):
 
 
 def read_capacitance(results, timeline, cases, vdd):
-    """{pin: [charge over swing of each edge and level of the other inputs]}, in farads."""
+    """{pin: [charge over swing of each edge and level of the other inputs]}, in farads.
+
+    ngspice counts a source's current from its positive node through the source, so the charge that the input
+    source delivers on a rise is negative and the charge that it takes back on a fall is positive."""
     found = {}
     for k, (pin, _) in enumerate(cases):
-        for word, (start, stop) in zip(("rise", "fall"), timeline.windows()):
+        for word, (start, stop), sign in zip(("rise", "fall"), timeline.windows(), (-1, 1)):
             charge = results[f"{word}_input{k}"] - results[f"{word}_input_standing{k}"] * (stop - start)
-            farads = abs(charge) / vdd
+            farads = sign * charge / vdd
             if farads <= 0:
-                raise MeasureError(f"input {pin} took no charge on its {word}")
+                raise MeasureError(f"input {pin} took no charge, or charge of the wrong sign, on its {word}")
             found.setdefault(pin, []).append(farads)
     return found
 

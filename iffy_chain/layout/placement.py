@@ -1,7 +1,6 @@
 """Column placement of a row cell: device orientation, diffusion sharing and breaks."""
 
 from dataclasses import dataclass, field
-from itertools import product
 
 from .geometry import Rect
 from .rules import row as row_rules

@@ -4,9 +4,8 @@ from dataclasses import dataclass, field
 
 from .. import tech
 from . import repairs
-from .geometry import Rect
+from .geometry import Rect, merged, nm
 from .placement import RAILS, place
-from .geometry import nm
 from .router import EDGE, M1, M2, Board, Candidate, Channel, RouteError, Shape, Terminal, access, candidates, solve
 from .rules import row as row_rules
 
@@ -19,6 +18,8 @@ class Drawing:
     pins: dict = field(default_factory=dict)  # port -> list of Metal1 Rects
     labels: dict = field(default_factory=dict)  # port -> (x, y)
     obstructions: dict = field(default_factory=dict)  # layer -> list of Rects
+    gate_area: dict = field(default_factory=dict)  # net -> drawn gate area, nm2
+    diffusion_area: dict = field(default_factory=dict)  # net -> drawn source and drain area, nm2
 
     def add(self, layer, rect, net=None):
         self.shapes.append((layer, rect, net))
@@ -171,6 +172,20 @@ def render(circuit, placement, board, rules):
             edge = rules.n_bottom + round(column.nmos.width * 1000)
             drawing.add("GatPoly", Rect(x - half, rules.n_bottom - rule["Gat_c"], x + half, edge), column.nmos.gate)
 
+    # gate and diffusion area of every net, for the LEF's antenna figures
+    for column in placement.columns:
+        for device in (column.pmos, column.nmos):
+            if device:
+                drawing.gate_area[device.gate] = drawing.gate_area.get(device.gate, 0) + round(device.width * 1000) * rule["Gat_a"]
+    poly = merged([rect for layer, rect, _ in drawing.shapes if layer == "GatPoly"])
+    regions = list((merged([rect for rect, _ in placement.activ]) - poly).each())
+    for diffusion in placement.diffusions:
+        centre = db_point(placement.x(diffusion.slot), (diffusion.low + diffusion.high) // 2)
+        found = [region for region in regions if region.inside(centre)]
+        if len(found) != 1:
+            raise RouteError(f"{circuit.name}: no single diffusion region at slot {diffusion.slot}")
+        drawing.diffusion_area[diffusion.net] = drawing.diffusion_area.get(diffusion.net, 0) + found[0].area()
+
     # routed shapes
     for layer, shapes in board.layers.items():
         for shape in shapes:
@@ -196,6 +211,11 @@ def render(circuit, placement, board, rules):
                                 and shape.net != EDGE and not shape.wide and not shape.virtual]
     drawing.obstructions[M2] = [shape.rect for shape in board.layers[M2] if shape.net != EDGE and not shape.virtual]
     return drawing
+
+
+def db_point(x, y):
+    import klayout.db as db
+    return db.Point(x, y)
 
 
 def _boundary(placement, rules):

@@ -1,0 +1,50 @@
+import re
+
+import pytest
+
+from iffy_chain import circuits
+from iffy_chain.layout import rowcell
+from iffy_chain.views import lef
+
+
+def test_only_the_rails_abut(tmp_path):
+    circuit = circuits.get("MAJ3_X1")
+    text = lef.write(circuit, rowcell.draw(circuit), tmp_path / "MAJ3_X1.lef").read_text()
+    pins = dict(re.findall(r"(?s)PIN (\w+)\n(.*?)END \1", text))
+    assert sorted(pins) == sorted(circuit.ports)
+    assert {name for name, body in pins.items() if "SHAPE ABUTMENT" in body} == {"VDD", "VSS"}
+
+
+def test_antenna_areas_of_one_input_and_the_output_match_a_hand_calculation(tmp_path):
+    from iffy_chain.layout.rules import row
+    rules = row()
+    circuit = circuits.get("MAJ3_X1")
+    text = lef.write(circuit, rowcell.draw(circuit), tmp_path / "MAJ3_X1.lef").read_text()
+    gate = float(re.search(r"PIN A\n.*?ANTENNAGATEAREA (\S+)", text, re.S)[1])
+    diffusion = float(re.search(r"PIN Y\n.*?ANTENNADIFFAREA (\S+)", text, re.S)[1])
+    length = rules.rule["Gat_a"] / 1000
+    # A drives MP0, MP4 (0.84 um) and MN0, MN4 (0.55 um); Y is the drain of MP5 (1.12 um) and MN5 (0.74 um) at
+    # the cell's end, from the gate edge to the end of the Activ
+    assert gate == pytest.approx(2 * (0.84 + 0.55) * length, abs=1e-4)
+    reach = (rules.slot - rules.rule["Gat_a"] / 2 + rules.end_extension) / 1000
+    assert diffusion == pytest.approx((1.12 + 0.74) * reach, abs=1e-4)
+
+
+def test_written_rectangles_are_no_thinner_than_the_metal(tmp_path):
+    from iffy_chain.layout.rules import row
+    least = row().rule["M1_a"] / 1000
+    circuit = circuits.get("MAJ3_X1")
+    text = lef.write(circuit, rowcell.draw(circuit), tmp_path / "MAJ3_X1.lef").read_text()
+    for box in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+)", text):
+        x0, y0, x1, y1 = map(float, box)
+        assert min(x1 - x0, y1 - y0) >= least - 1e-9, box
+
+
+def test_sliver_is_widened_inside_the_union_and_a_lone_thin_piece_fails():
+    from iffy_chain.layout.geometry import Rect
+    pad, trunk, stretch = Rect(3290, 1695, 3580, 1905), Rect(500, 1740, 3580, 1900), Rect(3580, 1740, 3600, 1900)
+    found = lef.boxes([pad, trunk, stretch], 160)
+    assert (3440, 1740, 3600, 1900) in found
+    assert all(min(x1 - x0, y1 - y0) >= 160 for x0, y0, x1, y1 in found)
+    with pytest.raises(ValueError, match="thinner"):
+        lef.boxes([trunk, Rect(3000, 1900, 3040, 2300), Rect(2900, 2300, 3400, 2500)], 160)

@@ -20,7 +20,7 @@ From the project root:
 
     make -C block
 
-This calls run.sh, which checks that the views exist (lef/CELL.lef, build/gds/CELL.gds, cells/CELL.cdl, lib/iffy_typ.lib and lib/iffy_slow.lib), copies the ihp-sg13g2 platform of ORFS to a temporary folder under /tmp, adds our CDL to the copy and runs the ORFS flow with config.mk. The flow works in build/block/flow/ and its log is build/block/flow.log. The final database, GDS, netlist, SDC and SPEF are copied to build/block/6_final.*. The run took 3 minutes on this machine when held to 2 cores with taskset.
+This calls run.sh, which checks that the views exist (lef/CELL.lef, build/gds/CELL.gds, cells/CELL.cdl, lib/iffy_typ.lib and lib/iffy_slow.lib), copies the ihp-sg13g2 platform of ORFS to a temporary folder under /tmp, adds our CDL to the copy and runs the ORFS flow with config.mk. The flow works in build/block/flow/ and its log is build/block/flow.log. The final database, GDS, netlist, SDC and SPEF are copied to build/block/6_final.*. The README's CI step times give the run time of this step.
 
 The script stops with a non-zero exit when a view is missing, when any ORFS step fails, or when our own timing check fails.
 
@@ -30,13 +30,13 @@ We keep the flow close to the platform defaults. The points worth knowing are:
 
 - Our LEF, GDS and Liberty (typ and slow) are added with ADDITIONAL_LEFS, ADDITIONAL_GDS and the per-corner ADDITIONAL_*_LIBS variables of the platform. Our cells are never put in DONT_USE.
 - dont_touch.tcl marks every instance of our row cells dont_touch before floorplanning, so the resizer can neither remove nor swap them. It fails if a row cell has no instance. Because global_connect skips dont_touch instances, the script joins every VDD and VSS pin to its supply net first; without that the cells' supplies float in the database and signoff's LVS of the block fails.
-- Only sg13g2_fill_1 and sg13g2_fill_2 are used as fillers, because the kit's decap cells break rule M1.b in the kit's DRC.
+- Only sg13g2_fill_1 and sg13g2_fill_2 are used as fillers; the kit's decap cells are left out of the filler list.
 - The die is 150 um square with a core of about 109 x 106 um, because the kit's power ring needs a core of at least 100 um and 20 um of margin.
 - Hold is repaired with a 50 ps margin at typ during CTS and global routing. Timing-driven global placement is off.
 - The flow's own `make lvs` is not used. signoff runs DRC and LVS on build/block/6_final.gds.
 
 ## Timing
 
-sta.py runs OpenSTA on the routed netlist with the SPEF from the flow. The typ corner links the kit's sg13g2_stdcell_typ_1p20V_25C Liberty with our lib/iffy_typ.lib, and the slow corner links sg13g2_stdcell_slow_1p08V_125C with lib/iffy_slow.lib. Recovery and removal checks on rst_n are included. The worst setup and hold slack of each corner are written to reports/block_sta.md, and the script fails when any of them is negative, when a corner has no timed path, or when a driver is left without parasitics. It can be rerun alone on an existing build:
+sta.py runs OpenSTA on the routed netlist with the SPEF from the flow. The typ corner links the kit's sg13g2_stdcell_typ_1p20V_25C Liberty with our lib/iffy_typ.lib, and the slow corner links sg13g2_stdcell_slow_1p08V_125C with lib/iffy_slow.lib. Recovery and removal checks on rst_n are included. The worst setup and hold slack of each corner are written to build/reports/block_sta.md (reports/block_sta.md when `make views` runs it), and the script fails when any of them is negative, when a corner has no timed path, or when a driver is left without parasitics. It can be rerun alone on an existing build:
 
     .venv/bin/python block/sta.py
