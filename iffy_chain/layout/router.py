@@ -93,15 +93,6 @@ class Board:
         return [shape.rect for shape in self.layers[layer] if shape.net == net and not (drawn and shape.virtual)]
 
 
-def clash(board, first, second):
-    """True where two shape lists of different nets break a spacing rule."""
-    for layer, one in first:
-        for other_layer, two in second:
-            if layer == other_layer and board.too_close(layer, one, two):
-                return True
-    return False
-
-
 def _bound(rects):
     return Rect(min(r.x0 for r in rects), min(r.y0 for r in rects), max(r.x1 for r in rects), max(r.y1 for r in rects))
 
@@ -130,7 +121,7 @@ class Terminal:
     kind: str  # bottom, top or gate
     x: int
     column: int
-    low: int = 0  # gate: where its contact may sit
+    low: int = 0  # where its contact may sit: a gate's span in the gap, a diffusion's up its strip
     high: int = 0
     reach: int = None  # gate of a lone or split device: its poly runs from the pad to this y
 
