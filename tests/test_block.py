@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import sys
 from pathlib import Path
 
@@ -262,6 +263,19 @@ def test_antenna_violations_fail_the_block(tmp_path):
     code, report = run_main(tmp_path, *small_block(tmp_path), routing="route_violations.log")
     assert code == 1
     assert "1 net antenna violations" in report.read_text()
+
+
+def test_setup_slack_moves_by_the_added_voter_delay(tmp_path):
+    """Hand calculation: with the voter on the worst setup path, one more nanosecond of its scalar delay (same
+    output slew, so the flop's setup is unchanged) takes exactly one nanosecond off the worst setup slack."""
+    slacks = []
+    for delay in (1.0, 2.0):
+        folder = tmp_path / f"delay{delay}"
+        folder.mkdir()
+        code, report = run_main(folder, *small_block(folder, delay=delay))
+        assert code == 0
+        slacks.append(float(re.search(r"\| typ \| setup \| (\S+) \|", report.read_text())[1]))
+    assert slacks[0] - slacks[1] == pytest.approx(1.0, abs=0.002)
 
 
 def test_voter_delay_past_the_period_fails(tmp_path):
