@@ -147,14 +147,11 @@ def judge(result: Result) -> tuple[list[TimingPath], list[str]]:
 
 def revision(root: Path = ROOT) -> str:
     """The commit that the report comes from; a report that cannot name it is not written."""
+    from iffy_chain.report import ReportError, revision as described
     try:
-        run = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root,
-                             capture_output=True, text=True, timeout=30)
-    except OSError as error:
+        return described(root, dirty=True)
+    except (ReportError, OSError) as error:
         raise StaError(f"cannot name the revision: {error}") from None
-    if run.returncode or not run.stdout.strip():
-        raise StaError(f"cannot name the revision: {run.stderr.strip() or 'git describe printed nothing'}")
-    return run.stdout.strip()
 
 
 ANTENNA = re.compile(r"\[INFO ANT-000[12]\] Found (\S+) (net|pin) violations")

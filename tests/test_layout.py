@@ -194,7 +194,7 @@ def test_both_contact_rows_are_tracks_on_half_the_metal_pitch():
 def test_trunks_one_pitch_apart_are_clear_and_closer_are_refused():
     rules = row()
     rule = rules.rule
-    channel = Channel(rule, 5000, rules.height, rules.n_row, rules.p_row, rules.tracks, rules.slot)
+    channel = Channel(rules, 5000)
     board = Board(rule)
     board.add_all([channel.m1(500, 1500, 3000, 1500, "A")])
     pitch = rule["M1_a"] + rule["M1_b"]
@@ -205,18 +205,18 @@ def test_trunks_one_pitch_apart_are_clear_and_closer_are_refused():
 # Metal2 jumpers: kept at the clearance from an input pin's column
 def test_jumper_clearance_is_at_least_the_plan_figure_and_follows_the_rules():
     rule = row().rule
-    assert rule["M2_clear"] >= 360
-    assert rule["M2_clear"] >= rule["V1_a"] // 2 + rule["M2_c1"] + rule["M2_b"]
+    assert row().pin_clearance >= 360
+    assert row().pin_clearance >= rule["V1_a"] // 2 + rule["M2_c1"] + rule["M2_b"]
 
 
 @pytest.mark.parametrize("offset, clear", [(0, True), (-5, False)])
 def test_metal2_at_the_clearance_from_a_pin_column(offset, clear):
     rules = row()
     rule = rules.rule
-    channel = Channel(rule, 5000, rules.height, rules.n_row, rules.p_row, rules.tracks, rules.slot)
+    channel = Channel(rules, 5000)
     board = Board(rule)
     board.add_all([channel.access_band(2000, "<access A>")])
-    edge = 2000 + rule["M2_clear"] + offset
+    edge = 2000 + rules.pin_clearance + offset
     jumper = (M2, Shape(Rect(edge, 1000, edge + rule["M2_a"], 3000), "B"))
     assert board.all_clear([jumper]) is clear
 
@@ -251,7 +251,7 @@ def test_a_net_pinned_onto_a_contact_row_fails():
 def test_metal2_branch_needs_two_slots_of_length(height, allowed):
     rules = row()
     assert rules.n_row + 2 * rules.slot == 1140  # the heights below assume the kit's rule values
-    channel = Channel(rules.rule, 5000, rules.height, rules.n_row, rules.p_row, rules.tracks, rules.slot)
+    channel = Channel(rules, 5000)
     terminals = [Terminal("X", "bottom", 1000, 2), Terminal("X", "gate", 2000, 5, 1000, 2500)]
     options = candidates(channel, "X", terminals, pinned=height)
     branch = ("X", M2, 1000, rules.n_row, height)
@@ -260,7 +260,7 @@ def test_metal2_branch_needs_two_slots_of_length(height, allowed):
 
 def test_dogleg_turns_at_an_inner_column_by_at_most_three_heights():
     rules = row()
-    channel = Channel(rules.rule, 5000, rules.height, rules.n_row, rules.p_row, rules.tracks, rules.slot)
+    channel = Channel(rules, 5000)
     terminals = [Terminal("X", "gate", x, x // 500, 1000, 2700) for x in (1000, 2000, 3000)]
     turns = {}
     for option in candidates(channel, "X", terminals):
@@ -275,7 +275,7 @@ def test_dogleg_turns_at_an_inner_column_by_at_most_three_heights():
 
 def route(net, y, x0, x1):
     rules = row()
-    channel = Channel(rules.rule, 5000, rules.height, rules.n_row, rules.p_row, rules.tracks, rules.slot)
+    channel = Channel(rules, 5000)
     return Candidate(net, y, [((net, M1, x0, x1, y), [channel.m1(x0, y, x1, y, net)])])
 
 
@@ -305,7 +305,7 @@ def test_search_stops_at_its_step_count():
 def test_pin_boxed_in_by_another_net_has_no_via_spot():
     rules = row()
     rule = rules.rule
-    channel = Channel(rule, 5000, rules.height, rules.n_row, rules.p_row, rules.tracks, rules.slot)
+    channel = Channel(rules, 5000)
     pin = Candidate("A", 1800, [(("A", M1), [channel.m1(2000, 1800, 2200, 1800, "A")])])
     board = Board(rule)
     board.add_all([channel.m1(1500, 1800 - 260, 2700, 1800 - 260, "B"), channel.m1(1500, 1800 + 260, 2700, 1800 + 260, "B")])

@@ -151,10 +151,10 @@ class Candidate:
 class Channel:
     """Shapes of one row cell's routing: contact rows at the strip edges, the tracks between them."""
 
-    def __init__(self, rules, width, height, n_row, p_row, tracks, slot):
-        self.rules, self.width, self.height, self.slot = rules, width, height, slot
-        self.n_row, self.p_row = n_row, p_row  # rail-side contact rows
-        self.tracks = tracks
+    def __init__(self, row, width):
+        self.rules, self.width, self.height, self.slot = row.rule, width, row.height, row.slot
+        self.n_row, self.p_row = row.n_row, row.p_row  # rail-side contact rows
+        self.tracks, self.pin_clearance = row.tracks, row.pin_clearance
 
     def m1(self, x0, y0, x1, y1, net):
         half = self.rules["M1_a"] // 2
@@ -210,7 +210,7 @@ class Channel:
 
     def access_band(self, x, net):
         """Metal2 kept clear on a pin's column, so that no in-cell Metal2 comes within the jumper clearance."""
-        half = self.rules["M2_clear"] - self.rules["M2_b"]
+        half = self.pin_clearance - self.rules["M2_b"]
         return (M2, Shape(Rect(x - half, 0, x + half, self.height), net, virtual=True))
 
 

@@ -105,7 +105,7 @@ def draw(circuit):
     rules = row_rules()
     rule = rules.rule
     placement = place(circuit)
-    channel = Channel(rule, placement.width, rules.height, rules.n_row, rules.p_row, rules.tracks, rules.slot)
+    channel = Channel(rules, placement.width)
     nets = terminals(circuit, placement, rules)
     board = Board(rule)
     board.add_all(fixed_shapes(channel, nets, rules))

@@ -38,6 +38,7 @@ class Row:
     n_row: int  # contact rows at the rail side of each strip, where every device can be contacted
     p_row: int
     tracks: tuple  # trunk heights, bottom to top
+    pin_clearance: int  # least distance from in-cell Metal2 to an input pin's via column
 
     def area(self, layer):
         return {"Metal1": self.rule["M1_d"] * 1000, "Metal2": self.rule["M2_d"] * 1000}[layer]
@@ -73,8 +74,8 @@ def row():
     tracks = {n_row + index * step for index in range((p_row - n_row) // step + 1)}
     tracks |= {p_row - index * step for index in range((p_row - n_row) // step + 1)}
 
-    # a jumper keeps the block's via landing (long side across) and its spacing clear of an input pin's column
+    # Metal2 keeps the block's via landing (long side across) and its spacing clear of an input pin's column
     landing = rule["V1_a"] // 2 + rule["M2_c1"]
-    rule["M2_clear"] = -(-(landing + rule["M2_b"]) // 10) * 10
+    pin_clearance = -(-(landing + rule["M2_b"]) // 10) * 10
     return Row(rule, height, site, rail, slot, end_extension, shared_extension, tap_half, n_bottom, p_top,
-               n_row, p_row, tuple(sorted(tracks)))
+               n_row, p_row, tuple(sorted(tracks)), pin_clearance)
