@@ -9,8 +9,12 @@ create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
 set_clock_transition 0.15 [get_clocks clk]
 
-set_input_delay $io_delay -clock clk [get_ports {din load rst_n}]
-set_output_delay $io_delay -clock clk [get_ports dout]
+# Functional mode. The scan strobes stay low while clk runs; scan shift, capture and update are
+# timed by the chain bench, not here.
+set_case_analysis 0 [get_ports {sca scb capture update}]
 
-set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {din load rst_n}]
-set_load 0.01 [get_ports dout]
+set_input_delay $io_delay -clock clk [get_ports {din load scan_in}]
+set_output_delay $io_delay -clock clk [get_ports {dout scan_out}]
+
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {din load scan_in sca scb capture update}]
+set_load 0.01 [get_ports {dout scan_out}]

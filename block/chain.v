@@ -1,16 +1,21 @@
-// Triple shift register voted by MAJ3_X1, with a parallel-load output register.
-// din is shifted into three identical 8-stage lanes (a, b, c), and MAJ3_X1
-// votes each stage across the lanes. While load is high the output register
-// takes the eight voted bits; while load is low it shifts them out on dout,
-// taking din at its first stage. Kit flip-flops stand in for our own until
-// BSFF_X1 exists.
+// Triple shift register of BSFF_X1 voted by MAJ3_X1, with a parallel-load
+// output register. din is shifted into three identical 8-stage lanes (a, b, c)
+// and MAJ3_X1 votes each stage across the lanes. While load is high the output
+// register takes the eight voted bits; while load is low it shifts them out on
+// dout. Every flop is also on one scan path from scan_in to scan_out (SO to SI),
+// shifted by sca and scb, with capture and update driving all flops at once.
 
 module chain (
     input  wire clk,
-    input  wire rst_n,
     input  wire din,
     input  wire load,
-    output wire dout
+    input  wire sca,
+    input  wire scb,
+    input  wire capture,
+    input  wire update,
+    input  wire scan_in,
+    output wire dout,
+    output wire scan_out
 );
 
     localparam STAGES = 8;
@@ -23,29 +28,38 @@ module chain (
     wire [STAGES-1:0] voted;
     wire [STAGES-1:0] next;
 
+    // scan path: a, b, c and output flop of stage 0, then of stage 1, and so on
+    wire [4*STAGES:0] scan;
+
     assign lane_a[0] = din;
     assign lane_b[0] = din;
     assign lane_c[0] = din;
     assign shift[0] = din;
+    assign scan[0] = scan_in;
 
     genvar i;
     generate
         for (i = 0; i < STAGES; i = i + 1) begin : stage
 
             // lanes
-            sg13g2_dfrbpq_1 flop_a (.CLK(clk), .RESET_B(rst_n), .D(lane_a[i]), .Q(lane_a[i+1]));
-            sg13g2_dfrbpq_1 flop_b (.CLK(clk), .RESET_B(rst_n), .D(lane_b[i]), .Q(lane_b[i+1]));
-            sg13g2_dfrbpq_1 flop_c (.CLK(clk), .RESET_B(rst_n), .D(lane_c[i]), .Q(lane_c[i+1]));
+            BSFF_X1 flop_a (.CLK(clk), .D(lane_a[i]), .SI(scan[4*i]), .SCA(sca), .SCB(scb),
+                            .CAPTURE(capture), .UPDATE(update), .Q(lane_a[i+1]), .SO(scan[4*i+1]));
+            BSFF_X1 flop_b (.CLK(clk), .D(lane_b[i]), .SI(scan[4*i+1]), .SCA(sca), .SCB(scb),
+                            .CAPTURE(capture), .UPDATE(update), .Q(lane_b[i+1]), .SO(scan[4*i+2]));
+            BSFF_X1 flop_c (.CLK(clk), .D(lane_c[i]), .SI(scan[4*i+2]), .SCA(sca), .SCB(scb),
+                            .CAPTURE(capture), .UPDATE(update), .Q(lane_c[i+1]), .SO(scan[4*i+3]));
 
             // voter
             MAJ3_X1 voter (.A(lane_a[i+1]), .B(lane_b[i+1]), .C(lane_c[i+1]), .Y(voted[i]));
 
             // output register
             sg13g2_mux2_1 select (.A0(shift[i]), .A1(voted[i]), .S(load), .X(next[i]));
-            sg13g2_dfrbpq_1 flop_out (.CLK(clk), .RESET_B(rst_n), .D(next[i]), .Q(shift[i+1]));
+            BSFF_X1 flop_out (.CLK(clk), .D(next[i]), .SI(scan[4*i+3]), .SCA(sca), .SCB(scb),
+                              .CAPTURE(capture), .UPDATE(update), .Q(shift[i+1]), .SO(scan[4*i+4]));
         end
     endgenerate
 
     assign dout = shift[STAGES];
+    assign scan_out = scan[4*STAGES];
 
 endmodule

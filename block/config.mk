@@ -2,7 +2,7 @@
 
 # set by run.sh
 IFFY_ROOT ?= $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
-IFFY_CELLS ?= MAJ3_X1
+IFFY_CELLS ?= BSFF_X1 MAJ3_X1
 IFFY_LEF_DIR ?= $(IFFY_ROOT)/lef
 IFFY_GDS_DIR ?= $(IFFY_ROOT)/build/gds
 IFFY_LIB_DIR ?= $(IFFY_ROOT)/lib

@@ -6,7 +6,7 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 cd "$root"
 
 export IFFY_ROOT=$root
-export IFFY_CELLS=${IFFY_CELLS:-MAJ3_X1}
+export IFFY_CELLS=${IFFY_CELLS:-BSFF_X1 MAJ3_X1}
 export IFFY_LEF_DIR=${IFFY_LEF_DIR:-$root/lef}
 export IFFY_GDS_DIR=${IFFY_GDS_DIR:-$root/build/gds}
 export IFFY_LIB_DIR=${IFFY_LIB_DIR:-$root/lib}

@@ -5,7 +5,8 @@ The plan of iffy-chain was put through a design review before any design
 work. That review worked concrete cases through the plan and gave DR-1 to
 DR-11, and the plan was changed for each of them. The change to the row-cell
 generator after the first landing had one more review of the same kind, which
-gave DR-12. A second review, made by
+gave DR-12, and the grid router that draws the flops had another, which gave
+DR-13. A second review, made by
 reading the plan and the specification only, gave R2-1 to R2-4. All four
 cases hold for the plan, and each fix is a rule that goes into the
 description of its cell when that cell is built. None of the cells that they concern is built yet, so none
@@ -183,6 +184,30 @@ row in signoff/pending.
        routed check of the chain block with MAJ3_X1. pending: the flops,
        whose test cases do not route yet (iffy-chain:generator:tg_flop and
        iffy-chain:generator:scan_flop).
+   * - DR-13
+     - high
+     - The grid router of the flops, as first written. Its Metal2 is free
+       routing, not DR-12's jumpers, so an input pin with in-cell Metal2
+       passing both above and below its via would leave the block's router no
+       Metal2 way out. Its board judged spacing between nets only, so two Via1
+       of one net could stand 0.06 um apart (drc fails V1.b on BSFF_X1). It
+       looked for clashes of a gate contact within three heights, while the
+       poly of a lone or split device runs from the contact to the device,
+       past another net's contact in the same column. Its search pushed the
+       start points of a net from a Python set, so the route changed with the
+       string hash seed: one run of BSFF_X1 routed and the next, on the same
+       source, did not.
+     - An input pin's via keeps a Metal2 band to the cell's top or bottom
+       edge clear of the cell's own Metal2. The path search refuses a Via1
+       closer than V1.b to another cut of the same net. A gate contact is
+       checked against every gate contact of nearby columns at any height.
+       Start points are pushed in sorted order, and net order is shuffled
+       with a fixed seed.
+     - tests/test_maze.py: band to each edge, an own via at the last
+       column under V1.b and the first at or past it, gate poly against a contact more than
+       three heights away, the same route of MAJ3_X1 under two hash seeds.
+       signoff's drc, lvs and abutment of BSFF_X1, and its routed check of
+       the chain block with BSFF_X1 and MAJ3_X1.
    * - R2-1
      - high
      - With SCANMODE high, CLK low and Q at 1, shifting a 0 in sets LA and

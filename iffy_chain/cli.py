@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from . import circuits, tech
+from .layout.router import RouteError
 from .report import ReportError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,21 +38,28 @@ def extract(names):
             raise BuildError(f"signoff extract wrote no {netlist}")
 
 
-def build_cells(names, keep_committed=False, jobs=None):
-    from . import characterise, report
+def draw_cells(names, schematic_folder=None):
+    """CDL, GDS and LEF of each cell under build/; the CDL also into schematic_folder where one is given."""
     from .layout import rowcell
     from .views import cdl, gds, lef
 
     build = ROOT / "build"
-    circuits_ = {name: circuits.get(name) for name in names}
-
-    # schematics and layouts
-    for name, circuit in circuits_.items():
+    for name in names:
+        circuit = circuits.get(name)
         cdl.write(circuit, build / "cells" / f"{name}.cdl")
+        if schematic_folder:
+            cdl.write(circuit, Path(schematic_folder) / f"{name}.cdl")
         drawing = rowcell.draw(circuit)
         gds.write(drawing, build / "gds" / f"{name}.gds")
         lef.write(circuit, drawing, build / "lef" / f"{name}.lef")
         print(f"{name}: drawn, {drawing.width / 1000:g} x {drawing.height / 1000:g} um")
+
+
+def build_cells(names, keep_committed=False, jobs=None):
+    from . import characterise, report
+
+    build = ROOT / "build"
+    draw_cells(names)
 
     # extraction and characterisation of the whole library
     library = sorted(circuits.CELLS)
@@ -96,6 +104,9 @@ def main(argv=None):
     build.add_argument("--keep-committed", action="store_true",
                        help="write only under build/, so that signoff compares the committed views with fresh ones")
     build.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: the core count)")
+    draw = cells_commands.add_parser("draw", help="layout, CDL and LEF of the named cells under build/, without characterisation")
+    draw.add_argument("names", nargs="+", metavar="CELL")
+    draw.add_argument("--schematics", default=None, metavar="FOLDER", help="also write each CDL into FOLDER")
 
     for name, text in (("upset", "critical charge per node"), ("window", "sampling window against Eq. (2) and Eq. (3)"),
                        ("pads", "LVDS pad figures"), ("die", "test die assembly")):
@@ -109,10 +120,13 @@ def main(argv=None):
         if arguments.command == "cells":
             for name in arguments.names:
                 circuits.get(name)
-            build_cells(arguments.names, arguments.keep_committed, arguments.jobs)
+            if arguments.action == "draw":
+                draw_cells(arguments.names, arguments.schematics)
+            else:
+                build_cells(arguments.names, arguments.keep_committed, arguments.jobs)
         else:
             arguments.run(arguments)
-    except (KeyError, BuildError, tech.KitError, ReportError) as error:
+    except (KeyError, BuildError, RouteError, tech.KitError, ReportError) as error:
         message = error.args[0] if error.args else str(error)
         print(f"iffy-chain: {message}", file=sys.stderr)
         return 1

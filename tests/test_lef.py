@@ -48,3 +48,23 @@ def test_sliver_is_widened_inside_the_union_and_a_lone_thin_piece_fails():
     assert all(min(x1 - x0, y1 - y0) >= 160 for x0, y0, x1, y1 in found)
     with pytest.raises(ValueError, match="thinner"):
         lef.boxes([trunk, Rect(3000, 1900, 3040, 2300), Rect(2900, 2300, 3400, 2500)], 160)
+
+
+def test_input_of_a_pass_gate_has_diffusion_area_and_no_gate_area(tmp_path):
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).parent / "cases"))
+    import passgate
+    circuit = passgate.circuit().check()
+    text = lef.write(circuit, rowcell.draw(circuit), tmp_path / "PASSGATE_TEST.lef").read_text()
+    pins = dict(re.findall(r"(?s)PIN (\w+)\n(.*?)END \1", text))
+    assert "ANTENNADIFFAREA" in pins["A"] and "ANTENNAGATEAREA" not in pins["A"]
+    assert "ANTENNAGATEAREA" in pins["EN"] and "ANTENNADIFFAREA" not in pins["EN"]
+
+
+def test_input_that_reaches_nothing_fails(tmp_path):
+    circuit = circuits.get("MAJ3_X1")
+    drawing = rowcell.draw(circuit)
+    del drawing.gate_area["A"]
+    with pytest.raises(ValueError, match="input A reaches neither"):
+        lef.write(circuit, drawing, tmp_path / "MAJ3_X1.lef")

@@ -35,6 +35,7 @@ class Circuit:
     plan: list  # gate columns, each (pmos name or None, nmos name or None); None alone is a diffusion break
     storage: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)  # net -> trunk height in um, where the search cannot settle it
+    router: str = "channel"  # channel, or grid for latches and flops
     description: str = ""
 
     @property
@@ -70,6 +71,7 @@ class Circuit:
 
 
 CELLS = {
+    "BSFF_X1": "bsff",
     "MAJ3_X1": "maj3",
 }
 

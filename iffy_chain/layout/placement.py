@@ -97,6 +97,8 @@ def place(circuit):
     slot, previous = 0, None
     for entry, state in zip(plan, states):
         if entry is None:
+            if previous is None and columns:
+                slot += 2
             previous = None
             continue
         if previous is not None:

@@ -76,10 +76,28 @@ def fill_notches(board, rules, name):
                 if pairs.is_empty():
                     break
                 for pair in pairs.each():
-                    box = pair.bbox()
+                    box = _facing(pair) or pair.bbox()
                     rect = Rect(_snap(box.left, -1), _snap(box.bottom, -1), _snap(box.right, 1), _snap(box.top, 1))
                     if not board.clear(layer, rect, net):
                         raise RouteError(f"{name}: a notch of net {net} on {layer} at {rect} cannot be filled")
                     board.add(layer, rect, net)
             else:
                 raise RouteError(f"{name}: notches of net {net} on {layer} remain")
+
+
+def _facing(pair):
+    """The gap between the parts of two parallel edges that face each other, or None where they only
+    meet corner to corner; filling just that stays in the shadow of both shapes."""
+    import klayout.db as db
+    first, second = pair.first, pair.second
+    if first.dy() == 0 and second.dy() == 0:
+        low = max(min(first.x1, first.x2), min(second.x1, second.x2))
+        high = min(max(first.x1, first.x2), max(second.x1, second.x2))
+        if low < high:
+            return db.Box(low, min(first.y1, second.y1), high, max(first.y1, second.y1))
+    if first.dx() == 0 and second.dx() == 0:
+        low = max(min(first.y1, first.y2), min(second.y1, second.y2))
+        high = min(max(first.y1, first.y2), max(second.y1, second.y2))
+        if low < high:
+            return db.Box(min(first.x1, second.x1), low, max(first.x1, second.x1), high)
+    return None

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from .. import tech
-from . import repairs
+from . import maze, repairs
 from .geometry import Rect, merged, nm
 from .placement import RAILS, place
 from .router import EDGE, M1, M2, Board, Candidate, Channel, RouteError, Shape, Terminal, access, candidates, solve
@@ -111,6 +111,19 @@ def draw(circuit):
     board.add_all(fixed_shapes(channel, nets, rules))
 
     ports = [*circuit.inputs, *circuit.outputs]
+    if circuit.router == "grid":
+        signals = {net: found for net, found in nets.items() if net not in RAILS}
+        try:
+            routes = maze.route(channel, placement, board, signals, ports, circuit.inputs)
+        except RouteError as error:
+            raise RouteError(f"{circuit.name}: {error}") from None
+        for net, shapes in routes.items():
+            for layer, shape in shapes:
+                if not board.clear(layer, shape.rect, net):
+                    raise RouteError(f"{circuit.name}: {layer} of net {net} at {shape.rect} is too close to another shape")
+                board.add(layer, shape.rect, net, virtual=shape.virtual)
+        return finish(circuit, placement, board, rules, channel, nets)
+
     pinned = {net: nm(height) for net, height in circuit.tracks.items()}
     options = {net: candidates(channel, net, found, net in ports, pinned.get(net))
                for net, found in nets.items() if net not in RAILS}
@@ -131,7 +144,10 @@ def draw(circuit):
         raise RouteError(f"{circuit.name}: {error}") from None
     for option in choice.values():
         board.add_all(option.shapes)
+    return finish(circuit, placement, board, rules, channel, nets)
 
+
+def finish(circuit, placement, board, rules, channel, nets):
     repairs.fill_contacts(board, channel, nets)
     repairs.fill_notches(board, rules, circuit.name)
     repairs.fix_areas(board, rules, circuit.name)

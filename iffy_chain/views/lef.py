@@ -67,7 +67,13 @@ def macro(circuit, drawing):
         if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
         elif direction == "INPUT":
-            lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {area(drawing.gate_area[port])} LAYER Metal1 ;"]
+            # an input of a pass gate (a flop's D) reaches diffusion as well as, or instead of, gates
+            if port not in drawing.gate_area and port not in drawing.diffusion_area:
+                raise ValueError(f"{drawing.name}: input {port} reaches neither a gate nor a diffusion")
+            if port in drawing.diffusion_area:
+                lines.append(f"    ANTENNADIFFAREA {area(drawing.diffusion_area[port])} LAYER Metal1 ;")
+            if port in drawing.gate_area:
+                lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {area(drawing.gate_area[port])} LAYER Metal1 ;"]
         else:
             lines.append(f"    ANTENNADIFFAREA {area(drawing.diffusion_area[port])} LAYER Metal1 ;")
         lines += ["    PORT", "      LAYER Metal1 ;", *rect_lines(drawing.pins[port], "        ", least[M1]), "    END", f"  END {port}"]

@@ -2,17 +2,21 @@
 
 The chain block is the routed design that proves our row cells work in a real place-and-route flow. It is signoff's [routed] block, so it must instantiate every row cell of the library as drawn, and its GDS must pass the kit's DRC and LVS.
 
-Today the block is built around MAJ3_X1. The serial input is shifted into three identical 8-stage lanes, and a MAJ3_X1 at each stage votes across the three lanes. A parallel-load register takes the eight voted bits while `load` is high and shifts them out on `dout` while `load` is low. The flip-flops are the kit's sg13g2_dfrbpq_1 until BSFF_X1 exists, and the load multiplexers are sg13g2_mux2_1. That is 48 cells before clock tree and buffering.
+The serial input is shifted into three identical 8-stage lanes of BSFF_X1, and a MAJ3_X1 at each stage votes across the three lanes. A parallel-load register of BSFF_X1 takes the eight voted bits while `load` is high and shifts them out on `dout` while `load` is low. The load multiplexers are sg13g2_mux2_1. All 32 flops also form one scan path, SO to SI, from `scan_in` to `scan_out`: in each stage the flops of lanes a, b and c come first and the output flop last. That is 48 cells before clock tree and buffering.
 
 | Port | Direction | Function |
 |---|---|---|
 | clk | input | clock, rising edge |
-| rst_n | input | asynchronous reset of every flop, active low |
 | din | input | serial data into the three lanes and into the first output stage |
 | load | input | high: the output register takes the voted bits; low: it shifts |
+| sca, scb | input | scan strobes: SI into LA while sca is high, LA into LB while scb is high |
+| capture | input | every flop's Q into its LA while high |
+| update | input | every flop's LB into its PH1 (Q) while high |
+| scan_in | input | SI of the first flop |
 | dout | output | last stage of the output register |
+| scan_out | output | SO of the last flop |
 
-The SDC (chain.sdc) sets a 10 ns clock with 2 ns input and output delays, which leaves wide margin at the slow corner.
+The SDC (chain.sdc) sets a 10 ns clock with 2 ns input and output delays, which leaves wide margin at the slow corner. It times the functional mode only: the scan strobes are held low by case analysis, because scan shift, capture and update are strobed slowly from outside and are left to the chain bench, which is not built yet.
 
 ## Running it
 
@@ -37,6 +41,6 @@ We keep the flow close to the platform defaults. The points worth knowing are:
 
 ## Timing
 
-sta.py runs OpenSTA on the routed netlist with the SPEF from the flow. The typ corner links the kit's sg13g2_stdcell_typ_1p20V_25C Liberty with our lib/iffy_typ.lib, and the slow corner links sg13g2_stdcell_slow_1p08V_125C with lib/iffy_slow.lib. Recovery and removal checks on rst_n are included. The worst setup and hold slack of each corner are written to build/reports/block_sta.md (reports/block_sta.md when `make views` runs it), and the script fails when any of them is negative, when a corner has no timed path, or when a driver is left without parasitics. It can be rerun alone on an existing build:
+sta.py runs OpenSTA on the routed netlist with the SPEF from the flow. The typ corner links the kit's sg13g2_stdcell_typ_1p20V_25C Liberty with our lib/iffy_typ.lib, and the slow corner links sg13g2_stdcell_slow_1p08V_125C with lib/iffy_slow.lib. The worst setup and hold slack of each corner are written to build/reports/block_sta.md (reports/block_sta.md when `make views` runs it), and the script fails when any of them is negative, when a corner has no timed path, or when a driver is left without parasitics. It can be rerun alone on an existing build:
 
     .venv/bin/python block/sta.py

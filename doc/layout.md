@@ -8,7 +8,8 @@ The work is split the way a field generator splits it:
 |---|---|
 | `placement.py` | device orientation, diffusion sharing and breaks |
 | `rowcell.py` | contact sites of every net, shapes that every route shares, drawing of wells, implants, devices and pins |
-| `router.py` | the board that holds spacing, the routes of each net, the search over all nets |
+| `router.py` | the board that holds spacing, the channel router's routes of each net and the search over all nets |
+| `maze.py` | the grid router of latches and flops |
 | `repairs.py` | extra diffusion contacts, same-net notches, minimum area |
 | `views/gds.py`, `views/lef.py` | GDS and LEF abstract |
 
@@ -63,13 +64,38 @@ The search then picks one route a net so that no two clash. It takes the net wit
 
 After routing, more contacts go up each diffusion, same-net notches are filled, and Metal1 and Metal2 islands under the minimum area are lengthened at their narrow end.
 
+## Grid router
+
+The channel router above gives each net one trunk, which is too little for a flop (see Limits). A circuit with `router="grid"` is routed by `maze.py` instead. Its grid has one column at every slot of the placement (gate and contact columns alike) and one row at every trunk height. Each grid point offers these resources:
+
+| Resource | Shapes |
+|---|---|
+| m1, m2 | a Metal1 or Metal2 square of the layer's width; neighbours of one net are joined by a wire |
+| via | Via1 with its Metal1 pad and Metal2 landing |
+| gate | the gate contact of the column at that height, with its poly run to the device |
+| spot | the Via1 pad of an output pin, with the via and landing kept free for the block's router |
+| band | the same for an input pin, with a Metal2 lane from the spot up or down to the cell's edge kept free |
+
+Every pin must hold one spot or band, and every gate contact may sit at any height its range allows. A resource is legal for a net when its shapes keep clear of the contacts, rails and straps. Two resources clash when their shapes on one layer would stand closer than the spacing, and this is worked out once from the shapes.
+
+The nets are routed by negotiation (PathFinder). In each round every net that shares room is ripped up and joined again, terminal group by terminal group, by the cheapest path from its tree so far. The price of a resource is its base cost (Metal1 1, Metal2 1.3, Via1 4, gate 0.5, spot and band 2) plus its history, times one plus the pressure for each other net that holds it or a clash of it. Shared resources add 1 to their history after each round, and the pressure starts at 0.5 and grows by 10% a round. The order of the nets is shuffled between rounds with a fixed seed, and ties go by a sorted order, so a cell routes the same way on every machine. The router gives up after 400 rounds and names the nets that still share room.
+
+One rule is not a clash between nets: a Via1 of a net may not stand closer than V1.b to another of the same net without overlapping it, because the pads then merge but the cuts break the rule. The path search refuses such a via.
+
 ## Results
 
-Each case was drawn by `rowcell.draw` on the generator of the commit that brought this page. MAJ3_X1 was then judged by `signoff run signoff/iffy.toml` in full (the README gives that run).
+Each case was drawn by `rowcell.draw` on the generator of the commit that brought this page, with the channel router unless the case names the grid router. MAJ3_X1 and BSFF_X1 were then judged by `signoff run signoff/iffy.toml` in full (the README gives that run).
 
 | Case | Transistors | Placed width | Result |
 |---|---|---|---|
 | MAJ3_X1 | 12 | 4.32 um (9 sites) | routes; drc, abutment, lvs, lef and routed pass |
+| BSFF_X1, grid router, every diffusion break two slots wider | 52 | 27.36 um (57 sites) | routes in about 280 rounds (2 minutes); drc, abutment, lvs, pex, lef and original pass |
+| BSFF_X1's plan with its breaks at the normal width, grid router | 52 | 21.12 um (44 sites) | no route in 400 rounds |
+| BSFF_X1 with keeper stacks that share diffusion with their pass gates, grid router | 52 | 19.20 um (40 sites) | no route in 400 rounds |
+| the same with its six breaks two slots wider, grid router | 52 | 22.08 um (46 sites) | no route in 400 rounds |
+| `tests/cases/tgff.py`, grid router | 20 | 7.20 um | routes |
+| `tests/cases/scanflop.py`, grid router | 48 | 20.16 um (42 sites) | no route in 400 rounds, 16 nets still share room |
+| `tests/cases/scanjam.py`, grid router | 40 | 15.36 um (32 sites) | no route in 400 rounds, 12 nets still share room |
 | `tests/cases/tgff.py`, plan without split columns | 20 | 7.20 um | does not route in 200,000 steps: CLKN runs out of room beside MA, SA, D, CLKP and MB |
 | the same with every column split | 20 | 6.24 um | does not route in 200,000 steps: CLKP runs out of room beside MA, MB, SA, Q, CLK and CLKN |
 | the same plan, internal devices at 0.42 um | 20 | 7.20 um | does not route in 200,000 steps: CLKP runs out of room beside MA, SA, CLK, CLKN, Q and MB |
@@ -80,6 +106,8 @@ Fifty-four other orders of tgff's clock buffer, master and slave (each reversed 
 
 ## Limits
 
-None of the three flop cases routes, and each is an expected failure in `tests/test_layout.py` and a row of `signoff/pending`. One trunk a net, with one dogleg at most, is too little freedom for a flop. A long net such as MB or a clock must pass every column on one side of each branch there, the gate contacts of 0.84/0.55 um columns must sit between 1.25 and 2.24 um, and a Metal2 branch's via pad needs 0.405 um to a gate contact in the next column. In tgff the nets that pass the master (CLKN, CLKP, MA, MB and D) compete for the few heights inside that window, and the search reports one of them out of room each time. A Metal2 hop cannot cross a Metal2 branch, so hops seldom help once the outputs take Metal2.
+The channel router routes none of the three flop cases, and each is an expected failure in `tests/test_layout.py` and a row of `signoff/pending`. One trunk a net, with one dogleg at most, is too little freedom for a flop. A long net such as MB or a clock must pass every column on one side of each branch there, the gate contacts of 0.84/0.55 um columns must sit between 1.25 and 2.24 um, and a Metal2 branch's via pad needs 0.405 um to a gate contact in the next column. In tgff the nets that pass the master (CLKN, CLKP, MA, MB and D) compete for the few heights inside that window, and the search reports one of them out of room each time. A Metal2 hop cannot cross a Metal2 branch, so hops seldom help once the outputs take Metal2.
 
 Doglegs took tgff's search further on revision dee8abb (seven nets placed before MB ran out of room, against four on the same plan without them) but not to a route, and a run there with the step limit raised to 3,000,000 found none either. Two levers are not built yet: gate poly as a routing layer (runs that carry a clock past a branch under the Metal1) and offset PMOS and NMOS gates joined by a poly jog. They are the next step for the flops, because they add a crossing that Metal1 and Metal2 cannot give here.
+
+The grid router routes BSFF_X1 only with wide breaks, which cost 13 sites over its placed width and leave it 30% over its area budget. The congestion is at LA, where SI, SCA, SCAN, CAPTURE and CAPN meet Q on its way to the capture gate and B on its way back to PH1. Poly jogs and routing on poly would help here too, and so would a plan in which LA's keeper stack shares diffusion with its pass gates on both strips.
