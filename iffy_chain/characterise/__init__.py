@@ -1,15 +1,20 @@
-"""Characterisation of combinational row cells with the project's own ngspice runs, and the views written from it."""
+"""Characterisation of row cells with the project's own ngspice runs, and the views written from it."""
 
 import time
+from collections import deque
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import circuits, spice, tech
-from . import decks, logic, tables
+from . import decks, logic, sequential, tables
 
 # Index values, as input slew in seconds and load in farads
 SLEWS = (20e-12, 70e-12, 200e-12, 600e-12, 1.5e-9)
 LOADS = (1e-15, 4e-15, 12e-15, 35e-15, 100e-15)
+
+# Constrained and related slews of setup, hold and pulse width tables
+CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[2])
 
 
 class CharacteriseError(RuntimeError):
@@ -26,12 +31,16 @@ class Job:
     decks: list
     readers: list
     measured: dict  # (related, output) -> {side state: {table: rows}}
+    search: object = None  # for a storage cell, the generator of its constraint decks
+    races: list = None
+    found: dict = None  # race name -> rows, once the search has ended
+    search_runs: int = 0
 
 
-def plan(circuit, corner, netlist, root=None, slews=SLEWS, loads=LOADS):
+def plan(circuit, corner, netlist, root=None, slews=SLEWS, loads=LOADS, constraint_slews=CONSTRAINT_SLEWS):
     """The decks for one cell at one corner; each reader files its deck's results into the job once the pool has run."""
     if circuit.storage:
-        raise CharacteriseError(f"{circuit.name} stores state; only combinational cells are characterised here")
+        return plan_storage(circuit, corner, netlist, root, slews, loads, constraint_slews)
     root = Path(root or spice.BUILD)
     prepared = decks.prepare(netlist, circuit, root / circuit.name / corner.name)
     model = tables.Model(circuit.name, corner, list(circuit.inputs), list(circuit.outputs), dict(circuit.functions), tuple(slews), tuple(loads))
@@ -71,7 +80,84 @@ def plan(circuit, corner, netlist, root=None, slews=SLEWS, loads=LOADS):
     return job
 
 
+def plan_storage(circuit, corner, netlist, root, slews, loads, constraint_slews):
+    """Delay decks through input sequences, pin capacitance with the other inputs low, leakage in named states,
+    and the generator that bisects every constraint."""
+    if circuit.name not in sequential.STORAGE:
+        raise CharacteriseError(f"{circuit.name} stores state and has no description of its latches for the characteriser")
+    storage = sequential.STORAGE[circuit.name]()
+    if sorted(latch.name for latch in storage.latches) != sorted(circuit.storage):
+        raise CharacteriseError(f"{circuit.name} stores in {', '.join(circuit.storage)}, and its description has latches "
+                                f"{', '.join(latch.name for latch in storage.latches)}")
+    root = Path(root or spice.BUILD)
+    prepared = decks.prepare(netlist, circuit, root / circuit.name / corner.name)
+    model = tables.Model(circuit.name, corner, list(circuit.inputs), list(circuit.outputs), dict(storage.functions), tuple(slews), tuple(loads),
+                         latches=list(storage.latches), clocks=list(storage.clocks), constraint_slews=tuple(constraint_slews))
+    job = Job(circuit, corner, model, [], [], {}, races=list(storage.races))
+
+    # delay, slew and energy: one deck for each transfer and slew, one copy for each side state and load
+    for transfer in storage.transfers:
+        for at, slew in enumerate(slews):
+            deck, times = sequential.transfer_deck(prepared, circuit, corner, transfer, slew, loads, f"{transfer.name}_slew{at}")
+
+            def file(results, transfer=transfer, times=times, at=at):
+                for (output, edge), sides in sequential.read_transfer(results, transfer, times, loads, corner.vdd).items():
+                    measured = job.measured.setdefault((transfer.related, output), {"kind": transfer.kind, "sides": {}})
+                    for side, row in sides.items():
+                        measured["sides"].setdefault(side, {}).setdefault(edge, [None] * len(slews))[at] = row
+
+            job.decks.append(deck)
+            job.readers.append(file)
+
+    # pin capacitance, each input moving with the others low
+    cases = [(pin, {other: 0 for other in circuit.inputs if other != pin}) for pin in circuit.inputs]
+    deck, timeline, cases = decks.capacitance_deck(prepared, circuit, corner, loads[0], "capacitance", cases)
+    job.decks.append(deck)
+    job.readers.append(lambda results, timeline=timeline, cases=cases: model.capacitance.update(
+        {pin: tables.capacitance(values) for pin, values in decks.read_capacitance(results, timeline, cases, corner.vdd).items()}))
+
+    # leakage in the named states
+    deck, states = sequential.leakage_deck(prepared, circuit, corner, storage.leakage, "leakage")
+    job.decks.append(deck)
+    job.readers.append(lambda results: model.leakage.extend(sequential.read_leakage(results, states, corner.vdd)))
+
+    job.search = sequential.constraint_runs(prepared, circuit, corner, job.races, constraint_slews, loads[0])
+    return job
+
+
+def finish_storage(job):
+    model = job.model
+    for (related, output), measured in job.measured.items():
+        sides = {}
+        for side, edges in measured["sides"].items():
+            if set(edges) != {"rise", "fall"}:
+                raise CharacteriseError(f"{model.cell}: {related} to {output} in side state {side} was measured for "
+                                        f"{', '.join(sorted(edges))} only")
+            found = sides[side] = {}
+            for edge, rows in edges.items():
+                if any(row is None for row in rows):
+                    raise CharacteriseError(f"{model.cell}: {related} to {output} {edge} lacks a slew")
+                found[f"cell_{edge}"] = [[entry["delay"] for entry in row] for row in rows]
+                found[f"{edge}_transition"] = [[entry["transition"] for entry in row] for row in rows]
+                found[f"{edge}_energy"] = [[entry["energy"] for entry in row] for row in rows]
+            for name in (*tables.TIMING, *tables.ENERGY):
+                tables.check_shape(found[name], model.slews, model.loads, f"{model.cell} {name} of {related} to {output}")
+        arc, power = tables.storage_arc(related, output, measured["kind"], sides)
+        model.arcs.append(arc)
+        model.power.append(power)
+    if job.found is None:
+        raise CharacteriseError(f"{model.cell}: the constraint search did not end")
+    model.constraints = tables.constraints_for(job.races, job.found)
+    missing = [pin for pin in model.inputs if pin not in model.capacitance]
+    if missing:
+        raise CharacteriseError(f"{model.cell}: no capacitance for {', '.join(missing)}")
+    model.runs = len(job.decks) + job.search_runs
+    return model
+
+
 def finish(job):
+    if job.search is not None:
+        return finish_storage(job)
     model = job.model
     for (related, output), states in job.measured.items():
         for state, rows in states.items():
@@ -86,17 +172,18 @@ def finish(job):
     return model
 
 
-def characterise(cell_names, corners, netlist_for, root=None, jobs=None, report=print, slews=SLEWS, loads=LOADS):
+def characterise(cell_names, corners, netlist_for, root=None, jobs=None, report=print, slews=SLEWS, loads=LOADS,
+                 constraint_slews=CONSTRAINT_SLEWS):
     """{(cell, corner name): Model}. Every deck of every cell and corner goes through one pool."""
     planned = []
     for name in cell_names:
         circuit = circuits.get(name)
         for corner in corners:
             corner = tech.corner(corner) if isinstance(corner, str) else corner
-            planned.append(plan(circuit, corner, netlist_for(name), root, slews, loads))
+            planned.append(plan(circuit, corner, netlist_for(name), root, slews, loads, constraint_slews))
     every = [deck for job in planned for deck in job.decks]
     start = time.monotonic()
-    results = spice.run_all(every, root=root, jobs=jobs)
+    results, runs = run_rounds(planned, every, root, jobs)
     elapsed = time.monotonic() - start
     models, at = {}, 0
     for job in planned:
@@ -106,8 +193,65 @@ def characterise(cell_names, corners, netlist_for, root=None, jobs=None, report=
         model = finish(job)
         models[model.cell, model.corner.name] = model
         report(f"{model.cell} {model.corner.name}: {model.runs} ngspice runs")
-    report(f"characterised {len(planned)} cell corners in {len(every)} runs, {elapsed:.1f} s on {jobs or spice.workers()} workers")
+    report(f"characterised {len(planned)} cell corners in {runs} runs, {elapsed:.1f} s on {jobs or spice.workers()} workers")
     return models
+
+
+def run_rounds(planned, every, root, jobs):
+    """Results of the fixed decks, and the end of every constraint search in its job. Returns (results, count of runs).
+
+    One pool runs both. The next decks of a search go ahead of the fixed decks still waiting, so that the workers
+    stay busy while a search waits for the last deck of its round."""
+    names = [deck.folder(root) for deck in every]
+    if len(set(names)) != len(names):
+        raise CharacteriseError("two decks share a run folder")
+    waiting, urgent, results, runs = deque(enumerate(every)), deque(), [None] * len(every), len(every)
+    rounds = {}  # job id -> [job, decks, folders, count done]
+
+    def ask(job, sent):
+        try:
+            wanted = job.search.send(sent)
+        except StopIteration as done:
+            job.found = done.value
+            rounds.pop(id(job), None)
+            return
+        if not wanted:
+            raise CharacteriseError(f"{job.model.cell} {job.corner.name}: a constraint round asked for no decks")
+        rounds[id(job)] = [job, wanted, [deck.folder(root) for deck in wanted], 0]
+        job.search_runs += len(wanted)
+        urgent.extend((id(job), deck) for deck in wanted)
+
+    for job in planned:
+        if job.search is not None:
+            ask(job, None)
+    with ThreadPoolExecutor(max_workers=jobs or spice.workers()) as pool:
+        running = {}
+        try:
+            while urgent or waiting or running:
+                while len(running) < (jobs or spice.workers()) and (urgent or waiting):
+                    if urgent:
+                        key, deck = urgent.popleft()
+                        running[pool.submit(spice.run, deck, root)] = ("search", key)
+                    else:
+                        at, deck = waiting.popleft()
+                        running[pool.submit(spice.run, deck, root)] = ("fixed", at)
+                done, _ = wait(running, return_when=FIRST_COMPLETED)
+                for future in done:
+                    kind, key = running.pop(future)
+                    found = future.result()
+                    if kind == "fixed":
+                        results[key] = found
+                        continue
+                    entry = rounds[key]
+                    entry[3] += 1
+                    if entry[3] == len(entry[1]):
+                        runs += len(entry[1])
+                        ask(entry[0], entry[2])
+        except BaseException:
+            for future in running:
+                future.cancel()
+            raise
+    return results, runs
 
 
 def build(cell_names, corners=("typ", "slow"), netlist_for=None, area_for=None, root=None, jobs=None,

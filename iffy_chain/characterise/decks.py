@@ -213,19 +213,21 @@ def read_timing(results, state, timeline, loads, vdd):
 
 # Pin capacitance
 
-def capacitance_deck(netlist, circuit, corner, load, name):
-    """For every input and every level of the others: a copy whose input rises and falls with a short edge."""
+def capacitance_deck(netlist, circuit, corner, load, name, wanted=None):
+    """For every input and every level of the others (or each (input, levels of the others) wanted): a copy whose
+    input rises and falls with a short edge."""
     vdd, timeline = corner.vdd, Timeline(QUICK_SLEW)
     lines = [f'.include "{netlist.path}"', "vhigh high 0 {vdd}", *SIMULATOR.splitlines()]
+    if wanted is None:
+        wanted = [(pin, levels) for pin in circuit.inputs for levels in logic.states([other for other in circuit.inputs if other != pin])]
     cases = []
-    for pin in circuit.inputs:
-        for levels in logic.states([other for other in circuit.inputs if other != pin]):
-            k = len(cases)
-            nodes = {other: "high" if level else "0" for other, level in levels.items()}
-            nodes |= {pin: f"in{k}", "VDD": "vdd", "VSS": "0"} | {output: f"out{k}_{output}" for output in circuit.outputs}
-            lines += [f"vin{k} in{k} 0 {timeline.source(vdd)}", instance(netlist, k, nodes)]
-            lines += [f"cload{k}_{output} out{k}_{output} 0 {number(load)}" for output in circuit.outputs]
-            cases.append((pin, levels))
+    for pin, levels in wanted:
+        k = len(cases)
+        nodes = {other: "high" if level else "0" for other, level in levels.items()}
+        nodes |= {pin: f"in{k}", "VDD": "vdd", "VSS": "0"} | {output: f"out{k}_{output}" for output in circuit.outputs}
+        lines += [f"vin{k} in{k} 0 {timeline.source(vdd)}", instance(netlist, k, nodes)]
+        lines += [f"cload{k}_{output} out{k}_{output} 0 {number(load)}" for output in circuit.outputs]
+        cases.append((pin, levels))
     lines.append("vdd vdd 0 {vdd}")
     control = [".control", f"tran 1p {number(timeline.end)} 0 10p"]
     results = []

@@ -18,9 +18,18 @@ class SelectionError(ValueError):
 class Arc:
     related: str
     output: str
-    sense: str
+    sense: str  # "" for an arc on a clock edge
     when: str  # "" for the arc that holds whatever the side state
     tables: dict  # TIMING name -> rows over slew, each over load, in seconds
+    kind: str = "combinational"  # Liberty timing_type
+
+
+@dataclass
+class Constraint:
+    pin: str
+    related: str
+    kind: str  # setup_rising, hold_falling, min_pulse_width, ...
+    tables: dict  # rise_constraint, fall_constraint -> rows over the pin's slew, each over the related pin's; a row for a width
 
 
 @dataclass
@@ -44,6 +53,10 @@ class Model:
     arcs: list = field(default_factory=list)
     power: list = field(default_factory=list)
     runs: int = 0
+    latches: list = field(default_factory=list)
+    clocks: list = field(default_factory=list)
+    constraints: list = field(default_factory=list)
+    constraint_slews: tuple = ()
 
     @property
     def cell_leakage(self):
@@ -115,6 +128,15 @@ def arcs_for(related, output, measured, limit=SPREAD_LIMIT):
     return found
 
 
+def storage_arc(related, output, kind, sides):
+    """The arc and energy of a storage cell's output, from {side state: {table: rows}}: each delay and slew entry
+    the greatest of the side states, each energy the mean."""
+    if kind not in ("rising_edge", "falling_edge", "combinational"):
+        raise SelectionError(f"{related} to {output} is of timing type {kind!r}")
+    sense = "positive_unate" if kind == "combinational" else ""
+    return Arc(related, output, sense, "", slowest(sides), kind), Power(related, output, mean(sides, ENERGY))
+
+
 def power_for(related, output, measured):
     return Power(related, output, mean(measured, ENERGY))
 
@@ -124,3 +146,16 @@ def capacitance(values):
     if not values:
         raise SelectionError("no capacitance was measured")
     return average(values)
+
+
+def constraints_for(races, found):
+    """Constraint groups from {race name: rows}: one group for each pin, related pin and timing type."""
+    groups = {}
+    for race in races:
+        if race.name not in found:
+            raise SelectionError(f"no value was found for {race.name}")
+        group = groups.setdefault((race.pin, race.related, race.timing_type), Constraint(race.pin, race.related, race.timing_type, {}))
+        if race.table in group.tables:
+            raise SelectionError(f"{race.name} gives a second {race.table} of {race.pin} to {race.related}")
+        group.tables[race.table] = found[race.name]
+    return list(groups.values())

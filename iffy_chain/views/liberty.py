@@ -12,6 +12,8 @@ TIME, CAPACITANCE, ENERGY, LEAKAGE = 1e-9, 1e-12, 1e-12, 1e-12
 
 DELAY_TEMPLATE = "delay_template_{}x{}"
 ENERGY_TEMPLATE = "energy_template_{}x{}"
+CONSTRAINT_TEMPLATE = "constraint_template_{}x{}"
+WIDTH_TEMPLATE = "width_template_{}"
 
 
 class LibertyError(ValueError):
@@ -26,16 +28,19 @@ def index(values, scale):
     return '"' + ", ".join(figure(value / scale) for value in values) + '"'
 
 
-def table_lines(kind, template, rows, slews, loads, scale, indent):
+def table_lines(kind, template, rows, slews, loads, scale, indent, second_scale=CAPACITANCE):
+    """A table over slews and loads; with loads None, a single row over slews."""
     pad = " " * indent
-    lines = [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({index(slews, TIME)});", f"{pad}  index_2 ({index(loads, CAPACITANCE)});",
-             f"{pad}  values ( \\"]
+    lines = [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({index(slews, TIME)});"]
+    if loads is None:
+        return lines + [f'{pad}  values ("' + ", ".join(figure(value / scale) for value in rows) + '");', f"{pad}}}"]
+    lines += [f"{pad}  index_2 ({index(loads, second_scale)});", f"{pad}  values ( \\"]
     body = [f'{pad}    "' + ", ".join(figure(value / scale) for value in row) + '"' for row in rows]
     lines += [line + (", \\" if at < len(body) - 1 else " \\") for at, line in enumerate(body)]
     return lines + [f"{pad}  );", f"{pad}}}"]
 
 
-def header(corner, slews, loads):
+def header(corner, slews, loads, constraint_slews=()):
     size = (len(slews), len(loads))
     return [
         f"/* {corner.liberty_name}: {GENERATED}. */",
@@ -80,7 +85,42 @@ def header(corner, slews, loads):
         f"    index_1 ({index(slews, TIME)});",
         f"    index_2 ({index(loads, CAPACITANCE)});",
         "  }",
+    ] + constraint_templates(constraint_slews)
+
+
+def constraint_templates(slews):
+    if not slews:
+        return []
+    count = len(slews)
+    return [
+        f"  lu_table_template ({CONSTRAINT_TEMPLATE.format(count, count)}) {{",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        f"    index_1 ({index(slews, TIME)});",
+        f"    index_2 ({index(slews, TIME)});",
+        "  }",
+        f"  lu_table_template ({WIDTH_TEMPLATE.format(count)}) {{",
+        "    variable_1 : related_pin_transition;",
+        f"    index_1 ({index(slews, TIME)});",
+        "  }",
     ]
+
+
+def constraint_lines(model, pin):
+    count = len(model.constraint_slews)
+    lines = []
+    for constraint in (constraint for constraint in model.constraints if constraint.pin == pin):
+        lines += ["      timing () {", f'        related_pin : "{constraint.related}";', f"        timing_type : {constraint.kind};"]
+        for kind in ("rise_constraint", "fall_constraint"):
+            if kind not in constraint.tables:
+                continue
+            if constraint.kind == "min_pulse_width":
+                lines += table_lines(kind, WIDTH_TEMPLATE.format(count), constraint.tables[kind], model.constraint_slews, None, TIME, 8)
+            else:
+                lines += table_lines(kind, CONSTRAINT_TEMPLATE.format(count, count), constraint.tables[kind], model.constraint_slews,
+                                     model.constraint_slews, TIME, 8, TIME)
+        lines.append("      }")
+    return lines
 
 
 def cell_lines(model, area):
@@ -101,7 +141,10 @@ def cell_lines(model, area):
     for pin in model.inputs:
         lines += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {figure(model.capacitance[pin] / CAPACITANCE)};",
                   f"      max_transition : {figure(model.slews[-1] / TIME)};", "      related_power_pin : VDD;",
-                  "      related_ground_pin : VSS;", "    }"]
+                  "      related_ground_pin : VSS;"]
+        if pin in model.clocks:
+            lines.append("      clock : true;")
+        lines += constraint_lines(model, pin) + ["    }"]
 
     # outputs with their arcs and energy
     for pin in model.outputs:
@@ -109,8 +152,10 @@ def cell_lines(model, area):
                   f"      max_capacitance : {figure(model.loads[-1] / CAPACITANCE)};", "      related_power_pin : VDD;",
                   "      related_ground_pin : VSS;"]
         for arc in (arc for arc in model.arcs if arc.output == pin):
-            lines += ["      timing () {", f'        related_pin : "{arc.related}";', f"        timing_sense : {arc.sense};",
-                      "        timing_type : combinational;"]
+            lines += ["      timing () {", f'        related_pin : "{arc.related}";']
+            if arc.sense:
+                lines.append(f"        timing_sense : {arc.sense};")
+            lines.append(f"        timing_type : {arc.kind};")
             if arc.when:
                 lines.append(f'        when : "{arc.when}";')
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
@@ -122,6 +167,10 @@ def cell_lines(model, area):
                 lines += table_lines(kind, energy, power.tables[key], model.slews, model.loads, ENERGY, 8)
             lines.append("      }")
         lines.append("    }")
+
+    # storage, after the pins because a latch's data may name an output
+    for latch in model.latches:
+        lines += [f"    latch ({latch.variable}, {latch.inverted}) {{", f'      enable : "{latch.enable}";', f'      data_in : "{latch.data_in}";', "    }"]
     return lines + ["  }"]
 
 
@@ -132,7 +181,10 @@ def text(models, corner, areas):
     if len(grids) != 1:
         raise LibertyError("every cell of a library must share its index values")
     slews, loads = grids.pop()
-    lines = header(corner, slews, loads)
+    constraint_slews = {model.constraint_slews for model in models if model.constraints}
+    if len(constraint_slews) > 1:
+        raise LibertyError("every cell of a library must share the index values of its constraints")
+    lines = header(corner, slews, loads, constraint_slews.pop() if constraint_slews else ())
     for model in models:
         if model.corner.name != corner.name:
             raise LibertyError(f"{model.cell} was characterised at {model.corner.name}, not {corner.name}")
@@ -208,11 +260,13 @@ def numbers(values):
         raise LibertyError(f"not a list of numbers: {values!r}") from None
 
 
-def lookup(group, slew, load, scale):
+def lookup(group, slew, load, scale, second=CAPACITANCE):
     """A table's value at a slew (s) and load (F), interpolated in both and multiplied by scale to SI units.
-    A slew or load outside the index is an error."""
+    For a constraint table, load is the related pin's slew and second is TIME. A point outside the index is an error."""
+    if "index_1" not in group.attributes or "index_2" not in group.attributes or "values" not in group.attributes:
+        raise LibertyError(f"{group.kind} lacks index_1, index_2 or values")
     slews = [value * TIME for value in numbers(group.attributes["index_1"][0])]
-    loads = [value * CAPACITANCE for value in numbers(group.attributes["index_2"][0])]
+    loads = [value * second for value in numbers(group.attributes["index_2"][0])]
     values = numbers(group.attributes["values"][0])
     if len(values) != len(slews) * len(loads):
         raise LibertyError(f"{group.kind} holds {len(values)} values for a {len(slews)} by {len(loads)} index")
@@ -222,6 +276,18 @@ def lookup(group, slew, load, scale):
     low = rows[i][j] + (rows[i][j + 1] - rows[i][j]) * v
     high = rows[i + 1][j] + (rows[i + 1][j + 1] - rows[i + 1][j]) * v
     return (low + (high - low) * u) * scale
+
+
+def lookup_row(group, slew, scale):
+    """A one-dimensional table's value at a slew (s), interpolated, such as a pulse width over the related pin's slew."""
+    if "index_1" not in group.attributes or "values" not in group.attributes or "index_2" in group.attributes:
+        raise LibertyError(f"{group.kind} is not a table over one index")
+    slews = [value * TIME for value in numbers(group.attributes["index_1"][0])]
+    values = numbers(group.attributes["values"][0])
+    if len(values) != len(slews):
+        raise LibertyError(f"{group.kind} holds {len(values)} values for an index of {len(slews)}")
+    i, u = _bracket(slews, slew, "slew")
+    return (values[i] + (values[i + 1] - values[i]) * u) * scale
 
 
 def _bracket(index, value, what):
