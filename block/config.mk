@@ -27,7 +27,9 @@ export ADDITIONAL_TYP_LIBS = $(IFFY_LIB_DIR)/iffy_typ.lib
 export ADDITIONAL_SLOW_LIBS = $(IFFY_LIB_DIR)/iffy_slow.lib
 export CDL_FILE = $(IFFY_PLATFORM)/cdl/iffy_chain.cdl
 
-# The resizer must leave our cells where the netlist puts them.
+# The resizer must leave our gates where the netlist puts them. The flops are left out, because
+# CTS must rewire their clock pins, and the resizer has no other cell of their function to swap in.
+export IFFY_DONT_TOUCH = MAJ3_X1
 export PRE_FLOORPLAN_TCL = $(IFFY_ROOT)/block/dont_touch.tcl
 
 # floorplan

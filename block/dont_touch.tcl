@@ -6,7 +6,7 @@ add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 global_connect
 
-foreach cell $::env(IFFY_CELLS) {
+foreach cell $::env(IFFY_DONT_TOUCH) {
   set instances [get_cells -quiet -filter "ref_name == $cell" *]
   if { [llength $instances] == 0 } {
     error "no instance of $cell in the netlist"

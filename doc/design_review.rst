@@ -146,10 +146,12 @@ row in signoff/pending.
        (DR-12 sets the rule), clock complements are made next to each latch,
        each cell has a width budget, and pin access is shown by routing every
        cell in the chain block.
-     - signoff's routed check of the chain block, which holds MAJ3_X1 today.
-       Every route of a pin that the generator's search may choose carries
-       one Via1 spot with its Metal2 landing free of in-cell Metal2, so a cell
-       without one fails. pending: the flops in the block.
+     - signoff's routed check of the chain block, which holds 32 BSFF_X1
+       and 8 MAJ3_X1. Every route of a pin that the generator's search may
+       choose carries one Via1 spot with its Metal2 landing free of in-cell
+       Metal2, so a cell without one fails. BSFF_X1 is 57 sites wide against
+       a budget of 43 (iffy:goals:BSFF_X1.area_um2). pending: the hardened
+       flops in the block.
    * - DR-11
      - medium
      - A minimum output stage on SYNCGEN_X1 driving eight XSEUFF2_X1 loads (65
@@ -181,9 +183,10 @@ row in signoff/pending.
        5 nm inside it, hops between own contacts only and never two in a row,
        Metal2 branches of two slots and one height less, gate contacts at the
        Activ clearance and 10 nm inside it. signoff's
-       routed check of the chain block with MAJ3_X1. pending: the flops,
-       whose test cases do not route yet (iffy-chain:generator:tg_flop and
-       iffy-chain:generator:scan_flop).
+       routed check of the chain block with MAJ3_X1. The channel router
+       still routes none of the flop cases (iffy-chain:generator:tg_flop and
+       iffy-chain:generator:scan_flop), so the flops are drawn by the grid
+       router, whose rules are DR-13's.
    * - DR-13
      - high
      - The grid router of the flops, as first written. Its Metal2 is free
@@ -196,16 +199,19 @@ row in signoff/pending.
        past another net's contact in the same column. Its search pushed the
        start points of a net from a Python set, so the route changed with the
        string hash seed: one run of BSFF_X1 routed and the next, on the same
-       source, did not.
+       source, did not. In the chain block, ORFS found no access point on any
+       D pin of BSFF_X1 (DRT-0073), because D reaches its two diffusions
+       through Metal2 from its own pads and that Metal2 was written as OBS.
      - An input pin's via keeps a Metal2 band to the cell's top or bottom
        edge clear of the cell's own Metal2. The path search refuses a Via1
        closer than V1.b to another cut of the same net. A gate contact is
        checked against every gate contact of nearby columns at any height.
        Start points are pushed in sorted order, and net order is shuffled
-       with a fixed seed.
+       with a fixed seed. A pin's own Metal2 is part of its LEF pin, not OBS.
      - tests/test_maze.py: band to each edge, an own via at the last
        column under V1.b and the first at or past it, gate poly against a contact more than
        three heights away, the same route of MAJ3_X1 under two hash seeds.
+       tests/test_lef.py: a pin's Metal2 in its port and not in OBS.
        signoff's drc, lvs and abutment of BSFF_X1, and its routed check of
        the chain block with BSFF_X1 and MAJ3_X1.
    * - R2-1

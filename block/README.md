@@ -33,7 +33,7 @@ The script stops with a non-zero exit when a view is missing, when any ORFS step
 We keep the flow close to the platform defaults. The points worth knowing are:
 
 - Our LEF, GDS and Liberty (typ and slow) are added with ADDITIONAL_LEFS, ADDITIONAL_GDS and the per-corner ADDITIONAL_*_LIBS variables of the platform. Our cells are never put in DONT_USE.
-- dont_touch.tcl marks every instance of our row cells dont_touch before floorplanning, so the resizer can neither remove nor swap them. It fails if a row cell has no instance. Because global_connect skips dont_touch instances, the script joins every VDD and VSS pin to its supply net first; without that the cells' supplies float in the database and signoff's LVS of the block fails.
+- dont_touch.tcl marks every instance of MAJ3_X1 dont_touch before floorplanning, so the resizer can neither remove nor swap it. It fails if the cell has no instance. BSFF_X1 is left out because CTS must rewire its clock pin, which it may not do on a dont_touch instance, and the resizer has no other cell of its function to swap in. Because global_connect skips dont_touch instances, the script joins every VDD and VSS pin to its supply net first; without that the cells' supplies float in the database and signoff's LVS of the block fails.
 - Only sg13g2_fill_1 and sg13g2_fill_2 are used as fillers; the kit's decap cells are left out of the filler list.
 - The die is 150 um square with a core of about 109 x 106 um, because the kit's power ring needs a core of at least 100 um and 20 um of margin.
 - Hold is repaired with a 50 ps margin at typ during CTS and global routing. Timing-driven global placement is off.

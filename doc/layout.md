@@ -80,6 +80,8 @@ Every pin must hold one spot or band, and every gate contact may sit at any heig
 
 The nets are routed by negotiation (PathFinder). In each round every net that shares room is ripped up and joined again, terminal group by terminal group, by the cheapest path from its tree so far. The price of a resource is its base cost (Metal1 1, Metal2 1.3, Via1 4, gate 0.5, spot and band 2) plus its history, times one plus the pressure for each other net that holds it or a clash of it. Shared resources add 1 to their history after each round, and the pressure starts at 0.5 and grows by 10% a round. The order of the nets is shuffled between rounds with a fixed seed, and ties go by a sorted order, so a cell routes the same way on every machine. The router gives up after 400 rounds and names the nets that still share room.
 
+A pin's own Metal2 is written to its LEF pin and its GDS pin layer, not to OBS, because its access point may sit on that Metal2 (BSFF_X1's D reaches both of its diffusions only through Metal2).
+
 One rule is not a clash between nets: a Via1 of a net may not stand closer than V1.b to another of the same net without overlapping it, because the pads then merge but the cuts break the rule. The path search refuses such a via.
 
 ## Results
