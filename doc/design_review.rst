@@ -207,11 +207,13 @@ row in signoff/pending.
        closer than V1.b to another cut of the same net. A gate contact is
        checked against every gate contact of nearby columns at any height.
        Start points are pushed in sorted order, and net order is shuffled
-       with a fixed seed. A pin's own Metal2 is part of its LEF pin, not OBS.
+       with a fixed seed. A pin's access via may not clash with the pin's own
+       Metal2 or Via1, since all in-cell Metal2 stays LEF OBS.
      - tests/test_maze.py: band to each edge, an own via at the last
        column under V1.b and the first at or past it, gate poly against a contact more than
        three heights away, the same route of MAJ3_X1 under two hash seeds.
-       tests/test_lef.py: a pin's Metal2 in its port and not in OBS.
+       A spot or band beside the net's own Metal2, in both orders, and one
+       column further out.
        signoff's drc, lvs and abutment of BSFF_X1, and its routed check of
        the chain block with BSFF_X1 and MAJ3_X1.
    * - R2-1

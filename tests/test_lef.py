@@ -70,20 +70,9 @@ def test_input_that_reaches_nothing_fails(tmp_path):
         lef.write(circuit, drawing, tmp_path / "MAJ3_X1.lef")
 
 
-def test_metal2_of_a_grid_routed_pin_is_in_its_port_and_not_in_the_obstructions(tmp_path):
-    import sys
-    from pathlib import Path
-    sys.path.insert(0, str(Path(__file__).parent / "cases"))
-    import passgate
-    circuit = passgate.circuit().check()
-    drawing = rowcell.draw(circuit)
-    assert drawing.pin_metal2["A"]
-    text = lef.write(circuit, drawing, tmp_path / "PASSGATE_TEST.lef").read_text()
-    pins = dict(re.findall(r"(?s)PIN (\w+)\n(.*?)END \1", text))
-    obstructions = re.search(r"(?s)\n  OBS\n(.*?)\n  END\n", text)[1]
-    metal2 = re.search(r"(?s)LAYER Metal2 ;\n(.*?)(?:LAYER|$)", obstructions)[1]
-    boxes = [tuple(round(float(value) * 1000) for value in box) for box in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+)", metal2)]
-    assert boxes
-    for rect in drawing.pin_metal2["A"]:
-        assert not any(rect.x0 <= x0 and x1 <= rect.x1 and rect.y0 <= y0 and y1 <= rect.y1 for x0, y0, x1, y1 in boxes)
-    assert "LAYER Metal2" in pins["A"] and "LAYER Metal2" not in pins["Y"]
+def test_rectangles_of_one_width_in_line_are_joined_and_others_are_not():
+    assert lef.joined({(0, 0, 10, 2), (10, 0, 20, 2)}) == [(0, 0, 20, 2)]
+    assert lef.joined({(10, 0, 20, 2), (0, 0, 12, 2)}) == [(0, 0, 20, 2)]
+    assert lef.joined({(0, 0, 10, 2), (11, 0, 20, 2)}) == [(0, 0, 10, 2), (11, 0, 20, 2)]
+    assert lef.joined({(0, 0, 10, 2), (10, 0, 20, 3)}) == [(0, 0, 10, 2), (10, 0, 20, 3)]
+    assert lef.joined({(0, 0, 2, 10), (0, 5, 2, 20), (0, 20, 2, 30)}) == [(0, 0, 2, 30)]

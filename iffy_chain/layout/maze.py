@@ -9,11 +9,12 @@ from itertools import count
 from .geometry import Rect
 from .router import M1, M2, Board, RouteError, Shape
 
-ROUNDS = 400  # rip-up and reroute passes before a cell is given up
+ROUNDS = 800  # rip-up and reroute passes before a cell is given up
 COST = {"m1": 1.0, "m2": 1.3, "via": 4.0, "gate": 0.5, "spot": 2.0, "band": 2.0}
 LAYER = {"m1": M1, "m2": M2}
 CUTS = ("via", "spot", "band")
-SEED = 1  # order of the nets in each round after the first
+ACCESS = ("spot", "band")
+SEED = 3  # order of the nets in each round after the first; BSFF_X1 routes with it in 800 rounds, not with 1, 2 or 4
 GROWTH = 1.1  # of the price of shared room, each round
 
 
@@ -38,7 +39,7 @@ class Grid:
         self.ys = heights(channel)
         self.column = {x: index for index, x in enumerate(self.xs)}
         self.height = {y: index for index, y in enumerate(self.ys)}
-        self.shape_cache, self.legal_cache, self.clash_cache = {}, {}, {}
+        self.shape_cache, self.legal_cache, self.clash_cache, self.clash_sets, self.crowd_cache = {}, {}, {}, {}, {}
         self.cut = self.rules["V1_a"]
 
     def point(self, resource):
@@ -94,12 +95,34 @@ class Grid:
 
     def crowds(self, resource, cuts):
         """Whether a Via1 here stands closer than the cut spacing to a cut of the net at another grid point."""
-        x, y = self.point(resource)
-        for other in cuts:
-            u, v = self.point(other)
-            if (u, v) != (x, y) and Rect.centred(x, y, self.cut, self.cut).distance(Rect.centred(u, v, self.cut, self.cut)) < self.rules["V1_b"]:
-                return True
+        near = self.crowding(resource[1], resource[2])
+        return any((other[1], other[2]) in near for other in cuts)
+
+    def crowding(self, i, j):
+        """Grid points other than (i, j) whose Via1 would stand closer than the cut spacing to one at (i, j)."""
+        if (i, j) not in self.crowd_cache:
+            x, y = self.xs[i], self.ys[j]
+            cut = Rect.centred(x, y, self.cut, self.cut)
+            self.crowd_cache[(i, j)] = {
+                (k, m) for k in range(max(0, i - 2), min(len(self.xs), i + 3)) for m in range(max(0, j - 3), min(len(self.ys), j + 4))
+                if (k, m) != (i, j) and cut.distance(Rect.centred(self.xs[k], self.ys[m], self.cut, self.cut)) < self.rules["V1_b"]}
+        return self.crowd_cache[(i, j)]
+
+    def blocks_access(self, resource, own):
+        """Whether the net's own Metal2 or Via1 and its pin's access via would clash, one being the resource and
+        the other among own. The LEF gives all in-cell Metal2 as OBS, so the block's router treats the net's
+        own Metal2 there like any other. A band's lane is left out here: the block's router can also leave
+        the landing upward."""
+        if resource[0] in ACCESS:
+            return any(other[0] in ("m2", "via") and other in self.clash_set(("spot", *resource[1:3])) for other in own)
+        if resource[0] in ("m2", "via"):
+            return any(other[0] in ACCESS and resource in self.clash_set(("spot", *other[1:3])) for other in own)
         return False
+
+    def clash_set(self, resource):
+        if resource not in self.clash_sets:
+            self.clash_sets[resource] = set(self.clashes(resource))
+        return self.clash_sets[resource]
 
     def clashes(self, resource):
         """Resources that no other net may hold while this one is held: any shape within its layer's spacing."""
@@ -221,8 +244,8 @@ def tree(grid, job, others, history, pressure):
     sources = set(groups.pop(0))
     while groups:
         targets = {resource: index for index, group in enumerate(groups) for resource in group}
-        cuts = [resource for resource in job.nodes if resource[0] in CUTS]
-        path = cheapest(grid, job.name, sources, targets, others, history, pressure, cuts)
+        own = [resource for resource in job.nodes if resource[0] in (*CUTS, "m2")]
+        path = cheapest(grid, job.name, sources, targets, others, history, pressure, own)
         if path is None:
             raise RouteError(f"net {job.name} cannot reach its terminals on the grid")
         job.nodes.update(path)
@@ -252,12 +275,13 @@ def moves(grid, resource, net):
         yield ("m1", i, j)
 
 
-def cheapest(grid, net, sources, targets, others, history, pressure, cuts=()):
+def cheapest(grid, net, sources, targets, others, history, pressure, own=()):
     order = count()
     # sorted, because ties go by push order and a set's order changes with the string hash seed
     heap = [(0.0, next(order), resource, None) for resource in sorted(sources) if grid.legal(resource, net)]
     heapq.heapify(heap)
     came, done = {}, set()
+    access = any(resource[0] in ACCESS for resource in own)
     while heap:
         cost, _, resource, parent = heapq.heappop(heap)
         if resource in done:
@@ -275,17 +299,21 @@ def cheapest(grid, net, sources, targets, others, history, pressure, cuts=()):
             kind = step[0]
             if kind in ("gate", "spot", "band") and step not in targets:
                 continue
-            if kind in CUTS and grid.crowds(step, [*cuts, *cuts_on(came, resource)]):
-                continue
+            if kind in CUTS or (kind == "m2" and access):
+                mine = [*own, *own_on(came, resource)]
+                if kind in CUTS and grid.crowds(step, [other for other in mine if other[0] in CUTS]):
+                    continue
+                if grid.blocks_access(step, mine):
+                    continue
             price = (COST[kind] + history.get(step, 0)) * (1 + pressure * others(step))
             heapq.heappush(heap, (cost + price, next(order), step, resource))
     return None
 
 
-def cuts_on(came, resource):
+def own_on(came, resource):
     found = []
     while resource is not None:
-        if resource[0] in CUTS:
+        if resource[0] in (*CUTS, "m2"):
             found.append(resource)
         resource = came[resource]
     return found

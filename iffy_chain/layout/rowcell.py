@@ -18,7 +18,6 @@ class Drawing:
     pins: dict = field(default_factory=dict)  # port -> list of Metal1 Rects
     labels: dict = field(default_factory=dict)  # port -> (x, y)
     obstructions: dict = field(default_factory=dict)  # layer -> list of Rects
-    pin_metal2: dict = field(default_factory=dict)  # port -> Metal2 Rects that belong to its LEF pin
     gate_area: dict = field(default_factory=dict)  # net -> drawn gate area, nm2
     diffusion_area: dict = field(default_factory=dict)  # net -> drawn source and drain area, nm2
 
@@ -224,15 +223,9 @@ def render(circuit, placement, board, rules):
         drawing.pins[port] = rects
         anchor = max(rects, key=lambda rect: rect.area)
         drawing.labels[port] = ((anchor.x0 + anchor.x1) // 2, (anchor.y0 + anchor.y1) // 2)
-    # The grid router may run a pin's own Metal2 through its access point, so that Metal2 is pin, not OBS.
-    if circuit.router == "grid":
-        for port in circuit.ports:
-            if port not in RAILS and board.shapes(port, M2):
-                drawing.pin_metal2[port] = board.shapes(port, M2)
     drawing.obstructions[M1] = [shape.rect for shape in board.layers[M1] if shape.net not in circuit.ports
                                 and shape.net != EDGE and not shape.wide and not shape.virtual]
-    drawing.obstructions[M2] = [shape.rect for shape in board.layers[M2] if shape.net != EDGE and not shape.virtual
-                                and shape.net not in drawing.pin_metal2]
+    drawing.obstructions[M2] = [shape.rect for shape in board.layers[M2] if shape.net != EDGE and not shape.virtual]
     return drawing
 
 

@@ -1,4 +1,4 @@
-"""GDS of a drawn row cell, one merged region a layer, with pins and Metal1 labels."""
+"""GDS of a drawn row cell, one merged region a layer, with Metal1 pins and labels."""
 
 from .. import tech
 from ..layout.geometry import merged
@@ -24,8 +24,6 @@ def component(drawing):
         shapes("Metal1.pin").insert(merged(rects))
         x, y = drawing.labels[port]
         shapes("Metal1.text").insert(db.Text(port, db.Trans(db.Vector(x, y))))
-    for port, rects in drawing.pin_metal2.items():
-        shapes("Metal2.pin").insert(merged(rects))
     shapes("prBoundary").insert(db.Box(0, 0, drawing.width, drawing.height))
     return cell
 

@@ -78,26 +78,24 @@ The channel router above gives each net one trunk, which is too little for a flo
 
 Every pin must hold one spot or band, and every gate contact may sit at any height its range allows. A resource is legal for a net when its shapes keep clear of the contacts, rails and straps. Two resources clash when their shapes on one layer would stand closer than the spacing, and this is worked out once from the shapes.
 
-The nets are routed by negotiation (PathFinder). In each round every net that shares room is ripped up and joined again, terminal group by terminal group, by the cheapest path from its tree so far. The price of a resource is its base cost (Metal1 1, Metal2 1.3, Via1 4, gate 0.5, spot and band 2) plus its history, times one plus the pressure for each other net that holds it or a clash of it. Shared resources add 1 to their history after each round, and the pressure starts at 0.5 and grows by 10% a round. The order of the nets is shuffled between rounds with a fixed seed, and ties go by a sorted order, so a cell routes the same way on every machine. The router gives up after 400 rounds and names the nets that still share room.
+The nets are routed by negotiation (PathFinder). In each round every net that shares room is ripped up and joined again, terminal group by terminal group, by the cheapest path from its tree so far. The price of a resource is its base cost (Metal1 1, Metal2 1.3, Via1 4, gate 0.5, spot and band 2) plus its history, times one plus the pressure for each other net that holds it or a clash of it. Shared resources add 1 to their history after each round, and the pressure starts at 0.5 and grows by 10% a round. The order of the nets is shuffled between rounds with a fixed seed, and ties go by a sorted order, so a cell routes the same way on every machine. The router gives up after 800 rounds and names the nets that still share room. BSFF_X1 converges with seed 3 and not with seeds 1, 2 or 4 in 800 rounds, so its route is a narrow one and any change to the grid or the plan can lose it.
 
-A pin's own Metal2 is written to its LEF pin and its GDS pin layer, not to OBS, because its access point may sit on that Metal2 (BSFF_X1's D reaches both of its diffusions only through Metal2).
-
-One rule is not a clash between nets: a Via1 of a net may not stand closer than V1.b to another of the same net without overlapping it, because the pads then merge but the cuts break the rule. The path search refuses such a via.
+Two rules are not clashes between nets. A pin's access via (of its spot or band) may not clash with the pin's own Metal2 or Via1, because all in-cell Metal2 is LEF OBS and the block's router treats the net's own Metal2 there like any other (BSFF_X1's D reaches both of its diffusions through Metal2, and its access via needs a Metal1 stub off to one side). A band's lane is kept clear of other nets only, since the block's router can also leave the landing upward. And a Via1 of a net may not stand closer than V1.b to another of the same net, because the pads then merge but the cuts break the rule. The path search refuses both.
 
 ## Results
 
-Each case was drawn by `rowcell.draw` on the generator of the commit that brought this page, with the channel router unless the case names the grid router. MAJ3_X1 and BSFF_X1 were then judged by `signoff run signoff/iffy.toml` in full (the README gives that run).
+Each case was drawn by `rowcell.draw` on the generator of the commit that brought this page, with the channel router unless the case names the grid router. Rows marked as run before the access rule were drawn on the grid router of this page without the rule that keeps a pin's access via off its own Metal2, and with 400 rounds. MAJ3_X1 and BSFF_X1 were then judged by `signoff run signoff/iffy.toml` in full (the README gives that run).
 
 | Case | Transistors | Placed width | Result |
 |---|---|---|---|
 | MAJ3_X1 | 12 | 4.32 um (9 sites) | routes; drc, abutment, lvs, lef and routed pass |
 | BSFF_X1, grid router, every diffusion break two slots wider | 52 | 27.36 um (57 sites) | routes in about 280 rounds (2 minutes); drc, abutment, lvs, pex, lef and original pass |
-| BSFF_X1's plan with its breaks at the normal width, grid router | 52 | 21.12 um (44 sites) | no route in 400 rounds |
-| BSFF_X1 with keeper stacks that share diffusion with their pass gates, grid router | 52 | 19.20 um (40 sites) | no route in 400 rounds |
-| the same with its six breaks two slots wider, grid router | 52 | 22.08 um (46 sites) | no route in 400 rounds |
-| `tests/cases/tgff.py`, grid router | 20 | 7.20 um | routes |
-| `tests/cases/scanflop.py`, grid router | 48 | 20.16 um (42 sites) | no route in 400 rounds, 16 nets still share room |
-| `tests/cases/scanjam.py`, grid router | 40 | 15.36 um (32 sites) | no route in 400 rounds, 12 nets still share room |
+| BSFF_X1's plan with its breaks at the normal width, grid router | 52 | 21.12 um (44 sites) | no route in 400 rounds, run before the access rule |
+| BSFF_X1 with keeper stacks that share diffusion with their pass gates, grid router | 52 | 19.20 um (40 sites) | no route in 400 rounds, run before the access rule |
+| the same with its six breaks two slots wider, grid router | 52 | 22.08 um (46 sites) | no route in 400 rounds, run before the access rule |
+| `tests/cases/tgff.py`, grid router | 20 | 7.20 um | no route in 800 rounds, CLKN, CLKP, MA and MB still share room |
+| `tests/cases/scanflop.py`, grid router | 48 | 20.16 um (42 sites) | no route in 400 rounds, 16 nets still share room, run before the access rule |
+| `tests/cases/scanjam.py`, grid router | 40 | 15.36 um (32 sites) | no route in 400 rounds, 12 nets still share room, run before the access rule |
 | `tests/cases/tgff.py`, plan without split columns | 20 | 7.20 um | does not route in 200,000 steps: CLKN runs out of room beside MA, SA, D, CLKP and MB |
 | the same with every column split | 20 | 6.24 um | does not route in 200,000 steps: CLKP runs out of room beside MA, MB, SA, Q, CLK and CLKN |
 | the same plan, internal devices at 0.42 um | 20 | 7.20 um | does not route in 200,000 steps: CLKP runs out of room beside MA, SA, CLK, CLKN, Q and MB |
