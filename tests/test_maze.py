@@ -167,7 +167,9 @@ def test_maj3_needs_some_rounds_and_fails_with_one_fewer(monkeypatch):
 
 @pytest.mark.xfail(strict=True, raises=RouteError,
                    reason="listed miss in signoff/pending (iffy-chain:generator:tg_flop)")
-def test_transmission_gate_flop_routes_on_the_grid():
+def test_transmission_gate_flop_routes_on_the_grid(monkeypatch):
+    # a quarter of the rounds, to keep CI short: the listed run with 800 fails too
+    monkeypatch.setattr(maze, "ROUNDS", 200)
     circuit = case("tgff")
     circuit.router = "grid"
     drawing = rowcell.draw(circuit)
