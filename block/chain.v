@@ -1,5 +1,5 @@
 // Triple shift register of BSFF_X1 voted by MAJ3_X1, with a parallel-load
-// output register. din is shifted into three identical 2-stage lanes (a, b, c)
+// output register. din is shifted into three identical lanes (a, b, c) of STAGES flops
 // and MAJ3_X1 votes each stage across the lanes. While load is high the output
 // register takes the voted bits; while load is low it shifts them out on
 // dout. Every flop is also on one scan path from scan_in to scan_out (SO to SI),
@@ -18,7 +18,7 @@ module chain (
     output wire scan_out
 );
 
-    localparam STAGES = 2;
+    localparam STAGES = 1;
 
     // bit 0 of each chain is din, bit i+1 is the output of stage i
     wire [STAGES:0] lane_a;

@@ -146,8 +146,8 @@ row in signoff/pending.
        (DR-12 sets the rule), clock complements are made next to each latch,
        each cell has a width budget, and pin access is shown by routing every
        cell in the chain block.
-     - signoff's routed check of the chain block, which holds 8 BSFF_X1
-       and 2 MAJ3_X1. Every route of a pin that the generator's search may
+     - signoff's routed check of the chain block, which holds 4 BSFF_X1
+       and 1 MAJ3_X1. Every route of a pin that the generator's search may
        choose carries one Via1 spot with its Metal2 landing free of in-cell
        Metal2, so a cell without one fails. BSFF_X1 is 57 sites wide against
        a budget of 43 (iffy:goals:BSFF_X1.area_um2). pending: the hardened

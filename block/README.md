@@ -2,7 +2,7 @@
 
 The chain block is the routed design that proves our row cells work in a real place-and-route flow. It is signoff's [routed] block, so it must instantiate every row cell of the library as drawn, and its GDS must pass the kit's DRC and LVS.
 
-The serial input is shifted into three identical 2-stage lanes of BSFF_X1, and a MAJ3_X1 at each stage votes across the three lanes. A parallel-load register of BSFF_X1 takes the two voted bits while `load` is high and shifts them out on `dout` while `load` is low. The load multiplexers are sg13g2_mux2_1. All 8 flops also form one scan path, SO to SI, from `scan_in` to `scan_out`: in each stage the flops of lanes a, b and c come first and the output flop last. That is 12 cells before clock tree and buffering. The chain is short because ORFS's pin access takes about 25 s of CPU for every placement of BSFF_X1 that differs in its offset to the routing tracks, once in global and once in detailed routing, and 32 flops took it past 18 minutes.
+The serial input is shifted into three identical lanes of BSFF_X1, one stage each today, and a MAJ3_X1 at each stage votes across the three lanes. A parallel-load register of BSFF_X1 takes the voted bit while `load` is high and shifts them out on `dout` while `load` is low. The load multiplexers are sg13g2_mux2_1. All 4 flops also form one scan path, SO to SI, from `scan_in` to `scan_out`: in each stage the flops of lanes a, b and c come first and the output flop last. That is 6 cells before clock tree and buffering. `STAGES` in chain.v sets the length. It is one because ORFS's pin access takes about 25 s of CPU for every placement of BSFF_X1 that differs in its offset to the routing tracks, once in global and once in detailed routing: 32 flops took global routing past 18 minutes, and 8 flops took ORFS 13 minutes on 2 cores.
 
 | Port | Direction | Function |
 |---|---|---|
