@@ -79,8 +79,9 @@ def constraint(timing, kind, name):
 
 
 def storage_figures(library, name):
-    """Area, the worst clock-to-output delay, pin capacitance, leakage and, for each data input (one that is no clock),
-    its setup and hold. The clock-to-output arc runs from the clock of the first data input to the first output."""
+    """Area, the clock-to-output delay, pin capacitance, leakage and, for each data input (one that is no clock), its
+    setup and hold. The clock-to-output arc runs from the clock of the first data input to the first output; where
+    side states have arcs of their own, the one without a condition is taken."""
     cell = only_cell(library, name)
     pins = {pin.names[0]: pin for pin in cell.all("pin")}
     inputs = [pin for pin in pins.values() if pin.attributes.get("direction") == "input"]
@@ -108,6 +109,7 @@ def storage_figures(library, name):
             and timing.attributes.get("timing_type") in ("rising_edge", "falling_edge")]
     if not arcs:
         raise ReportError(f"{name} has no arc from {clock} to {output}")
+    arcs = [timing for timing in arcs if "when" not in timing.attributes] or arcs
     delays = {}
     for kind in ("cell_rise", "cell_fall"):
         tables = [group for timing in arcs for group in timing.all(kind)]
@@ -140,7 +142,8 @@ def text(lib_folder, names, run):
                 f"| {figures['capacitance'] * 1e15:.2f} | {figures['leakage'] * 1e9:.3f} |")
     if any(stores.values()):
         lines += ["", "## Storage cells", "",
-                  f"Clock to output is the arc from the clock of the first data input to the first output, at the same slew and load. "
+                  f"Clock to output is the arc from the clock of the first data input to the first output, at the same slew and load, "
+                  "in functional use where side states have arcs of their own. "
                   f"Setup and hold are read with both pins at {SLEW * 1e12:g} ps and are the larger of the rising and falling data edge.", "",
                   "| Cell | Corner | Area (um2) | Transistors | Clock to output | Rise delay (ps) | Fall delay (ps) | Input cap (fF) | Leakage (nW) |",
                   "|---|---|---|---|---|---|---|---|---|"]

@@ -95,7 +95,7 @@ def plan_storage(circuit, corner, netlist, root, slews, loads, constraint_slews)
                          latches=list(storage.latches), clocks=list(storage.clocks), constraint_slews=tuple(constraint_slews))
     job = Job(circuit, corner, model, [], [], {}, races=list(storage.races))
 
-    # delay, slew and energy: one deck for each transfer and slew, one copy for each side state and load
+    # delay, slew and energy: one deck for each transfer and slew, one copy for each load
     for transfer in storage.transfers:
         for at, slew in enumerate(slews):
             deck, times = sequential.transfer_deck(prepared, circuit, corner, transfer, slew, loads, f"{transfer.name}_slew{at}")
@@ -103,15 +103,15 @@ def plan_storage(circuit, corner, netlist, root, slews, loads, constraint_slews)
             def file(results, transfer=transfer, times=times, at=at):
                 for (output, edge), sides in sequential.read_transfer(results, transfer, times, loads, corner.vdd).items():
                     measured = job.measured.setdefault((transfer.related, output), {"kind": transfer.kind, "sides": {}})
-                    for side, row in sides.items():
-                        measured["sides"].setdefault(side, {}).setdefault(edge, [None] * len(slews))[at] = row
+                    for when, row in sides.items():
+                        measured["sides"].setdefault(when, {}).setdefault(edge, [None] * len(slews))[at] = row
 
             job.decks.append(deck)
             job.readers.append(file)
 
     # pin capacitance, each input moving with the others low
     cases = [(pin, {other: 0 for other in circuit.inputs if other != pin}) for pin in circuit.inputs]
-    deck, timeline, cases = decks.capacitance_deck(prepared, circuit, corner, loads[0], "capacitance", cases)
+    deck, timeline, cases = decks.capacitance_deck(prepared, circuit, corner, loads[0], "capacitance", cases, sequential.SIMULATOR)
     job.decks.append(deck)
     job.readers.append(lambda results, timeline=timeline, cases=cases: model.capacitance.update(
         {pin: tables.capacitance(values) for pin, values in decks.read_capacitance(results, timeline, cases, corner.vdd).items()}))
@@ -121,7 +121,7 @@ def plan_storage(circuit, corner, netlist, root, slews, loads, constraint_slews)
     job.decks.append(deck)
     job.readers.append(lambda results: model.leakage.extend(sequential.read_leakage(results, states, corner.vdd)))
 
-    job.search = sequential.constraint_runs(prepared, circuit, corner, job.races, constraint_slews, loads[0])
+    job.search = sequential.constraint_runs(prepared, circuit, corner, job.races, constraint_slews, loads[0], apart=storage.apart)
     return job
 
 
@@ -131,7 +131,7 @@ def finish_storage(job):
         sides = {}
         for side, edges in measured["sides"].items():
             if set(edges) != {"rise", "fall"}:
-                raise CharacteriseError(f"{model.cell}: {related} to {output} in side state {side} was measured for "
+                raise CharacteriseError(f"{model.cell}: {related} to {output} in side state '{side}' was measured for "
                                         f"{', '.join(sorted(edges))} only")
             found = sides[side] = {}
             for edge, rows in edges.items():
@@ -142,8 +142,8 @@ def finish_storage(job):
                 found[f"{edge}_energy"] = [[entry["energy"] for entry in row] for row in rows]
             for name in (*tables.TIMING, *tables.ENERGY):
                 tables.check_shape(found[name], model.slews, model.loads, f"{model.cell} {name} of {related} to {output}")
-        arc, power = tables.storage_arc(related, output, measured["kind"], sides)
-        model.arcs.append(arc)
+        arcs, power = tables.storage_arcs(related, output, measured["kind"], sides)
+        model.arcs += arcs
         model.power.append(power)
     if job.found is None:
         raise CharacteriseError(f"{model.cell}: the constraint search did not end")
@@ -206,7 +206,8 @@ def run_rounds(planned, every, root, jobs):
     if len(set(names)) != len(names):
         raise CharacteriseError("two decks share a run folder")
     waiting, urgent, results, runs = deque(enumerate(every)), deque(), [None] * len(every), len(every)
-    rounds = {}  # job id -> [job, decks, folders, count done]
+    rounds = {}  # job id -> [job, folders, count done]
+    workers = jobs or spice.workers()
 
     def ask(job, sent):
         try:
@@ -217,18 +218,18 @@ def run_rounds(planned, every, root, jobs):
             return
         if not wanted:
             raise CharacteriseError(f"{job.model.cell} {job.corner.name}: a constraint round asked for no decks")
-        rounds[id(job)] = [job, wanted, [deck.folder(root) for deck in wanted], 0]
+        rounds[id(job)] = [job, [deck.folder(root) for deck in wanted], 0]
         job.search_runs += len(wanted)
         urgent.extend((id(job), deck) for deck in wanted)
 
     for job in planned:
         if job.search is not None:
             ask(job, None)
-    with ThreadPoolExecutor(max_workers=jobs or spice.workers()) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         running = {}
         try:
             while urgent or waiting or running:
-                while len(running) < (jobs or spice.workers()) and (urgent or waiting):
+                while len(running) < workers and (urgent or waiting):
                     if urgent:
                         key, deck = urgent.popleft()
                         running[pool.submit(spice.run, deck, root)] = ("search", key)
@@ -243,10 +244,10 @@ def run_rounds(planned, every, root, jobs):
                         results[key] = found
                         continue
                     entry = rounds[key]
-                    entry[3] += 1
-                    if entry[3] == len(entry[1]):
+                    entry[2] += 1
+                    if entry[2] == len(entry[1]):
                         runs += len(entry[1])
-                        ask(entry[0], entry[2])
+                        ask(entry[0], entry[1])
         except BaseException:
             for future in running:
                 future.cancel()

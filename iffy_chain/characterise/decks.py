@@ -213,11 +213,11 @@ def read_timing(results, state, timeline, loads, vdd):
 
 # Pin capacitance
 
-def capacitance_deck(netlist, circuit, corner, load, name, wanted=None):
+def capacitance_deck(netlist, circuit, corner, load, name, wanted=None, simulator=SIMULATOR):
     """For every input and every level of the others (or each (input, levels of the others) wanted): a copy whose
     input rises and falls with a short edge."""
     vdd, timeline = corner.vdd, Timeline(QUICK_SLEW)
-    lines = [f'.include "{netlist.path}"', "vhigh high 0 {vdd}", *SIMULATOR.splitlines()]
+    lines = [f'.include "{netlist.path}"', "vhigh high 0 {vdd}", *simulator.splitlines()]
     if wanted is None:
         wanted = [(pin, levels) for pin in circuit.inputs for levels in logic.states([other for other in circuit.inputs if other != pin])]
     cases = []

@@ -95,10 +95,10 @@ def mean(measured, names):
     return {name: elementwise([tables[name] for tables in measured.values()], average) for name in names}
 
 
-def spread(measured):
-    """The largest relative difference between side states, over every delay entry."""
+def spread(measured, names=DELAYS):
+    """The largest relative difference between side states, over every entry of the named tables."""
     widest = 0.0
-    for name in DELAYS:
+    for name in names:
         for i, row in enumerate(next(iter(measured.values()))[name]):
             for j in range(len(row)):
                 values = [tables[name][i][j] for tables in measured.values()]
@@ -128,13 +128,30 @@ def arcs_for(related, output, measured, limit=SPREAD_LIMIT):
     return found
 
 
-def storage_arc(related, output, kind, sides):
-    """The arc and energy of a storage cell's output, from {side state: {table: rows}}: each delay and slew entry
-    the greatest of the side states, each energy the mean."""
+def storage_arcs(related, output, kind, sides, limit=SPREAD_LIMIT):
+    """The arcs and energy of a storage cell's output, from {when: {table: rows}}, where when is "" for the side
+    state in functional use and a condition for one that loads the path more.
+
+    A side state within the spread limit of the functional one (over delays and slews) joins it, each entry the
+    greater; one further off gets an arc of its own with its when condition. A path that only one side state
+    opens gets one arc without a condition. Energy is the mean of the side states."""
     if kind not in ("rising_edge", "falling_edge", "combinational"):
         raise SelectionError(f"{related} to {output} is of timing type {kind!r}")
+    if not sides:
+        raise SelectionError(f"{related} to {output}: no side state was measured")
     sense = "positive_unate" if kind == "combinational" else ""
-    return Arc(related, output, sense, "", slowest(sides), kind), Power(related, output, mean(sides, ENERGY))
+    if len(sides) == 1:
+        return [Arc(related, output, sense, "", {name: rows for name, rows in next(iter(sides.values())).items() if name in TIMING}, kind)], \
+            Power(related, output, mean(sides, ENERGY))
+    if "" not in sides:
+        raise SelectionError(f"{related} to {output} has several side states and none in functional use")
+    joined, apart = {"": sides[""]}, {}
+    for when, tables in sides.items():
+        if when:
+            (joined if spread({"": sides[""], when: tables}, TIMING) <= limit else apart)[when] = tables
+    arcs = [Arc(related, output, sense, "", slowest(joined), kind)]
+    arcs += [Arc(related, output, sense, when, {name: tables[name] for name in TIMING}, kind) for when, tables in apart.items()]
+    return arcs, Power(related, output, mean(sides, ENERGY))
 
 
 def power_for(related, output, measured):
@@ -148,14 +165,24 @@ def capacitance(values):
     return average(values)
 
 
+def greatest(first, second):
+    """Entry by entry, the greater of two tables of the same shape (rows of rows, or one row)."""
+    if isinstance(first, list) != isinstance(second, list) or (isinstance(first, list) and len(first) != len(second)):
+        raise SelectionError("constraint tables of different shapes cannot be combined")
+    if isinstance(first, list):
+        return [greatest(a, b) for a, b in zip(first, second)]
+    return max(first, second)
+
+
 def constraints_for(races, found):
-    """Constraint groups from {race name: rows}: one group for each pin, related pin and timing type."""
+    """Constraint groups from {race name: rows}: one group for each pin, related pin and timing type. Races that
+    give the same table (a pulse that stores either level, say) each give their side state, and every entry is
+    the greatest of them."""
     groups = {}
     for race in races:
         if race.name not in found:
             raise SelectionError(f"no value was found for {race.name}")
         group = groups.setdefault((race.pin, race.related, race.timing_type), Constraint(race.pin, race.related, race.timing_type, {}))
-        if race.table in group.tables:
-            raise SelectionError(f"{race.name} gives a second {race.table} of {race.pin} to {race.related}")
-        group.tables[race.table] = found[race.name]
+        rows = found[race.name]
+        group.tables[race.table] = greatest(group.tables[race.table], rows) if race.table in group.tables else rows
     return list(groups.values())
