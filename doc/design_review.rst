@@ -133,9 +133,11 @@ row in signoff/pending.
        shares one transient and leakage is taken in named states only. Upset
        strikes are placed by phase and pruned by a first run at Qmax. The CI
        budget is replaced by times measured on 2 cores.
-     - The characteriser's run counts per cell and corner (MAJ3_X1 today) and
-       the step times of a 2-core CI run. pending: the run counts of the
-       flops and of the upset and window grids.
+     - The characteriser's run counts per cell and corner and the step times
+       of a 2-core CI run. In the build of revision 168dc5e BSFF_X1 took 67
+       ngspice runs at typ and 68 at slow, and the library 199 runs in 722 s
+       on 2 workers. pending: the run counts of the hardened flops and of the
+       upset and window grids.
    * - DR-10
      - medium
      - A 3.78 um row leaves about seven Metal1 tracks (the kit's flops use at

@@ -42,7 +42,8 @@ def test_written_rectangles_are_no_thinner_than_the_metal(tmp_path):
 
 def test_sliver_is_widened_inside_the_union_and_a_lone_thin_piece_fails():
     from iffy_chain.layout.geometry import Rect
-    pad, trunk, stretch = Rect(3290, 1695, 3580, 1905), Rect(500, 1740, 3580, 1900), Rect(3580, 1740, 3600, 1900)
+    # the trunk ends inside the pad, so that the stretch meets the pad only and is not joined to the trunk
+    pad, trunk, stretch = Rect(3290, 1695, 3580, 1905), Rect(500, 1740, 3570, 1900), Rect(3580, 1740, 3600, 1900)
     found = lef.boxes([pad, trunk, stretch], 160)
     assert (3440, 1740, 3600, 1900) in found
     assert all(min(x1 - x0, y1 - y0) >= 160 for x0, y0, x1, y1 in found)

@@ -25,8 +25,8 @@ PLANE_SHARE, PLANE_STEPS = 0.15, 5
 BRACKET_FLOOR = 25e-12
 
 # The combinational decks' reltol of 1e-4 nearly doubles the run time here. On BSFF_X1's CLK and UPDATE decks at
-# typ, 1e-3 moved delays, slews and energies by under 0.3%. Trap was faster still, but gave an SO edge seven times
-# too slow behind the longest CAPTURE ramp.
+# typ, 1e-3 moved delays by under 0.3% and energies by under 0.5%, and behind the longest CAPTURE ramp it moved the
+# SO slew by 2.4%. Trap was faster still, but made that SO edge seven times too slow.
 SIMULATOR = ".option method=gear reltol=1e-3 abstol=1e-14 vntol=1e-7 chgtol=1e-17"
 
 # Probe decks judge a push-out of 10% against a reference in the same deck, and take 2e-3, which ran them in under
@@ -34,7 +34,7 @@ SIMULATOR = ".option method=gear reltol=1e-3 abstol=1e-14 vntol=1e-7 chgtol=1e-1
 # and the reference delays lay within 1.5% of those at 1e-4.
 PROBE_SIMULATOR = ".option method=gear reltol=2e-3 abstol=1e-14 vntol=1e-7 chgtol=1e-17"
 
-# A search whose bracket misses the limit moves the bracket by its own width, at most this often
+# A search whose bracket misses the limit moves the bracket by its first width, at most this often
 MOVES = 2
 
 # The reference trial lies this far beyond the safe end of the bracket
