@@ -89,7 +89,7 @@ Each case was drawn by `rowcell.draw` on the generator of the commit that brough
 | Case | Transistors | Placed width | Result |
 |---|---|---|---|
 | MAJ3_X1 | 12 | 4.32 um (9 sites) | routes; drc, abutment, lvs, lef and routed pass |
-| BSFF_X1, grid router, every diffusion break two slots wider | 52 | 27.36 um (57 sites) | routes in about 280 rounds (2 minutes); drc, abutment, lvs, pex, lef and original pass |
+| BSFF_X1, grid router, every diffusion break two slots wider | 52 | 27.36 um (57 sites) | routes with seed 3 in under 800 rounds (3 to 6 minutes on one core); drc, abutment, lvs, pex, lef, original and routed pass |
 | BSFF_X1's plan with its breaks at the normal width, grid router | 52 | 21.12 um (44 sites) | no route in 400 rounds, run before the access rule |
 | BSFF_X1 with keeper stacks that share diffusion with their pass gates, grid router | 52 | 19.20 um (40 sites) | no route in 400 rounds, run before the access rule |
 | the same with its six breaks two slots wider, grid router | 52 | 22.08 um (46 sites) | no route in 400 rounds, run before the access rule |
