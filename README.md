@@ -48,14 +48,14 @@ Other targets: `make cells` writes fresh views under `build/` only, `make views`
 
 `.ci/run` installs the apt packages and the venv, runs `make cells`, `make block` and `signoff run signoff/iffy.toml`, prints the pending list and the time of each step, and ends with the tests. It must finish within 60 minutes on a 2-core machine.
 
-Step times of the last green run: `.ci/run` on a clean clone of revision d1138ef, held to 2 cores with `taskset -c 0,1` and run with HOME unset. signoff ended `SIGNOFF PASS` and pytest reported 187 passed and 3 expected failures (the listed generator misses, whose searches take most of the test time).
+Step times of a green run: `.ci/run` on a clean clone of revision 498d2ac, held to 2 cores with `taskset -c 0,1` and run with an empty HOME. signoff ended `SIGNOFF OPEN` with goals as the only open check (the area of BSFF_X1, a pending row), and pytest reported 276 passed and 4 expected failures (the listed generator misses). The tests took 622 s, so the run took about 43 minutes.
 
 | Step | Time (s) |
 |---|---|
-| install-system | 5 |
-| install-python | 29 |
-| cells (drawing, extraction, 64 ngspice runs) | 108 |
-| block (ORFS) | 142 |
-| signoff | 74 |
-| tests | 542 |
-| total | 900 |
+| install-system | 8 |
+| install-python | 28 |
+| cells (drawing, extraction, 199 ngspice runs) | 796 |
+| block (ORFS) | 353 |
+| signoff (the fault redraws BSFF_X1) | 767 |
+| tests | 622 |
+| total | about 2575 |
