@@ -1,0 +1,158 @@
+"""Chain bench: the committed deck, its sample plan and the count of wrong bits."""
+
+import os
+import re
+import subprocess
+
+import pytest
+from conftest import ROOT
+
+from iffy_chain import chain, spice, tech
+
+VDD = 1.2
+
+
+def waves_file(path, samples, miss=None, offset=0.0):
+    """wrdata text whose nets stand at each sample's bit; the sample numbered miss is moved by offset of VDD toward
+    the other rail."""
+    times = sorted({0.0, *(sample.time for sample in samples), chain.plan().end})
+    values = {net: [] for net in chain.PROBES}
+    due = {(sample.net, sample.time): (index, sample.bit) for index, sample in enumerate(samples)}
+    for net in chain.PROBES:
+        last = 0.0
+        for time in times:
+            if (net, time) in due:
+                index, bit = due[(net, time)]
+                last = bit * VDD + (offset * VDD * (1 - 2 * bit) if index == miss else 0.0)
+            values[net].append(last)
+    lines = [" ".join(["time", *(f"v({net})" for net in chain.PROBES)])]
+    lines += [" ".join(f"{value:.9e}" for value in [time, *(values[net][k] for net in chain.PROBES)])
+              for k, time in enumerate(times)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def counted(path):
+    return chain.count(chain.read_waves(path), chain.plan().samples, VDD)
+
+
+def test_committed_deck_is_the_generated_one():
+    assert chain.DECK.read_text() == chain.deck_text()
+
+
+def test_plan_samples_every_mode_and_update_changes_every_q():
+    plan = chain.plan()
+    taken = {mode: sum(sample.mode == mode for sample in plan.samples) for mode in chain.MODES}
+    assert taken == {"functional": 42, "capture": 14, "scan": 66, "update": 8}
+    held = [sample.bit for sample in plan.samples if sample.mode == "capture" and sample.net.startswith("q")]
+    loaded = [sample.bit for sample in plan.samples if sample.mode == "update" and sample.net.startswith("q")]
+    assert all(before != after for before, after in zip(held, loaded))
+
+
+def test_strobes_never_overlap_the_pairs_that_the_cell_forbids():
+    sources = chain.plan().sources
+
+    def high(pin):
+        levels = sources[pin] + [(chain.plan().end + 1, 0)]
+        return [(time, levels[k + 1][0] + chain.EDGE) for k, (time, bit) in enumerate(levels[:-1]) if bit]
+
+    for first, second in (("clk", "update"), ("sca", "capture"), ("sca", "scb")):
+        for start, stop in high(first):
+            assert all(stop <= other_start or other_stop <= start for other_start, other_stop in high(second)), (first, second)
+
+
+def test_clean_waves_count_no_wrong_bit(tmp_path):
+    wrong, taken = counted(waves_file(tmp_path / "chain.txt", chain.plan().samples))
+    assert set(wrong.values()) == {0} and sum(taken.values()) == 130
+
+
+@pytest.mark.parametrize("offset, wrong", [(0.099, 0), (0.101, 1)])
+@pytest.mark.parametrize("mode, bit", [("functional", 1), ("functional", 0), ("update", 1), ("update", 0)])
+def test_a_bit_just_past_its_limit_is_wrong(tmp_path, offset, wrong, mode, bit):
+    samples = chain.plan().samples
+    miss = next(k for k, sample in enumerate(samples) if sample.mode == mode and sample.bit == bit)
+    found, _ = counted(waves_file(tmp_path / "chain.txt", samples, miss, offset))
+    assert found[mode] == wrong and sum(found.values()) == wrong
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("v(q0) time\n0 0\n1e-9 0\n", "no header"),
+    ("time v(q0)\n0 0\n", "fewer than two"),
+    ("time v(q0)\n0 0\n0 0\n", "do not rise"),
+    ("time v(q0)\n0 0\n1e-9\n", "has 1 values"),
+    ("time v(q0)\n0 0\n1e-9 high\n", "not numbers"),
+    ("time v(q0)\n0 0\n1e-9 nan\n", "not finite"),
+])
+def test_garbled_waves_fail(tmp_path, text, message):
+    path = tmp_path / "chain.txt"
+    path.write_text(text)
+    with pytest.raises(chain.ChainError, match=message):
+        chain.read_waves(path)
+
+
+def test_missing_waves_net_or_time_fail(tmp_path):
+    with pytest.raises(chain.ChainError, match="no waveform file"):
+        chain.read_waves(tmp_path / "chain.txt")
+    path = tmp_path / "short.txt"
+    path.write_text("time v(q0)\n0 0\n1e-9 0\n")
+    with pytest.raises(chain.ChainError, match="no so0|outside"):
+        counted(path)
+    waves = chain.read_waves(path)
+    with pytest.raises(chain.ChainError, match="outside"):
+        chain.level(waves, "q0", 2e-9)
+    with pytest.raises(chain.ChainError, match="no so0"):
+        chain.level(waves, "so0", 0.5e-9)
+
+
+def test_a_mode_without_samples_or_a_bad_supply_fails(tmp_path):
+    path = waves_file(tmp_path / "chain.txt", chain.plan().samples)
+    waves = chain.read_waves(path)
+    samples = [sample for sample in chain.plan().samples if sample.mode != "update"]
+    with pytest.raises(chain.ChainError, match="no samples of update"):
+        chain.count(waves, samples, VDD)
+    with pytest.raises(chain.ChainError, match="supply"):
+        chain.count(waves, chain.plan().samples, 0.0)
+
+
+def test_post_script_needs_its_supply_and_waves(tmp_path, monkeypatch, capsys):
+    waves_file(tmp_path / "chain.txt", chain.plan().samples)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert chain.main(["count"]) == 1
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2 V")
+    assert chain.main(["count"]) == 1
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert chain.main(["count"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed == {"functional_bits": "42", "functional_wrong": "0", "capture_bits": "14", "capture_wrong": "0",
+                       "scan_bits": "66", "scan_wrong": "0", "update_bits": "8", "update_wrong": "0"}
+    (tmp_path / "chain.txt").unlink()
+    assert chain.main(["count"]) == 1
+
+
+def run_schematic_chain(folder, deck):
+    """The deck on the committed BSFF_X1 schematic at typ, with the header that signoff would add."""
+    folder.mkdir()
+    cell = re.sub(r"(?m)^M", "XM", (ROOT / "cells" / "BSFF_X1.cdl").read_text())
+    (folder / "cells.spice").write_text(cell)
+    corner = tech.corner("typ")
+    lines = deck.splitlines()
+    (folder / "run.sp").write_text("\n".join([lines[0], *spice.header(corner), ".include cells.spice", *lines[1:]]) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(spice.spiceinit()) + "\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    said = done.stdout + done.stderr
+    assert done.returncode == 0 and not re.search(r"(?im)^error", said), said
+    return chain.count(chain.read_waves(folder / chain.WAVES), chain.plan().samples, corner.vdd)[0]
+
+
+@pytest.mark.ngspice
+def test_schematic_chain_counts_no_wrong_bit_and_a_swapped_stage_many(tmp_path):
+    assert set(run_schematic_chain(tmp_path / "chain", chain.deck_text()).values()) == {0}
+
+    # D and SI of the third stage exchanged
+    swapped = chain.deck_text().replace("xstage2 q1 so1 ", "xstage2 so1 q1 ")
+    assert swapped != chain.deck_text()
+    wrong = run_schematic_chain(tmp_path / "swapped", swapped)
+    assert wrong["functional"] > 0 and wrong["scan"] > 0
