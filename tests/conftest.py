@@ -1,3 +1,6 @@
+import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -21,6 +24,17 @@ def pytest_configure(config):
 def close(value, rel=1e-6):
     """pytest.approx with no absolute slack, which would swallow femtojoules and picowatts whole."""
     return pytest.approx(value, rel=rel, abs=0)
+
+
+def ngspice(folder, deck="bench.sp", refuse=r"(?im)^error", timeout=300):
+    """ngspice -b on a deck of the tests' own, with the kit's OSDI models and one thread; the text it printed."""
+    init = ["set num_threads=1", *(f"osdi {path}" for path in sorted(tech.kit_path("libs.tech", "ngspice", "osdi").glob("*.osdi")))]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=timeout,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    said = done.stdout + done.stderr
+    assert done.returncode == 0 and not re.search(refuse, said), said
+    return said
 
 
 def grid(base, slews, loads, step=1.0):

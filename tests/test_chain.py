@@ -1,11 +1,9 @@
 """Chain bench: the committed deck, its sample plan and the count of wrong bits."""
 
-import os
 import re
-import subprocess
 
 import pytest
-from conftest import ROOT
+from conftest import ROOT, ngspice
 
 from iffy_chain import chain, spice, tech
 
@@ -139,11 +137,7 @@ def run_schematic_chain(folder, deck):
     corner = tech.corner("typ")
     lines = deck.splitlines()
     (folder / "run.sp").write_text("\n".join([lines[0], *spice.header(corner), ".include cells.spice", *lines[1:]]) + "\n")
-    (folder / ".spiceinit").write_text("\n".join(spice.spiceinit()) + "\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    said = done.stdout + done.stderr
-    assert done.returncode == 0 and not re.search(r"(?im)^error", said), said
+    ngspice(folder, "run.sp", timeout=600)
     return chain.count(chain.read_waves(folder / chain.WAVES), chain.plan().samples, corner.vdd)[0]
 
 

@@ -2,12 +2,10 @@
 
 signoff re-simulates the delays (arcs); energy and leakage are our own figures and are compared here."""
 
-import os
 import re
-import subprocess
 
 import pytest
-from conftest import ROOT, close
+from conftest import ROOT, close, ngspice
 
 from iffy_chain import characterise, tech
 from iffy_chain.views import liberty
@@ -55,12 +53,7 @@ def run_bench(folder, netlist=None):
         ".end",
     ]
     (folder / "bench.sp").write_text("\n".join(lines) + "\n")
-    init = ["set num_threads=1", *(f"osdi {path}" for path in sorted(tech.kit_path("libs.tech", "ngspice", "osdi").glob("*.osdi")))]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    said = done.stdout + done.stderr
-    assert done.returncode == 0 and not re.search(r"(?im)^error", said), said
+    said = ngspice(folder)
     standing = {name: -float(value) for name, value in re.findall(r"(?m)^standing_(\w+) = (\S+)$", said)}
     rows = [[float(word) for word in line.split()] for line in (folder / "waves.txt").read_text().splitlines() if line.strip()]
     columns = list(zip(*rows))

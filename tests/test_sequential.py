@@ -1,9 +1,7 @@
-import os
 import re
-import subprocess
 
 import pytest
-from conftest import CASES, close
+from conftest import CASES, close, ngspice
 
 from iffy_chain import characterise, circuits, report, spice, tech
 from iffy_chain.characterise import decks, sequential, tables
@@ -803,12 +801,7 @@ def second_bench(folder, offsets):
         lines += [f"meas tran cross{k} when v(q{k})={VDD / 2} fall=last", f"meas tran end{k} find v(q{k}) at=4.9n"]
     lines += ["quit", ".endc", ".end"]
     (folder / "bench.sp").write_text("\n".join(lines) + "\n")
-    init = ["set num_threads=1", *(f"osdi {path}" for path in sorted(tech.kit_path("libs.tech", "ngspice", "osdi").glob("*.osdi")))]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    said = done.stdout + done.stderr
-    assert done.returncode == 0 and not re.search(r"(?im)^error|failed", said), said
+    said = ngspice(folder, refuse=r"(?im)^error|failed")
     crossings = {int(k): float(value) for k, value in re.findall(r"(?m)^cross(\d+)\s*=\s*(\S+)", said)}
     ends = {int(k): float(value) for k, value in re.findall(r"(?m)^end(\d+)\s*=\s*(\S+)", said)}
     assert len(crossings) == len(ends) == len(offsets) + 1, said
