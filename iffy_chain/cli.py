@@ -1,13 +1,12 @@
 """The iffy-chain command: argument parsing and the order of the build steps."""
 
 import argparse
-import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from . import circuits, tech
+from . import circuits, compare, tech
 from .layout.router import RouteError
 from .report import ReportError
 
@@ -21,10 +20,10 @@ class BuildError(RuntimeError):
 
 
 def lef_area(path, name):
-    found = re.search(rf"MACRO {name}\b.*?SIZE\s+(\S+)\s+BY\s+(\S+)", path.read_text(), re.S)
-    if not found:
-        raise BuildError(f"no SIZE for {name} in {path}")
-    return round(float(found[1]) * float(found[2]), 4)
+    try:
+        return compare.lef_area(path, name)
+    except compare.CompareError as error:
+        raise BuildError(str(error)) from None
 
 
 def extract(names):
@@ -66,14 +65,20 @@ def build_cells(names, keep_committed=False, jobs=None):
     missing = [name for name in library if not (build / "gds" / f"{name}.gds").is_file()]
     if missing:
         raise BuildError(f"the Liberty holds every cell; build these too: {', '.join(missing)}")
-    extract(library)
+    comparing = compare.OURS in library
+    extract([*library, compare.KIT] if comparing else library)
     characterise.build(
         library, ("typ", "slow"),
         netlist_for=lambda name: build / "extracted" / f"{name}.spice",
         area_for=lambda name: lef_area(build / "lef" / f"{name}.lef", name),
         jobs=jobs, lib_folder=build / "lib", verilog_folder=build / "verilog")
     run = f"iffy-chain cells build {' '.join(names)} at revision {report.revision(ROOT, dirty=keep_committed)}"
-    report.write(build / "lib", library, build / "reports" / "cells.md", run)
+
+    # our scan flop beside the kit's, simulated by the same benches
+    comparison = None
+    if comparing:
+        comparison = compare.write(build / "reports" / "compare.json", compare.compare(build, run, jobs=jobs))
+    report.write(build / "lib", library, build / "reports" / "cells.md", run, comparison)
 
     # the committed views change only once the whole build has passed
     if not keep_committed:
@@ -126,7 +131,7 @@ def main(argv=None):
                 build_cells(arguments.names, arguments.keep_committed, arguments.jobs)
         else:
             arguments.run(arguments)
-    except (KeyError, BuildError, RouteError, tech.KitError, ReportError) as error:
+    except (KeyError, BuildError, compare.CompareError, RouteError, tech.KitError, ReportError) as error:
         message = error.args[0] if error.args else str(error)
         print(f"iffy-chain: {message}", file=sys.stderr)
         return 1

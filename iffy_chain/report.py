@@ -1,5 +1,8 @@
-"""reports/cells.md: area, delay, energy, setup, hold and leakage of each cell, read from the Liberty files."""
+"""reports/cells.md: area, delay, energy, setup, hold and leakage of each cell, read from the Liberty files, and BSFF_X1
+beside the kit's scan flop."""
 
+import json
+import math
 import subprocess
 from pathlib import Path
 
@@ -123,7 +126,89 @@ def storage_figures(library, name):
     }
 
 
-def text(lib_folder, names, run):
+def comparison_lines(path, run):
+    """The section on BSFF_X1 beside the kit's scan flop, from the compare.json of the same run."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"comparison not found: {path}")
+    try:
+        found = json.loads(path.read_text())
+    except ValueError as error:
+        raise ReportError(f"cannot read {path}: {error}") from None
+    if not isinstance(found, dict) or found.get("run") != run:
+        raise ReportError(f"{path} is not from the run `{run}`")
+
+    def entry(*keys):
+        found_here = found
+        for key in keys:
+            if not isinstance(found_here, dict) or key not in found_here:
+                raise ReportError(f"{path} has no {'/'.join(keys)}")
+            found_here = found_here[key]
+        return found_here
+
+    def number(*keys):
+        value = entry(*keys)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ReportError(f"{path}: {'/'.join(keys)} is {value!r}, not a number")
+        return float(value)
+
+    def larger(name, corner, kind):
+        """(edge, value) of the worse edge of a figure."""
+        keys = ("flops", name, "corners", corner, "worst", kind)
+        pair = entry(*keys)
+        if not isinstance(pair, list) or len(pair) != 2 or pair[0] not in ("rise", "fall"):
+            raise ReportError(f"{path}: {'/'.join(keys)} is {pair!r}, not an edge and a value")
+        if isinstance(pair[1], bool) or not isinstance(pair[1], (int, float)) or not math.isfinite(pair[1]):
+            raise ReportError(f"{path}: {'/'.join(keys)} holds {pair[1]!r}, not a number")
+        return pair[0], float(pair[1])
+
+    ours, kit = "BSFF_X1", "sg13g2_sdfrbpq_1"
+    found_corners = entry("ratios")
+    corners = [corner for corner in tech.CORNERS if corner in found_corners]
+    if not corners or len(corners) != len(found_corners):
+        raise ReportError(f"{path} holds corners {', '.join(map(str, found_corners)) or 'none'}; known: {', '.join(tech.CORNERS)}")
+    lines = ["", f"## {ours} beside {kit}", "",
+             f"Both flops were simulated by the benches of iffy_chain/compare.py in the run named at the top of this report, "
+             f"from their extracted netlists, with D and CLK at {number('slew') * 1e12:g} ps and {number('load') * 1e15:g} fF on Q. "
+             f"The other inputs are held as in functional use (SI, SCA, SCB, CAPTURE and UPDATE of {ours} low, SCD and SCE of "
+             f"{kit} low and its RESET_B high). "
+             "Area is the SIZE of the cell's LEF, and the transistors are the device lines of its extracted netlist. "
+             "Clock to Q runs from CLK at half VDD to Q at half VDD, and the larger of the Q rise and fall is given. "
+             f"Setup and hold are found by bisection to {number('resolution') * 1e12:g} ps with the characteriser's failure criterion, "
+             "in which Q must end within 10% of VDD of its level and cross half VDD no more than 10% later after CLK than with "
+             "the D edge far away. The larger over the rising and falling D edge is given. "
+             f"Energy per cycle is what the flop's own supply delivers, the charging of the Q load included, over "
+             f"{number('cycles'):g} cycles of a {number('period') * 1e9:g} ns clock after {number('warm_up'):g} cycles of warm-up. "
+             "At activity 0 it is the mean of D held low and D held high, and at activity 0.5 D changes at every second cycle. "
+             f"The ratio is {ours} over {kit}. A negative hold lets D change before the clock edge, so where the two flops' setups "
+             "or holds differ in sign (or one is zero) no ratio is given.", "",
+             f"| Figure | Corner | {ours} | {kit} | Ratio |", "|---|---|---|---|---|"]
+    first = corners[0]
+    lines.append(f"| Area (um2) | all | {number('flops', ours, 'area'):.2f} | {number('flops', kit, 'area'):.2f} "
+                 f"| {number('ratios', first, 'area'):.2f} |")
+    lines.append(f"| Transistors | all | {number('flops', ours, 'transistors'):.0f} | {number('flops', kit, 'transistors'):.0f} "
+                 f"| {number('ratios', first, 'transistors'):.2f} |")
+    words = {"clock_to_q": {"rise": "Q rise", "fall": "Q fall"}, "setup": {"rise": "rising D", "fall": "falling D"}}
+    words["hold"] = words["setup"]
+    for corner in corners:
+        for kind, label in (("clock_to_q", "Clock to Q (ps)"), ("setup", "Setup (ps)"), ("hold", "Hold (ps)")):
+            cells, values = [], []
+            for name in (ours, kit):
+                edge, value = larger(name, corner, kind)
+                cells.append(f"{value * 1e12:.1f} ({words[kind][edge]})")
+                values.append(value)
+            quotient = number("ratios", corner, kind)
+            shown = "signs differ" if values[0] * values[1] <= 0 else f"{quotient:.2f}"
+            lines.append(f"| {label} | {corner} | {cells[0]} | {cells[1]} | {shown} |")
+        for activity in ("0", "0.5"):
+            lines.append(f"| Energy per cycle at activity {activity} (fJ) | {corner} "
+                         f"| {number('flops', ours, 'corners', corner, 'energy', activity) * 1e15:.2f} "
+                         f"| {number('flops', kit, 'corners', corner, 'energy', activity) * 1e15:.2f} "
+                         f"| {number('ratios', corner, f'energy_{activity}'):.2f} |")
+    return lines
+
+
+def text(lib_folder, names, run, comparison=None):
     libraries = {corner: liberty.read(Path(lib_folder) / f"{tech.corner(corner).liberty_name}.lib") for corner in ("typ", "slow")}
     stores = {name: storage(only_cell(libraries["typ"], name)) for name in names}
     lines = ["# Cells", "",
@@ -157,11 +242,13 @@ def text(lib_folder, names, run):
                 limits += [f"| {name} | {corner} | {pin} | {edge} {clock} | {found['setup'] * 1e12:.1f} | {found['hold'] * 1e12:.1f} |"
                            for (pin, clock, edge), found in figures["limits"].items()]
         lines += ["", "| Cell | Corner | Data input | Clock edge | Setup (ps) | Hold (ps) |", "|---|---|---|---|---|---|", *limits]
+    if comparison is not None:
+        lines += comparison_lines(comparison, run)
     return "\n".join(lines) + "\n"
 
 
-def write(lib_folder, names, path, run):
+def write(lib_folder, names, path, run, comparison=None):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text(lib_folder, names, run))
+    path.write_text(text(lib_folder, names, run, comparison))
     return path

@@ -28,7 +28,7 @@ def close(value, rel=1e-6):
 
 def ngspice(folder, deck="bench.sp", refuse=r"(?im)^error", timeout=300):
     """ngspice -b on a deck of the tests' own, with the kit's OSDI models and one thread; the text it printed."""
-    init = ["set num_threads=1", *(f"osdi {path}" for path in sorted(tech.kit_path("libs.tech", "ngspice", "osdi").glob("*.osdi")))]
+    init = ["set num_threads=1", "set numdgt=10", *(f"osdi {path}" for path in sorted(tech.kit_path("libs.tech", "ngspice", "osdi").glob("*.osdi")))]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=timeout,
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))

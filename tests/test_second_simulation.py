@@ -1,4 +1,5 @@
-"""MAJ3_X1 internal energy and leakage of a written typ Liberty against a testbench that shares no code with the characteriser.
+"""Our own energy figures against testbenches that share no code with the benches that made them: MAJ3_X1 internal
+energy and leakage of a written typ Liberty, and BSFF_X1 energy per cycle of the comparison with the kit flop.
 
 signoff re-simulates the delays (arcs); energy and leakage are our own figures and are compared here."""
 
@@ -7,7 +8,8 @@ import re
 import pytest
 from conftest import ROOT, close, ngspice
 
-from iffy_chain import characterise, tech
+from iffy_chain import characterise, compare, spice, tech
+from iffy_chain.characterise import decks
 from iffy_chain.views import liberty
 
 SLEW, LOAD = 70e-12, 4e-15
@@ -110,3 +112,69 @@ def test_maj3_leakage_of_the_typ_liberty_matches_a_second_simulation(compared):
     stated = {group.attributes["when"]: float(group.attributes["value"]) * liberty.LEAKAGE for group in cell.all("leakage_power")}
     assert stated["!A&B&!C"] == close(standing["first"], rel=0.05)
     assert stated["!A&!B&C"] == close(standing["second"], rel=0.05)
+
+
+# BSFF_X1 energy per cycle
+
+PERIOD, WARM_UP, CYCLES = 3e-9, 2, 8
+SUPPLY = 20e-12
+
+
+def cycle_bench(folder):
+    """BSFF_X1 fed from a charged capacitor alone, with a pulse clock and D as a PWL that changes at every second
+    cycle. Returns (the capacitor's voltage at the start and end of the window, Q after a rising and a falling D)."""
+    models = tech.kit_path("libs.tech", "ngspice", "models")
+    (folder / "bsff.spice").write_text(re.sub(r"(?m)^M", "XM", (ROOT / "cells" / "BSFF_X1.cdl").read_text()))
+    edge = SLEW / 0.6
+    # CLK rises at half a period and falls at the period's end; D moves a quarter period into a cycle
+    points, level = ["0 0"], 0
+    for k in range(1, WARM_UP + CYCLES + 1):
+        new = (k // 2) % 2
+        if new != level:
+            at = k * PERIOD + PERIOD / 4
+            points += [f"{at - edge / 2:.6g} {level * VDD:g}", f"{at + edge / 2:.6g} {new * VDD:g}"]
+            level = new
+    start, stop = WARM_UP * PERIOD + PERIOD / 8, (WARM_UP + CYCLES) * PERIOD + PERIOD / 8
+    lines = [
+        "* second simulation of BSFF_X1 energy per cycle, from a charged capacitor",
+        f".lib {models}/cornerMOSlv.lib mos_tt",
+        ".temp 25",
+        ".include bsff.spice",
+        f"vclk clk 0 pulse(0 {VDD} {PERIOD / 2 - edge / 2:.6g} {edge:.6g} {edge:.6g} {PERIOD / 2 - edge:.6g} {PERIOD:.6g})",
+        f"vd d 0 pwl({' '.join(points)})",
+        f"csupply supply 0 {SUPPLY:g}",
+        f".ic v(supply)={VDD}",
+        "xflop d 0 clk 0 0 0 0 q so supply 0 BSFF_X1",
+        f"cq q 0 {LOAD}",
+        ".option method=gear reltol=1e-4",
+        ".control",
+        f"tran 1p {stop + 0.1e-9:.6g} 0 20p",
+        f"meas tran first find v(supply) at={start:.6g}",
+        f"meas tran last find v(supply) at={stop:.6g}",
+        f"meas tran qhigh find v(q) at={4 * PERIOD:.6g}",
+        f"meas tran qlow find v(q) at={6 * PERIOD:.6g}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    (folder / "bench.sp").write_text("\n".join(lines) + "\n")
+    said = ngspice(folder, refuse=r"(?im)^error|failed")
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(first|last|qhigh|qlow)\s*=\s*(\S+)", said)}
+    assert set(found) == {"first", "last", "qhigh", "qlow"}, said
+    return found
+
+
+@pytest.mark.ngspice
+def test_bsff_energy_per_cycle_matches_a_capacitor_fed_second_simulation(tmp_path):
+    """Activity 0.5 at typ, both from the committed schematic. The second simulation has a 3 ns clock, counts 8 cycles
+    and takes the energy that its 20 pF supply capacitor gives up. The two agreed within 0.2% (17.15 and 17.17 fJ on top
+    of revision 8ba18e7). 5% catches a factor of 2, and also the 1.4 fJ per cycle that charges Q's load (8% here)."""
+    flop, corner = compare.flops()[compare.OURS], tech.corner("typ")
+    netlist = decks.prepare(ROOT / "cells" / "BSFF_X1.cdl", flop, tmp_path / "prepared")
+    stated = compare.read_cycles(spice.run(compare.cycle_deck(netlist, flop, corner), tmp_path / "runs"), corner.vdd)["energy"]["0.5"]
+    (tmp_path / "bench").mkdir()
+    found = cycle_bench(tmp_path / "bench")
+    assert found["qhigh"] > 0.9 * VDD and found["qlow"] < 0.1 * VDD
+    assert 0 < found["first"] - found["last"] < 0.02 * VDD
+    simulated = SUPPLY * (found["first"] ** 2 - found["last"] ** 2) / 2 / CYCLES
+    assert stated == close(simulated, rel=0.05), (stated, simulated)

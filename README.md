@@ -23,13 +23,13 @@ On a fresh machine, the main job (venv, every cell built from source, the chain 
 
     make setup all
 
-and the tests:
+and the tests, which read the netlists that `make cells` extracts:
 
-    make setup test
+    make setup cells test
 
 `make setup` makes a Python 3.12 venv with uv and installs the pinned packages of the Makefile (gdsfactory 9.51.0, klayout 0.30.12, gplugins[sax] 2.1.5, pdk-schema 0.3.0, scikit-rf 1.13.0, pytest 9.2.0), then ihp-gdsfactory 2.0.1 and this package with `--no-deps`, because ihp-gdsfactory names gdsfactoryplus, which we do not use. pyproject.toml lists the same versions. gdsfactory 9.51 and ihp-gdsfactory 2.0.1 are served and used as named. klayout-pex is not installed yet: the row cells' parasitics come from Magic through `signoff extract`, and klayout-pex joins with the pad blocks. The layer map is the plugin's LAYER, imported when a GDS is written (the import takes about 40 s); the kit's own sg13g2_* cells are never used.
 
-Other targets: `make cells` writes fresh views under `build/` only, `make views` rebuilds and updates the committed views (`cells/`, `lef/`, `lib/`, `verilog/`, `reports/cells.md`) and then routes the block to update `reports/block_sta.md`, `make block` places and routes the chain block with its report under `build/reports/`, and `make signoff` runs `signoff run signoff/iffy.toml`. `make views` refuses a tree with uncommitted changes, so that the committed reports name a committed revision. The command line is `iffy-chain cells build CELL...`; the studies (`upset`, `window`, `pads`, `die`) exit with an error until they are built.
+Other targets: `make cells` writes fresh views under `build/` only, together with the report that sets BSFF_X1 beside the kit's sg13g2_sdfrbpq_1 (both simulated by the benches of `iffy_chain/compare.py`), `make views` rebuilds and updates the committed views (`cells/`, `lef/`, `lib/`, `verilog/`, `reports/cells.md`) and then routes the block to update `reports/block_sta.md`, `make block` places and routes the chain block with its report under `build/reports/`, and `make signoff` runs `signoff run signoff/iffy.toml`. `make views` refuses a tree with uncommitted changes, so that the committed reports name a committed revision. The command line is `iffy-chain cells build CELL...`; the studies (`upset`, `window`, `pads`, `die`) exit with an error until they are built.
 
 ## Repository
 

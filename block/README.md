@@ -16,7 +16,7 @@ The serial input is shifted into three identical lanes of BSFF_X1, one stage eac
 | dout | output | last stage of the output register |
 | scan_out | output | SO of the last flop |
 
-The SDC (chain.sdc) sets a 10 ns clock with 2 ns input and output delays, which leaves wide margin at the slow corner. It times the functional mode only: the scan strobes are held low by case analysis, because scan shift, capture and update are strobed slowly from outside and are left to the chain bench, which is not built yet.
+The SDC (chain.sdc) sets a 10 ns clock with 2 ns input and output delays, which leaves wide margin at the slow corner. It times the functional mode only: the scan strobes are held low by case analysis, because scan shift, capture and update are strobed slowly from outside. Those modes are shown by the BSFF_X1 chain bench (doc/benches.md), which joins four extracted stages by wire as this block does, since hold repair inserts no buffer between its flops.
 
 ## Running it
 
