@@ -1,7 +1,7 @@
 # iffy-chain: build every cell, route the chain block and sign off
 
 PYTHON ?= .venv/bin/python
-CELLS ?= BSFF_X1 MAJ3_X1
+CELLS ?= BSFF_X1 MAJ3_X1 SYNCGEN_X1
 CONFIG = signoff/iffy.toml
 
 # pyenv's shims need a pyenv home, so its 3.12 is taken from the folder that the pyenv command lives in

@@ -18,3 +18,9 @@ set_output_delay $io_delay -clock clk [get_ports {dout scan_out}]
 
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {din load scan_in sca scb capture update}]
 set_load 0.01 [get_ports {dout scan_out}]
+
+# SYNCGEN pulses
+# synca and syncb carry the SYNCGEN_X1 pulses, which are not data of the clk domain, so they get no output
+# delay. Their pulse timing is measured on the routed parasitics by syncgen_leaf.py, which takes this load as
+# the far sink.
+set_load 0.01 [get_ports {synca syncb}]

@@ -4,6 +4,8 @@
 // register takes the voted bits; while load is low it shifts them out on
 // dout. Every flop is also on one scan path from scan_in to scan_out (SO to SI),
 // shifted by sca and scb, with capture and update driving all flops at once.
+// A SYNCGEN_X1 on clk drives synca and syncb, which stand in for the SYNCA and
+// SYNCB pins of the XSEUFF2_X1 flops until those are built.
 
 module chain (
     input  wire clk,
@@ -15,7 +17,9 @@ module chain (
     input  wire update,
     input  wire scan_in,
     output wire dout,
-    output wire scan_out
+    output wire scan_out,
+    output wire synca,
+    output wire syncb
 );
 
     localparam STAGES = 1;
@@ -58,6 +62,11 @@ module chain (
                               .CAPTURE(capture), .UPDATE(update), .Q(shift[i+1]), .SO(scan[4*i+4]));
         end
     endgenerate
+
+    // pulse generator
+    // Its CLK is moved onto the flops' clock leaf after CTS (clock_leaf.tcl), and its
+    // SYNC nets are dont_touch, so that no skew or buffer lands between it and its sinks.
+    SYNCGEN_X1 syncgen (.CLK(clk), .SYNCA(synca), .SYNCB(syncb));
 
     assign dout = shift[STAGES];
     assign scan_out = scan[4*STAGES];

@@ -2,7 +2,7 @@
 
 # set by run.sh
 IFFY_ROOT ?= $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
-IFFY_CELLS ?= BSFF_X1 MAJ3_X1
+IFFY_CELLS ?= BSFF_X1 MAJ3_X1 SYNCGEN_X1
 IFFY_LEF_DIR ?= $(IFFY_ROOT)/lef
 IFFY_GDS_DIR ?= $(IFFY_ROOT)/build/gds
 IFFY_LIB_DIR ?= $(IFFY_ROOT)/lib
@@ -29,8 +29,15 @@ export CDL_FILE = $(IFFY_PLATFORM)/cdl/iffy_chain.cdl
 
 # The resizer must leave our gates where the netlist puts them. The flops are left out, because
 # CTS must rewire their clock pins, and the resizer has no other cell of their function to swap in.
-export IFFY_DONT_TOUCH = MAJ3_X1
+# The SYNC nets are kept free of buffers, because a buffer there moves T1 and T2 where STA cannot see it.
+export IFFY_DONT_TOUCH = MAJ3_X1 SYNCGEN_X1
+export IFFY_DONT_TOUCH_NETS = SYNCGEN_X1/SYNCA SYNCGEN_X1/SYNCB
 export PRE_FLOORPLAN_TCL = $(IFFY_ROOT)/block/dont_touch.tcl
+
+# SYNCGEN_X1 sits out CTS and then joins the clock leaf with the most of these flops
+export IFFY_LEAF_FLOPS = BSFF_X1
+export PRE_CTS_TCL = $(IFFY_ROOT)/block/clock_park.tcl
+export POST_CTS_TCL = $(IFFY_ROOT)/block/clock_leaf.tcl
 
 # floorplan
 # The kit's power ring needs a core of at least 100 um, 20 um inside the die.

@@ -6,7 +6,7 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 cd "$root"
 
 export IFFY_ROOT=$root
-export IFFY_CELLS=${IFFY_CELLS:-BSFF_X1 MAJ3_X1}
+export IFFY_CELLS=${IFFY_CELLS:-BSFF_X1 MAJ3_X1 SYNCGEN_X1}
 export IFFY_LEF_DIR=${IFFY_LEF_DIR:-$root/lef}
 export IFFY_GDS_DIR=${IFFY_GDS_DIR:-$root/build/gds}
 export IFFY_LIB_DIR=${IFFY_LIB_DIR:-$root/lib}
@@ -57,4 +57,10 @@ done
 # the committed report is written only through make views, which sets IFFY_REPORT
 report=${IFFY_REPORT:-$root/build/reports/block_sta.md}
 mkdir -p "$(dirname "$report")"
-"$python" "$root/block/sta.py" --block "$out" --lib-dir "$IFFY_LIB_DIR" --report "$report" --command "make -C block"
+status=0
+"$python" "$root/block/sta.py" --block "$out" --lib-dir "$IFFY_LIB_DIR" --report "$report" --command "make -C block" || status=1
+
+# SYNCGEN_X1 on its clock leaf
+"$python" "$root/block/syncgen_leaf.py" --block "$out" --lib-dir "$IFFY_LIB_DIR" \
+    --report "$(dirname "$report")/syncgen_leaf.md" --command "make -C block" || status=1
+exit $status

@@ -17,7 +17,7 @@ KIT_LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
 }
 CHECKS = {"setup": "max", "hold": "min"}
-ROW_CELLS = os.environ.get("IFFY_CELLS", "BSFF_X1 MAJ3_X1").split()
+ROW_CELLS = os.environ.get("IFFY_CELLS", "BSFF_X1 MAJ3_X1 SYNCGEN_X1").split()
 MARKER = "iffy-sta"
 STA_TIMEOUT = 300
 

@@ -287,8 +287,9 @@ row in signoff/pending.
        net, and the SYNCA and SYNCB nets are never buffered. T1 - T0 and T2 -
        T1 are checked at every flop with the routed parasitics of the block
        and of the die. This is a rule in SYNCGEN_X1's description.
-     - pending: a check of T1 - T0 and T2 - T1 at every XSEUFF2_X1 on the
-       routed block and on the die.
+     - block/syncgen_leaf.py on the routed chain block, where the block
+       ports stand in for the flops' SYNC pins. Pending: the same check at
+       every XSEUFF2_X1 and on the die.
 
 One finding left the plan unchanged. We expect the measured WMTT to come out
 near half of Eq. (2) of "Efficient Flip-Flop Designs for SET/SEU Mitigation

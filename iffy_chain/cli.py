@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import circuits, compare, tech
+from . import benches, circuits, compare, tech
 from .layout.router import RouteError
 from .report import ReportError
 
@@ -78,7 +78,11 @@ def build_cells(names, keep_committed=False, jobs=None):
     comparison = None
     if comparing:
         comparison = compare.write(build / "reports" / "compare.json", compare.compare(build, run, jobs=jobs))
-    report.write(build / "lib", library, build / "reports" / "cells.md", run, comparison)
+
+    # pulse cells at the load of their signoff bench
+    pulses = {name: benches.pulse_figures(name, build / "extracted" / f"{name}.spice", jobs=jobs)
+              for name in library if circuits.get(name).trigger}
+    report.write(build / "lib", library, build / "reports" / "cells.md", run, comparison, pulses)
 
     # the committed views change only once the whole build has passed
     if not keep_committed:
@@ -131,7 +135,7 @@ def main(argv=None):
                 build_cells(arguments.names, arguments.keep_committed, arguments.jobs)
         else:
             arguments.run(arguments)
-    except (KeyError, BuildError, compare.CompareError, RouteError, tech.KitError, ReportError) as error:
+    except (KeyError, BuildError, benches.BenchError, compare.CompareError, RouteError, tech.KitError, ReportError) as error:
         message = error.args[0] if error.args else str(error)
         print(f"iffy-chain: {message}", file=sys.stderr)
         return 1

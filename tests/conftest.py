@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from iffy_chain import tech  # noqa: E402
+from iffy_chain import spice, tech  # noqa: E402
 from iffy_chain.characterise import logic, tables  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
@@ -35,6 +35,16 @@ def ngspice(folder, deck="bench.sp", refuse=r"(?im)^error", timeout=300):
     said = done.stdout + done.stderr
     assert done.returncode == 0 and not re.search(refuse, said), said
     return said
+
+
+def bench_on_schematic(folder, deck, cell, corner="typ", timeout=600):
+    """A signoff bench deck run on a committed schematic, with the header and cells that signoff would add."""
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(re.sub(r"(?m)^M", "XM", (ROOT / "cells" / f"{cell}.cdl").read_text()))
+    lines = deck.splitlines()
+    header = [*spice.header(tech.corner(corner)), ".include cells.spice"]
+    (folder / "run.sp").write_text("\n".join([lines[0], *header, *lines[1:]]) + "\n")
+    return ngspice(folder, "run.sp", timeout=timeout)
 
 
 def grid(base, slews, loads, step=1.0):

@@ -1,11 +1,9 @@
 """Chain bench: the committed deck, its sample plan and the count of wrong bits."""
 
-import re
-
 import pytest
-from conftest import ROOT, ngspice
+from conftest import bench_on_schematic
 
-from iffy_chain import chain, spice, tech
+from iffy_chain import chain, tech
 
 VDD = 1.2
 
@@ -130,15 +128,9 @@ def test_post_script_needs_its_supply_and_waves(tmp_path, monkeypatch, capsys):
 
 
 def run_schematic_chain(folder, deck):
-    """The deck on the committed BSFF_X1 schematic at typ, with the header that signoff would add."""
-    folder.mkdir()
-    cell = re.sub(r"(?m)^M", "XM", (ROOT / "cells" / "BSFF_X1.cdl").read_text())
-    (folder / "cells.spice").write_text(cell)
-    corner = tech.corner("typ")
-    lines = deck.splitlines()
-    (folder / "run.sp").write_text("\n".join([lines[0], *spice.header(corner), ".include cells.spice", *lines[1:]]) + "\n")
-    ngspice(folder, "run.sp", timeout=600)
-    return chain.count(chain.read_waves(folder / chain.WAVES), chain.plan().samples, corner.vdd)[0]
+    """The deck on the committed BSFF_X1 schematic at typ."""
+    bench_on_schematic(folder, deck, "BSFF_X1")
+    return chain.count(chain.read_waves(folder / chain.WAVES), chain.plan().samples, tech.corner("typ").vdd)[0]
 
 
 @pytest.mark.ngspice

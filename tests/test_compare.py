@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 from conftest import CASES, ROOT, close
 
-from iffy_chain import circuits, cli, compare, report, spice, tech
+from iffy_chain import benches, circuits, cli, compare, report, spice, tech
 from iffy_chain.characterise import decks, sequential
 from iffy_chain.views import liberty
 
@@ -354,6 +354,8 @@ def test_summary_of_a_missing_corner_figure_or_area_fails():
 
 # The section of reports/cells.md
 
+PULSES = {"SYNCGEN_X1": {corner: {"t1_t0": 335e-12, "t2_t1": 225e-12, "energy": 380e-15} for corner in compare.CORNERS}}
+
 def written_summary(tmp_path, run="run", change=None):
     figures = {(name, corner): invented(2.0 if name == compare.OURS else 1.0) for name in (compare.OURS, compare.KIT) for corner in compare.CORNERS}
     found = compare.summary(figures, {compare.OURS: 103.4208, compare.KIT: 63.504}, {compare.OURS: 52, compare.KIT: 42}, run)
@@ -364,8 +366,8 @@ def written_summary(tmp_path, run="run", change=None):
 
 def test_report_adds_the_comparison_after_the_other_sections(tmp_path):
     names = sorted(circuits.CELLS)
-    plain = report.text(ROOT / "lib", names, "run")
-    text = report.text(ROOT / "lib", names, "run", written_summary(tmp_path))
+    plain = report.text(ROOT / "lib", names, "run", pulses=PULSES)
+    text = report.text(ROOT / "lib", names, "run", written_summary(tmp_path), PULSES)
     assert text.startswith(plain.rstrip("\n") + "\n\n## BSFF_X1 beside sg13g2_sdfrbpq_1\n")
     assert "| Area (um2) | all | 103.42 | 63.50 | 1.63 |" in text
     assert "| Transistors | all | 52 | 42 | 1.24 |" in text
@@ -385,13 +387,13 @@ def test_report_gives_no_ratio_of_a_hold_whose_sign_differs(tmp_path, ours, kit,
             found["flops"][name]["corners"]["typ"]["worst"]["hold"] = ["rise", value]
         found["ratios"]["typ"]["hold"] = ours / kit
 
-    text = report.text(ROOT / "lib", sorted(circuits.CELLS), "run", written_summary(tmp_path, change=change))
+    text = report.text(ROOT / "lib", sorted(circuits.CELLS), "run", written_summary(tmp_path, change=change), PULSES)
     assert f"| Hold (ps) | typ | {ours * 1e12:.1f} (rising D) | {kit * 1e12:.1f} (rising D) | {shown} |" in text
 
 
 def test_report_refuses_a_comparison_of_another_run(tmp_path):
     with pytest.raises(report.ReportError, match="not from the run"):
-        report.text(ROOT / "lib", sorted(circuits.CELLS), "run", written_summary(tmp_path, run="another run"))
+        report.text(ROOT / "lib", sorted(circuits.CELLS), "run", written_summary(tmp_path, run="another run"), PULSES)
 
 
 def garble_text(path):
@@ -409,15 +411,15 @@ def garble_text(path):
 ])
 def test_a_garbled_comparison_fails(tmp_path, change, message):
     with pytest.raises(report.ReportError, match=message):
-        report.text(ROOT / "lib", sorted(circuits.CELLS), "run", written_summary(tmp_path, change=change))
+        report.text(ROOT / "lib", sorted(circuits.CELLS), "run", written_summary(tmp_path, change=change), PULSES)
 
 
 def test_an_unreadable_or_missing_comparison_fails(tmp_path):
     with pytest.raises(report.ReportError, match="not found"):
-        report.text(ROOT / "lib", sorted(circuits.CELLS), "run", tmp_path / "compare.json")
+        report.text(ROOT / "lib", sorted(circuits.CELLS), "run", tmp_path / "compare.json", PULSES)
     garble_text(tmp_path / "compare.json")
     with pytest.raises(report.ReportError, match="cannot read"):
-        report.text(ROOT / "lib", sorted(circuits.CELLS), "run", tmp_path / "compare.json")
+        report.text(ROOT / "lib", sorted(circuits.CELLS), "run", tmp_path / "compare.json", PULSES)
 
 
 # The build
@@ -435,13 +437,15 @@ def test_build_extracts_the_kit_flop_and_reports_the_comparison(tmp_path, monkey
     monkeypatch.setattr(characterise, "build", lambda *arguments, **options: None)
     monkeypatch.setattr(report, "revision", lambda root, dirty=False: "abc1234")
     monkeypatch.setattr(compare, "compare", lambda build, run, jobs=None: calls.setdefault("compare", (build, run)) and {"run": run})
+    monkeypatch.setattr(benches, "pulse_figures", lambda name, netlist, jobs=None: calls.setdefault("bench", []).append((name, netlist)) or name)
     monkeypatch.setattr(report, "write", lambda *arguments: calls.setdefault("report", arguments))
     cli.build_cells(["BSFF_X1"], keep_committed=True, jobs=2)
     run = "iffy-chain cells build BSFF_X1 at revision abc1234"
     assert calls["extract"] == [*sorted(circuits.CELLS), compare.KIT]
     assert calls["compare"] == (tmp_path / "build", run)
+    assert calls["bench"] == [("SYNCGEN_X1", tmp_path / "build" / "extracted" / "SYNCGEN_X1.spice")]
     path = tmp_path / "build" / "reports" / "compare.json"
-    assert calls["report"][3:] == (run, path)
+    assert calls["report"][3:] == (run, path, {"SYNCGEN_X1": "SYNCGEN_X1"})
     assert json.loads(path.read_text()) == {"run": run}
 
 

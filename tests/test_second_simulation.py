@@ -6,7 +6,7 @@ signoff re-simulates the delays (arcs); energy and leakage are our own figures a
 import re
 
 import pytest
-from conftest import ROOT, close, ngspice
+from conftest import ROOT, bench_on_schematic, close, ngspice
 
 from iffy_chain import characterise, compare, spice, tech
 from iffy_chain.characterise import decks
@@ -177,4 +177,53 @@ def test_bsff_energy_per_cycle_matches_a_capacitor_fed_second_simulation(tmp_pat
     assert found["qhigh"] > 0.9 * VDD and found["qlow"] < 0.1 * VDD
     assert 0 < found["first"] - found["last"] < 0.02 * VDD
     simulated = SUPPLY * (found["first"] ** 2 - found["last"] ** 2) / 2 / CYCLES
+    assert stated == close(simulated, rel=0.05), (stated, simulated)
+
+
+# SYNCGEN_X1 pulse spacing
+
+def clock_crossings(times, volts, level, rising=True):
+    found = []
+    for k in range(1, len(times)):
+        before, after = volts[k - 1] - level, volts[k] - level
+        if (before < 0 <= after) if rising else (before >= 0 > after):
+            found.append(times[k - 1] + (times[k] - times[k - 1]) * -before / (after - before))
+    return found
+
+
+@pytest.mark.ngspice
+def test_syncgen_t1_of_the_pulse_bench_matches_a_second_simulation(tmp_path):
+    """T1 - T0 of the signoff bench on the committed schematic at typ, against a bench of its own: one PWL clock edge
+    after 2 ns of CLK low, the same load written out as one lumped RC, and crossings read from the written waves. On
+    top of revision afd6ec6 they gave 339.9 and 346.1 ps. 5% catches a factor of 2, and SYNCA's falling edge (about
+    80 ps after CLK) taken for its rise."""
+    said = bench_on_schematic(tmp_path / "deck", (ROOT / "benches" / "syncgen_pulse.sp").read_text(), "SYNCGEN_X1")
+    stated = float(re.search(r"(?m)^t1_t0 = (\S+)$", said)[1]) * 1e-12
+
+    folder = tmp_path / "second"
+    folder.mkdir()
+    models = tech.kit_path("libs.tech", "ngspice", "models")
+    (folder / "syncgen.spice").write_text(re.sub(r"(?m)^M", "XM", (ROOT / "cells" / "SYNCGEN_X1.cdl").read_text()))
+    # 300 um of wire at 2.535 ohm and 0.169 fF per um, and eight inputs of 4.04 fF; the wire's capacitance is split
+    # between its ends
+    wire_r, wire_c, inputs = 300 * 2.535, 300 * 0.169e-15, 8 * 4.04e-15
+    lines = [
+        "* second simulation of SYNCGEN_X1, CLK to SYNCA at the far pin",
+        f".lib {models}/cornerMOSlv.lib mos_tt", ".temp 25", ".include syncgen.spice",
+        f"vdd vdd 0 {VDD}",
+        f"vclk clk 0 pwl(0 0 2n 0 2.15n {VDD} 5n {VDD} 5.15n 0)",
+        "xgen clk synca syncb vdd 0 SYNCGEN_X1",
+        f"cnear synca 0 {wire_c / 2:.6g}", f"rwire synca far {wire_r:.6g}", f"cfar far 0 {wire_c / 2 + inputs:.6g}",
+        f"cnearb syncb 0 {wire_c / 2:.6g}", f"rwireb syncb farb {wire_r:.6g}", f"cfarb farb 0 {wire_c / 2 + inputs:.6g}",
+        ".option method=gear reltol=1e-4", ".control", "tran 1p 4n 0 5p", "wrdata waves.txt v(clk) v(far)", "quit", ".endc", ".end",
+    ]
+    (folder / "bench.sp").write_text("\n".join(lines) + "\n")
+    ngspice(folder)
+    rows = [[float(word) for word in line.split()] for line in (folder / "waves.txt").read_text().splitlines() if line.strip()]
+    times, clock, far = [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
+    edge = clock_crossings(times, clock, VDD / 2)
+    falls = clock_crossings(times, far, VDD / 2, rising=False)
+    rises = [time for time in clock_crossings(times, far, VDD / 2) if time > edge[0]]
+    assert len(edge) == 1 and len(falls) == 1 and falls[0] > edge[0] and rises
+    simulated = rises[0] - edge[0]
     assert stated == close(simulated, rel=0.05), (stated, simulated)

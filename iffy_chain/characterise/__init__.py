@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import circuits, spice, tech
-from . import decks, logic, sequential, tables
+from . import decks, logic, pulse, sequential, tables
 
 # Index values, as input slew in seconds and load in farads
 SLEWS = (20e-12, 70e-12, 200e-12, 600e-12, 1.5e-9)
@@ -37,10 +37,12 @@ class Job:
     search_runs: int = 0
 
 
-def plan(circuit, corner, netlist, root=None, slews=SLEWS, loads=LOADS, constraint_slews=CONSTRAINT_SLEWS):
+def plan(circuit, corner, netlist, root=None, slews=SLEWS, loads=LOADS, constraint_slews=CONSTRAINT_SLEWS, pulse_slews=pulse.SLEWS):
     """The decks for one cell at one corner; each reader files its deck's results into the job once the pool has run."""
     if circuit.storage:
         return plan_storage(circuit, corner, netlist, root, slews, loads, constraint_slews)
+    if circuit.trigger:
+        return plan_pulse(circuit, corner, netlist, root, pulse_slews, loads)
     root = Path(root or spice.BUILD)
     prepared = decks.prepare(netlist, circuit, root / circuit.name / corner.name)
     model = tables.Model(circuit.name, corner, list(circuit.inputs), list(circuit.outputs), dict(circuit.functions), tuple(slews), tuple(loads))
@@ -125,6 +127,70 @@ def plan_storage(circuit, corner, netlist, root, slews, loads, constraint_slews)
     return job
 
 
+def plan_pulse(circuit, corner, netlist, root, slews, loads):
+    """Delay, slew and energy decks over the trigger's slew, the trigger's capacitance on each edge, and leakage
+    with the trigger low and high."""
+    pulse.check(circuit)
+    root = Path(root or spice.BUILD)
+    prepared = decks.prepare(netlist, circuit, root / circuit.name / corner.name)
+    model = tables.Model(circuit.name, corner, list(circuit.inputs), list(circuit.outputs), {}, tuple(slews), tuple(loads))
+    job = Job(circuit, corner, model, [], [], {})
+    trigger = circuit.trigger
+    for output in circuit.outputs:
+        job.measured[trigger, output] = {name: [None] * len(slews) for name in tables.TIMING}
+    job.measured[trigger, ""] = {name: [None] * len(slews) for name in tables.ENERGY}
+
+    # delay, slew and energy: one deck for each slew, one copy for each load
+    for at, slew in enumerate(slews):
+        deck, timeline = pulse.pulse_deck(prepared, circuit, corner, slew, loads, f"{trigger}_pulse_slew{at}")
+
+        def file(results, timeline=timeline, at=at):
+            found, energy = pulse.read_pulse(results, circuit, timeline, loads, corner.vdd)
+            for output, rows in found.items():
+                for name, row in rows.items():
+                    job.measured[trigger, output][name][at] = row
+            for name, value in energy.items():
+                job.measured[trigger, ""][name][at] = value
+
+        job.decks.append(deck)
+        job.readers.append(file)
+
+    # trigger capacitance, rising and falling edge apart
+    deck, timeline, cases = decks.capacitance_deck(prepared, circuit, corner, loads[0], "capacitance", [(trigger, {})])
+    job.decks.append(deck)
+
+    def file_capacitance(results):
+        greater, edges = pulse.capacitance(decks.read_capacitance(results, timeline, cases, corner.vdd)[trigger])
+        model.capacitance[trigger], model.edge_capacitance[trigger] = greater, edges
+
+    job.readers.append(file_capacitance)
+
+    # leakage with the trigger low and high
+    deck, vectors = decks.leakage_deck(prepared, circuit, corner, "leakage")
+    job.decks.append(deck)
+    job.readers.append(lambda results: model.leakage.extend(decks.read_leakage(results, vectors)))
+    return job
+
+
+def finish_pulse(job):
+    model, trigger = job.model, job.circuit.trigger
+    for (related, output), found in job.measured.items():
+        what = f"{trigger} to {output}" if output else f"the energy of {trigger}"
+        if any(row is None for rows in found.values() for row in rows):
+            raise CharacteriseError(f"{model.cell}: {what} lacks a slew")
+        for name, rows in found.items():
+            if output:
+                tables.check_shape(rows, model.slews, model.loads, f"{model.cell} {name} of {what}")
+    if trigger not in model.capacitance:
+        raise CharacteriseError(f"{model.cell}: no capacitance for {trigger}")
+    if len(model.leakage) != 2:
+        raise CharacteriseError(f"{model.cell}: leakage was read in {len(model.leakage)} states, not with {trigger} low and high")
+    model.arcs = [tables.Arc(trigger, output, "non_unate", "", job.measured[trigger, output], "rising_edge") for output in model.outputs]
+    model.power = [tables.Power(trigger, "", job.measured[trigger, ""])]
+    model.runs = len(job.decks)
+    return model
+
+
 def finish_storage(job):
     model = job.model
     for (related, output), measured in job.measured.items():
@@ -158,6 +224,8 @@ def finish_storage(job):
 def finish(job):
     if job.search is not None:
         return finish_storage(job)
+    if job.circuit.trigger:
+        return finish_pulse(job)
     model = job.model
     for (related, output), states in job.measured.items():
         for state, rows in states.items():
@@ -173,14 +241,14 @@ def finish(job):
 
 
 def characterise(cell_names, corners, netlist_for, root=None, jobs=None, report=print, slews=SLEWS, loads=LOADS,
-                 constraint_slews=CONSTRAINT_SLEWS):
+                 constraint_slews=CONSTRAINT_SLEWS, pulse_slews=pulse.SLEWS):
     """{(cell, corner name): Model}. Every deck of every cell and corner goes through one pool."""
     planned = []
     for name in cell_names:
         circuit = circuits.get(name)
         for corner in corners:
             corner = tech.corner(corner) if isinstance(corner, str) else corner
-            planned.append(plan(circuit, corner, netlist_for(name), root, slews, loads, constraint_slews))
+            planned.append(plan(circuit, corner, netlist_for(name), root, slews, loads, constraint_slews, pulse_slews))
     every = [deck for job in planned for deck in job.decks]
     start = time.monotonic()
     results, runs = run_rounds(planned, every, root, jobs)

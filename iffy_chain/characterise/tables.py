@@ -35,7 +35,7 @@ class Constraint:
 @dataclass
 class Power:
     related: str
-    output: str
+    output: str  # "" for the energy of the related input's own edges, one row over its slew
     tables: dict  # rise_energy, fall_energy -> rows, in joules
 
 
@@ -49,6 +49,7 @@ class Model:
     slews: tuple
     loads: tuple
     capacitance: dict = field(default_factory=dict)  # pin -> farads
+    edge_capacitance: dict = field(default_factory=dict)  # pin -> (rise, fall) farads, for a pin whose edges differ
     leakage: list = field(default_factory=list)  # (levels, watts)
     arcs: list = field(default_factory=list)
     power: list = field(default_factory=list)

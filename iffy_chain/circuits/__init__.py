@@ -37,6 +37,7 @@ class Circuit:
     tracks: dict = field(default_factory=dict)  # net -> trunk height in um, where the search cannot settle it
     router: str = "channel"  # channel, or grid for latches and flops
     description: str = ""
+    trigger: str = ""  # for a pulse cell, the input whose rising edge sends a low pulse down every output
 
     @property
     def ports(self):
@@ -67,12 +68,15 @@ class Circuit:
         for port in self.ports:
             if port not in self.nets:
                 raise ValueError(f"{self.name}: port {port} is on no device")
+        if self.trigger and self.trigger not in self.inputs:
+            raise ValueError(f"{self.name}: the trigger {self.trigger} is not an input")
         return self
 
 
 CELLS = {
     "BSFF_X1": "bsff",
     "MAJ3_X1": "maj3",
+    "SYNCGEN_X1": "syncgen",
 }
 
 

@@ -12,6 +12,7 @@ TIME, CAPACITANCE, ENERGY, LEAKAGE = 1e-9, 1e-12, 1e-12, 1e-12
 
 DELAY_TEMPLATE = "delay_template_{}x{}"
 ENERGY_TEMPLATE = "energy_template_{}x{}"
+EDGE_ENERGY_TEMPLATE = "energy_template_{}"
 CONSTRAINT_TEMPLATE = "constraint_template_{}x{}"
 WIDTH_TEMPLATE = "width_template_{}"
 
@@ -40,7 +41,7 @@ def table_lines(kind, template, rows, slews, loads, scale, indent, second_scale=
     return lines + [f"{pad}  );", f"{pad}}}"]
 
 
-def header(corner, slews, loads, constraint_slews=()):
+def header(corner, slews, loads, constraint_slews=(), edge_energy=False):
     size = (len(slews), len(loads))
     return [
         f"/* {corner.liberty_name}: {GENERATED}. */",
@@ -85,7 +86,14 @@ def header(corner, slews, loads, constraint_slews=()):
         f"    index_1 ({index(slews, TIME)});",
         f"    index_2 ({index(loads, CAPACITANCE)});",
         "  }",
-    ] + constraint_templates(constraint_slews)
+    ] + edge_energy_template(slews, edge_energy) + constraint_templates(constraint_slews)
+
+
+def edge_energy_template(slews, wanted):
+    if not wanted:
+        return []
+    return [f"  power_lut_template ({EDGE_ENERGY_TEMPLATE.format(len(slews))}) {{", "    variable_1 : input_transition_time;",
+            f"    index_1 ({index(slews, TIME)});", "  }"]
 
 
 def constraint_templates(slews):
@@ -139,17 +147,26 @@ def cell_lines(model, area):
 
     # inputs
     for pin in model.inputs:
-        lines += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {figure(model.capacitance[pin] / CAPACITANCE)};",
-                  f"      max_transition : {figure(model.slews[-1] / TIME)};", "      related_power_pin : VDD;",
-                  "      related_ground_pin : VSS;"]
+        lines += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {figure(model.capacitance[pin] / CAPACITANCE)};"]
+        if pin in model.edge_capacitance:
+            rise, fall = model.edge_capacitance[pin]
+            lines += [f"      rise_capacitance : {figure(rise / CAPACITANCE)};", f"      fall_capacitance : {figure(fall / CAPACITANCE)};"]
+        lines += [f"      max_transition : {figure(model.slews[-1] / TIME)};", "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
         if pin in model.clocks:
             lines.append("      clock : true;")
+        for power in (power for power in model.power if power.related == pin and not power.output):
+            lines += ["      internal_power () {", "        related_pg_pin : VDD;"]
+            for kind, key in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
+                lines += table_lines(kind, EDGE_ENERGY_TEMPLATE.format(len(model.slews)), power.tables[key], model.slews, None, ENERGY, 8)
+            lines.append("      }")
         lines += constraint_lines(model, pin) + ["    }"]
 
     # outputs with their arcs and energy
     for pin in model.outputs:
-        lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{model.functions[pin]}";',
-                  f"      max_capacitance : {figure(model.loads[-1] / CAPACITANCE)};", "      related_power_pin : VDD;",
+        lines += [f"    pin ({pin}) {{", "      direction : output;"]
+        if pin in model.functions:
+            lines.append(f'      function : "{model.functions[pin]}";')
+        lines += [f"      max_capacitance : {figure(model.loads[-1] / CAPACITANCE)};", "      related_power_pin : VDD;",
                   "      related_ground_pin : VSS;"]
         for arc in (arc for arc in model.arcs if arc.output == pin):
             lines += ["      timing () {", f'        related_pin : "{arc.related}";']
@@ -175,16 +192,22 @@ def cell_lines(model, area):
 
 
 def text(models, corner, areas):
+    """A pulse cell (one with no function) may have slews of its own, since every table states its index, but
+    as many as the templates, which come from the other cells."""
     if not models:
         raise LibertyError("a library needs at least one cell")
-    grids = {(model.slews, model.loads) for model in models}
+    grids = {(model.slews, model.loads) for model in models if model.functions} or {(models[0].slews, models[0].loads)}
     if len(grids) != 1:
         raise LibertyError("every cell of a library must share its index values")
     slews, loads = grids.pop()
+    for model in models:
+        if len(model.slews) != len(slews) or model.loads != loads:
+            raise LibertyError(f"{model.cell} has tables of another size or other loads than the library's templates")
     constraint_slews = {model.constraint_slews for model in models if model.constraints}
     if len(constraint_slews) > 1:
         raise LibertyError("every cell of a library must share the index values of its constraints")
-    lines = header(corner, slews, loads, constraint_slews.pop() if constraint_slews else ())
+    edge_energy = any(not power.output for model in models for power in model.power)
+    lines = header(corner, slews, loads, constraint_slews.pop() if constraint_slews else (), edge_energy)
     for model in models:
         if model.corner.name != corner.name:
             raise LibertyError(f"{model.cell} was characterised at {model.corner.name}, not {corner.name}")

@@ -100,6 +100,28 @@ def storage_lines(circuit):
     return lines, storage.functions
 
 
+def pulse_lines(circuit, cell, slew, load):
+    """Each output as a reg that starts high and, on every rising trigger, falls and rises again after the Liberty
+    arc's cell_fall and cell_rise. Intra-assignment delays queue both edges, so a trigger edge that comes before
+    the last pulse has ended still gets its own pulse.
+
+    The specify paths state the same delays, as signoff asks for every arc. Icarus with -gspecify counts them from
+    the rising trigger and gave the same edges as without it."""
+    delays = {}
+    for pin in circuit.outputs:
+        timings = [timing for timing in output_pin(cell, pin).all("timing") if timing.attributes.get("related_pin") == circuit.trigger]
+        if any(timing.attributes.get("timing_type") != "rising_edge" for timing in timings):
+            raise VerilogError(f"the pulse arc from {circuit.trigger} to {pin} is not on the rising edge")
+        _, rise, fall = path_delays(cell, pin, circuit.trigger, slew, load)
+        delays[pin] = (f"{rise * 1e9:.3f}", f"{fall * 1e9:.3f}")
+    lines = [f"  reg {pin} = 1'b1;" for pin in circuit.outputs] + ["", f"  always @(posedge {circuit.trigger}) begin"]
+    for pin, (rise, fall) in delays.items():
+        lines += [f"    {pin} <= #{fall} 1'b0;", f"    {pin} <= #{rise} 1'b1;"]
+    lines += ["  end", "", "  specify"]
+    lines += [f"    (posedge {circuit.trigger} => ({pin} : 1'b0)) = ({rise}, {fall});" for pin, (rise, fall) in delays.items()]
+    return lines + ["  endspecify"]
+
+
 def bare(expression):
     return expression[1:-1] if expression.startswith("(") and expression.endswith(")") else expression
 
@@ -110,10 +132,13 @@ def text(circuit, lib_path, slew=SLEW, load=LOAD):
     if cell is None:
         raise VerilogError(f"{lib_path} has no cell {circuit.name}")
     ports = [*circuit.outputs, *circuit.inputs]
+    what = "Pulse edges" if circuit.trigger else "Path delays and limits"
     lines = [f"// {circuit.name}: {GENERATED}",
-             f"// Path delays and limits are from {library.names[0]} at an input slew of {slew * 1e12:g} ps and a load of {load * 1e15:g} fF.",
+             f"// {what} are from {library.names[0]} at an input slew of {slew * 1e12:g} ps and a load of {load * 1e15:g} fF.",
              "`timescale 1ns/1ps", "", f"module {circuit.name} ({', '.join(ports)});",
              *(f"  output {pin};" for pin in circuit.outputs), *(f"  input {pin};" for pin in circuit.inputs), ""]
+    if circuit.trigger:
+        return "\n".join(lines + pulse_lines(circuit, cell, slew, load) + ["endmodule", ""])
     functions = circuit.functions
     if circuit.storage:
         body, functions = storage_lines(circuit)

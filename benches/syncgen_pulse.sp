@@ -1,0 +1,76 @@
+* SYNCGEN_X1 pulse spacing at the far pin of eight loads
+* Each output drives eight XSEUFF2_X1 inputs at the far end of 300 um of Metal2. XSEUFF2_X1 is not drawn yet,
+* so an input is taken as BSFF_X1's SCA pin (4.04 fF at typ in the committed Liberty), which strobes the same
+* kind of LA latch. The wire has the ORFS platform's Metal2 values (2.535 ohm and 0.169 fF per um) in four sections.
+.param inputs={8*4.04f} rsection={2.535*75} csection={0.169f*75}
+.param period=4n edge=150p
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vclk clk 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
+xgen clk synca syncb vdd vss SYNCGEN_X1
+
+.subckt wire near far
+c0 near 0 {csection/2}
+r1 near n1 {rsection}
+c1 n1 0 {csection}
+r2 n1 n2 {rsection}
+c2 n2 0 {csection}
+r3 n2 n3 {rsection}
+c3 n3 0 {csection}
+r4 n3 far {rsection}
+c4 far 0 {csection/2 + inputs}
+.ends
+xwirea synca synca_far wire
+xwireb syncb syncb_far wire
+
+.control
+tran 2p 9n
+let supply = v(vdd)
+let half = 0.5*supply[0]
+let low = 0.2*supply[0]
+let high = 0.8*supply[0]
+
+* T0, T1 and T2 of the second cycle, in ps
+meas tran t0 when v(clk)=$&half rise=2
+meas tran t1 when v(synca_far)=$&half rise=2
+meas tran t2 when v(syncb_far)=$&half rise=2
+let first = (t1 - t0)*1e12
+let second = (t2 - t1)*1e12
+echo "t1_t0 = $&first"
+echo "t2_t1 = $&second"
+echo "interval = $&first"
+echo "interval = $&second"
+
+* lowest level during the pulse, as a share of VDD
+meas tran bottom_a min v(synca_far) from=5n to=9n
+meas tran bottom_b min v(syncb_far) from=5n to=9n
+let share_a = bottom_a/supply[0]
+let share_b = bottom_b/supply[0]
+echo "low = $&share_a"
+echo "low = $&share_b"
+
+* 20-80% edges of both outputs
+meas tran a_fall_start when v(synca_far)=$&high fall=2
+meas tran a_fall_end when v(synca_far)=$&low fall=2
+meas tran a_rise_start when v(synca_far)=$&low rise=2
+meas tran a_rise_end when v(synca_far)=$&high rise=2
+meas tran b_fall_start when v(syncb_far)=$&high fall=2
+meas tran b_fall_end when v(syncb_far)=$&low fall=2
+meas tran b_rise_start when v(syncb_far)=$&low rise=2
+meas tran b_rise_end when v(syncb_far)=$&high rise=2
+let a_fall = (a_fall_end - a_fall_start)*1e12
+let a_rise = (a_rise_end - a_rise_start)*1e12
+let b_fall = (b_fall_end - b_fall_start)*1e12
+let b_rise = (b_rise_end - b_rise_start)*1e12
+echo "edge = $&a_fall"
+echo "edge = $&a_rise"
+echo "edge = $&b_fall"
+echo "edge = $&b_rise"
+
+* energy that the supply delivers over the second cycle, the loads' charge included, in fJ
+meas tran charge integ i(vdd) from=5n to=9n
+let energy = -charge*supply[0]*1e15
+echo "energy = $&energy"
+.endc
+.end

@@ -2,7 +2,7 @@
 
 iffy-chain is a small IHP SG13G2 cell library of time-redundant scan flip-flops, XSEUFF 1 and XSEUFF 2 from "Efficient Flip-Flop Designs for SET/SEU Mitigation with Tolerance to Crosstalk Induced Signal Delays", and the shuttle die that shows whether they hold their state. Every cell is generated from its schematic in Python, drawn by our own row-cell generator, extracted, characterised with our own ngspice runs and signed off by `signoff`.
 
-Two cells are built. MAJ3_X1 is the three-input majority gate that the voters and the ring oscillator tap are built from, and BSFF_X1 is the plain scan flip-flop that the hardened flops are measured against. Each has a schematic, layout, CDL, LEF, Liberty at typ and slow, and Verilog with a specify block, and both are placed and routed by OpenROAD in the chain block. BSFF_X1 also has a chain bench of four extracted stages in every mode (`doc/benches.md`). The hardened flops, the pulse generator, the pad cells and the studies are not built yet; each of them is a row in `signoff/pending`.
+Three cells are built. MAJ3_X1 is the three-input majority gate that the voters and the ring oscillator tap are built from, BSFF_X1 is the plain scan flip-flop that the hardened flops are measured against, and SYNCGEN_X1 is the pulse generator of Fig. 8 that will strobe the LA and LB latches of up to eight XSEUFF2_X1. Each has a schematic, layout, CDL, LEF, Liberty at typ and slow, and Verilog with a specify block, and all are placed and routed by OpenROAD in the chain block. BSFF_X1 also has a chain bench of four extracted stages in every mode, and SYNCGEN_X1 is judged by its pulse bench (`doc/benches.md`). The hardened flops, the pad cells and the studies are not built yet; each of them is a row in `signoff/pending`.
 
 ## Cells
 
@@ -10,7 +10,8 @@ Two cells are built. MAJ3_X1 is the three-input majority gate that the voters an
 |---|---|---|---|---|
 | MAJ3_X1 | Y = AB + BC + CA | A, B, C, Y, VDD, VSS | 4.32 x 3.78 | built |
 | BSFF_X1 | positive-edge D flip-flop with LA/LB scan latches, CAPTURE and UPDATE | D, SI, CLK, SCA, SCB, CAPTURE, UPDATE, Q, SO, VDD, VSS | 27.36 x 3.78 | built |
-| SYNCGEN_X1, XSEUFF2_X1, XSEUFF1_X1 | pulse generator and hardened scan flip-flops | | | pending |
+| SYNCGEN_X1 | SYNCA pulses low for T1 - T0 after each rising CLK, SYNCB T2 - T1 later | CLK, SYNCA, SYNCB, VDD, VSS | 19.20 x 3.78 | built |
+| XSEUFF2_X1, XSEUFF1_X1 | hardened scan flip-flops | | | pending |
 | LVDS_TX, LVDS_RX, RTERM100, ROTAP_X1 | pad blocks and test cells | | | pending |
 
 Area, delay and energy of each built cell at typ and slow are in `reports/cells.md`, with the run that made them.

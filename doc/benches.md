@@ -25,3 +25,32 @@ cycles early or late show at the first one.
 
 tests/test_chain.py runs the deck on the committed BSFF_X1 schematic at typ. It counts no wrong bit there, and it
 counts wrong functional and scan bits once D and SI of the third stage are exchanged.
+
+## SYNCGEN_X1 pulse
+
+SYNCGEN_X1 has no static function, so signoff judges it by the bench `syncgen_pulse` (benches/syncgen_pulse.sp)
+in place of its logic and arcs checks. CLK has 150 ps edges and a 4 ns period, and the figures are read in the
+second cycle. Each output drives the load that one SYNCGEN_X1 will see in a block: eight XSEUFF2_X1 inputs at the far
+end of 300 um of Metal2. XSEUFF2_X1 is not drawn yet, so an input is taken as BSFF_X1's SCA pin (4.04 fF at typ),
+which strobes the same kind of LA latch. The wire has the ORFS platform's Metal2 resistance and capacitance, in four
+sections. In total each output sees 83 fF, inside the 65 to 108 fF that the design review worked with.
+
+| Row | Figure | Limit |
+|---|---|---|
+| syncgen_t1_typ, syncgen_t1_slow | T1 - T0: CLK rising to SYNCA rising at the far pin, both at half VDD | design value of the corner, 15% either way; 30 mismatch samples at typ |
+| syncgen_t2_typ, syncgen_t2_slow | T2 - T1: SYNCA rising to SYNCB rising at the far pin | the same |
+| syncgen_interval | T1 - T0 and T2 - T1, at every corner | 200 to 600 ps |
+| syncgen_low | lowest SYNCA and SYNCB level at the far pin during the pulse | within 10% of VDD from VSS |
+| syncgen_edge | 20-80% fall and rise of SYNCA and SYNCB at the far pin | at most 180 ps |
+
+The design values are those of the first drawn cell: T1 - T0 is 335 ps at typ and 500 ps at slow, and T2 - T1 is
+225 ps and 380 ps. The 250 ps of the first plan for delta1 left the pulse too short to reach a full low at the far
+pin. The bench also prints the energy that the supply delivers in one cycle, the charging of both loads included.
+
+The planted fault syncgen_short takes two of the four delta1 stages out of the circuit source, so the CDL and the
+layout lose them together. The pulse at the far pin then no longer reaches half VDD, T1 is not found, and
+syncgen_t1_typ fails.
+
+tests/test_second_simulation.py runs the deck on the committed schematic at typ and compares its T1 - T0 with a
+bench written apart from it, which has a single PWL clock edge, the load as one lumped RC and crossings read from
+the written waves.
