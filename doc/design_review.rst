@@ -65,7 +65,12 @@ row in signoff/pending.
        cell entry. XSEUFF2_X1's timing no longer depends on SYNCGEN arcs
        (DR-1). SYNCGEN's own arcs are kept only if signoff accepts them,
        otherwise a 'tool:' row is written.
-     - pending: the SYNCGEN pulse rows and the syncgen_short fault.
+     - signoff's bench syncgen_pulse, whose rows stand in for SYNCGEN_X1's
+       logic and arcs, and the fault syncgen_short, which fails
+       syncgen_t1_typ; both in the green .ci/run whose step times the README
+       gives. signoff's liberty
+       check accepts SYNCGEN_X1's non-unate CLK arcs, so no 'tool:' row was
+       needed.
    * - DR-4
      - medium
      - XSEUFF2_X1's Q can only follow once LA has opened. In a stand-in chain
@@ -162,7 +167,10 @@ row in signoff/pending.
      - SYNCGEN_X1's output stages are sized for eight loads and their wire,
        the pulse width is measured at the far pin, and the block puts at most
        eight XSEUFF2_X1 on one SYNCGEN_X1.
-     - pending: the SYNCGEN pulse rows.
+     - the rows syncgen_low (a full low at the far pin) and syncgen_edge
+       (20-80% edges of at most 180 ps) of the bench syncgen_pulse, at typ
+       and slow in the green .ci/run whose step times the README gives. The bench load is 83 fF on
+       each output, eight stand-in inputs behind 300 um of Metal2.
    * - DR-12
      - high
      - The first generator change (Metal2 rows in the gap, Metal1 on a fixed
@@ -288,8 +296,11 @@ row in signoff/pending.
        T1 are checked at every flop with the routed parasitics of the block
        and of the die. This is a rule in SYNCGEN_X1's description.
      - block/syncgen_leaf.py on the routed chain block, where the block
-       ports stand in for the flops' SYNC pins. Pending: the same check at
-       every XSEUFF2_X1 and on the die.
+       ports stand in for the flops' SYNC pins, in the green .ci/run whose
+       step times the README gives (reports/syncgen_leaf.md from make
+       views). Its T2 - T1 at slow
+       misses the bench by 16.7% (iffy-chain:block:syncgen_t2_slow).
+       Pending: the same check at every XSEUFF2_X1 and on the die.
 
 One finding left the plan unchanged. We expect the measured WMTT to come out
 near half of Eq. (2) of "Efficient Flip-Flop Designs for SET/SEU Mitigation
