@@ -50,14 +50,14 @@ Other targets: `make cells` writes fresh views under `build/` only, together wit
 
 `.ci/run` installs the apt packages and the venv, runs `make cells`, `make block` and `signoff run signoff/iffy.toml`, prints the pending list and the time of each step, and ends with the tests. It must finish within 60 minutes on a 2-core machine.
 
-Step times of a green run: `.ci/run` on a clean clone of revision 498d2ac, held to 2 cores with `taskset -c 0,1` and run with an empty HOME. signoff ended `SIGNOFF OPEN` with goals as the only open check (the area of BSFF_X1, a pending row), and pytest reported 276 passed and 4 expected failures (the listed generator misses). The tests took 622 s, so the run took about 43 minutes.
+Step times of a green run: `.ci/run` on a clean clone of revision afd6ec6, held to 2 cores with `taskset -c 0,1` and run with an empty HOME. signoff ended `SIGNOFF OPEN` with goals as the only open check (the area of BSFF_X1, a pending row), and pytest reported 390 passed and 4 expected failures (the listed generator misses). The tests took 653 s, so the run took about 47 minutes.
 
 | Step | Time (s) |
 |---|---|
-| install-system | 8 |
-| install-python | 28 |
-| cells (drawing, extraction, 199 ngspice runs) | 796 |
-| block (ORFS) | 353 |
-| signoff (the fault redraws BSFF_X1) | 767 |
-| tests | 622 |
-| total | about 2575 |
+| install-system | 5 |
+| install-python | 31 |
+| cells (drawing, extraction, 199 characterisation runs, 68 comparison runs) | 1100 |
+| block (ORFS) | 381 |
+| signoff (the fault redraws BSFF_X1) | 668 |
+| tests | 653 |
+| total | about 2840 |
