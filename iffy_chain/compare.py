@@ -286,24 +286,17 @@ class Verdict:
 
 
 def judge(times, volts, vdd, expected, clock, start, reference=None):
-    """The characteriser's failure criterion: Q must end within WRONG of VDD from its level and, against a reference
-    delay, cross half VDD for the last time no more than PUSH_OUT later after CLK."""
+    """The characteriser's failure criterion (sequential.judge), with CLK as the edge that moves Q: Q must end within
+    WRONG of VDD from its level and, against a reference delay, cross half VDD for the last time no more than
+    PUSH_OUT later after CLK."""
     if len(times) != len(volts) or len(times) < 2:
         raise CompareError("a trial needs at least two samples of Q")
-    if times[-1] <= max(clock, start):
-        raise CompareError(f"the waves end at {times[-1] * 1e9:.4g} ns, before the race")
-    target = expected * vdd
-    if abs(volts[-1] - target) > sequential.WRONG * vdd:
-        return Verdict(False, None, f"Q ends at {volts[-1]:.3g} V, not at {target:.3g} V")
-    half = vdd / 2
-    crossings = [times[k - 1] + (times[k] - times[k - 1]) * (half - volts[k - 1]) / (volts[k] - volts[k - 1])
-                 for k in range(1, len(times)) if times[k] > start and (volts[k - 1] > half) != (volts[k] > half)]
-    if not crossings:
-        return Verdict(False, None, "Q never crosses half VDD")
-    delay = crossings[-1] - clock
-    if reference is not None and delay > (1 + sequential.PUSH_OUT) * reference:
-        return Verdict(False, delay, f"Q switches {delay / reference - 1:.0%} later than in the reference")
-    return Verdict(True, delay)
+    race = sequential.Race("comparison trial", "setup", "D", expected, "CLK", 1, {}, (), "Q", expected, "related")
+    try:
+        outcome = sequential.judge(times, volts, vdd, race, (start, clock), reference)
+    except sequential.SequenceError as error:
+        raise CompareError(str(error)) from None
+    return Verdict(outcome.passed, outcome.delay, outcome.reason)
 
 
 class Bisection:

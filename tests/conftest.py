@@ -47,6 +47,17 @@ def bench_on_schematic(folder, deck, cell, corner="typ", timeout=600):
     return ngspice(folder, "run.sp", timeout=timeout)
 
 
+def ramp_wave(start, cross, end, rising=True, step=2e-12, length=40e-12, vdd=1.2):
+    """Times and volts of an output that crosses half VDD at cross with a straight edge of the given length."""
+    times, volts, time = [], [], start
+    while time <= end:
+        share = min(1.0, max(0.0, (time - cross) / length + 0.5))
+        times.append(time)
+        volts.append(vdd * (share if rising else 1 - share))
+        time += step
+    return times, volts
+
+
 def grid(base, slews, loads, step=1.0):
     """Rows that grow with slew and load, so that every entry differs."""
     return [[base * (1 + i * 0.5 + j * step) for j in range(len(loads))] for i in range(len(slews))]

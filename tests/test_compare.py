@@ -3,7 +3,7 @@ import math
 from pathlib import Path
 
 import pytest
-from conftest import CASES, ROOT, close
+from conftest import CASES, ROOT, close, ramp_wave
 
 from iffy_chain import benches, circuits, cli, compare, report, spice, tech
 from iffy_chain.characterise import decks, sequential
@@ -147,17 +147,6 @@ def test_the_tied_inputs_are_those_of_functional_use():
 
 
 # Setup and hold criterion
-
-def ramp_wave(start, cross, end, rising=True, step=2e-12, length=40e-12):
-    """Times and volts of a Q that crosses half VDD at cross with a straight edge."""
-    times, volts, time = [], [], start
-    while time <= end:
-        share = min(1.0, max(0.0, (time - cross) / length + 0.5))
-        times.append(time)
-        volts.append(VDD * (share if rising else 1 - share))
-        time += step
-    return times, volts
-
 
 def test_push_out_just_past_the_limit_fails_and_just_inside_passes():
     clock, reference = 1e-9, 250e-12

@@ -1,7 +1,7 @@
 import re
 
 import pytest
-from conftest import CASES, close, ngspice
+from conftest import CASES, close, ngspice, ramp_wave
 
 from iffy_chain import characterise, circuits, report, spice, tech
 from iffy_chain.characterise import decks, sequential, tables
@@ -12,17 +12,6 @@ RACES = {race.name: race for race in sequential.scan_flop().races}
 
 
 # The failure criterion
-
-def ramp_wave(start, cross, end, rising=True, step=2e-12, length=40e-12):
-    """Times and volts of an output that crosses half VDD at cross with a straight edge of the given length."""
-    times, volts, time = [], [], start
-    while time <= end:
-        share = min(1.0, max(0.0, (time - cross) / length + 0.5))
-        times.append(time)
-        volts.append(VDD * (share if rising else 1 - share))
-        time += step
-    return times, volts
-
 
 def standing_wave(start, end, level, bump=0.0, at=None, step=2e-12):
     """An output that stands at level and moves by bump (volts, toward the other rail) around at."""
