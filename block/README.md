@@ -58,6 +58,6 @@ It then measures the pulse edges in ngspice at typ and slow, one run each. The d
 - T0 is the clock at a flop CLK pin of the leaf. The report gives the earliest and the latest flop and the spread between them.
 - T1 and T2 are SYNCA and SYNCB rising again at the far sink of their net, the sink whose crossing is latest.
 
-T1 - T0 is given for both the latest and the earliest T0, and T2 - T1 once. Each figure is compared with the bench value of its corner (`BENCH` in syncgen_leaf.py), and one more than 15% away is marked as a miss. A miss does not fail the run. The script exits non-zero when the layout check fails or when it cannot measure, for example when a file, a net or a crossing is missing. It can be rerun alone on an existing build:
+T1 - T0 is given for both the latest and the earliest T0, and T2 - T1 once. Each figure is compared with the bench value of its corner, the middle of its pulse row (syncgen_t1_CORNER or syncgen_t2_CORNER in signoff/iffy.limits.toml), and one further away than the row allows (15%) is marked as a miss. A miss does not fail the run. The script exits non-zero when the layout check fails or when it cannot measure, for example when a file, a net or a crossing is missing. It can be rerun alone on an existing build:
 
     .venv/bin/python block/syncgen_leaf.py
