@@ -9,7 +9,7 @@ PYENV_VERSIONS = $(abspath $(dir $(realpath $(shell command -v pyenv)))/../versi
 PYTHON312 ?= $(firstword $(wildcard $(PYENV_VERSIONS)/3.12*/bin/python3.12) $(shell command -v python3.12))
 PACKAGES = 'gdsfactory==9.51.0' 'klayout==0.30.12' 'gplugins[sax]==2.1.5' 'pdk-schema==0.3.0' 'scikit-rf==1.13.0' 'pytest==9.2.0'
 
-.PHONY: all setup cells views block signoff test clean
+.PHONY: all setup cells views block block-reports signoff test clean
 
 all: cells block signoff
 
@@ -27,13 +27,20 @@ setup:
 cells:
 	$(PYTHON) -m iffy_chain.cli cells build $(CELLS) --keep-committed
 
-# rebuild and update the committed views, then the committed block timing report
+# rebuild and update the committed views and reports/cells.md
 views:
 	$(PYTHON) -m iffy_chain.cli cells build $(CELLS)
-	$(MAKE) block IFFY_REPORT=$(CURDIR)/reports/block_sta.md
 
+# chain block from the fresh views, with its reports under build/reports
 block:
-	IFFY_CELLS="$(CELLS)" IFFY_LEF_DIR=$(CURDIR)/build/lef IFFY_LIB_DIR=$(CURDIR)/build/lib IFFY_REPORT=$(IFFY_REPORT) PYTHON=$(PYTHON) bash block/run.sh
+	IFFY_CELLS="$(CELLS)" IFFY_LEF_DIR=$(CURDIR)/build/lef IFFY_LIB_DIR=$(CURDIR)/build/lib \
+	IFFY_COMMAND="make block" PYTHON=$(PYTHON) bash block/run.sh
+
+# Chain block from the committed LEF and Liberty, with its reports under reports/. Run it on a clean tree once the
+# views of `make views` are committed; the GDS comes from build/gds of the same build.
+block-reports:
+	IFFY_CELLS="$(CELLS)" IFFY_LEF_DIR=$(CURDIR)/lef IFFY_LIB_DIR=$(CURDIR)/lib IFFY_REPORTS=$(CURDIR)/reports \
+	IFFY_COMMAND="make block-reports" PYTHON=$(PYTHON) bash block/run.sh
 
 signoff:
 	signoff run $(CONFIG)

@@ -14,6 +14,19 @@ export NUM_CORES=${NUM_CORES:-$(nproc)}
 export TMPDIR=/tmp
 python=${PYTHON:-$root/.venv/bin/python}
 out=$root/build/block
+reports=${IFFY_REPORTS:-$root/build/reports}
+command=${IFFY_COMMAND:-make -C block}
+
+# The committed reports must name a committed revision, so a tree with changes is refused
+# before the flow starts. The scripts refuse it again when they write.
+mkdir -p "$reports"
+if [[ $(cd "$reports" && pwd -P) == $(cd "$root/reports" 2>/dev/null && pwd -P) ]]; then
+    revision=$(git -C "$root" describe --always --dirty)
+    if [[ $revision == *-dirty ]]; then
+        echo "run.sh: the tree has uncommitted changes ($revision); commit them before writing reports/" >&2
+        exit 1
+    fi
+fi
 
 # views
 missing=0
@@ -54,13 +67,11 @@ for file in 6_final.odb 6_final.gds 6_final.v 6_final.sdc 6_final.spef; do
 done
 
 # timing
-# the committed report is written only through make views, which sets IFFY_REPORT
-report=${IFFY_REPORT:-$root/build/reports/block_sta.md}
-mkdir -p "$(dirname "$report")"
 status=0
-"$python" "$root/block/sta.py" --block "$out" --lib-dir "$IFFY_LIB_DIR" --report "$report" --command "make -C block" || status=1
+"$python" "$root/block/sta.py" --block "$out" --lib-dir "$IFFY_LIB_DIR" --lef-dir "$IFFY_LEF_DIR" \
+    --report "$reports/block_sta.md" --command "$command" || status=1
 
 # SYNCGEN_X1 on its clock leaf
-"$python" "$root/block/syncgen_leaf.py" --block "$out" --lib-dir "$IFFY_LIB_DIR" \
-    --report "$(dirname "$report")/syncgen_leaf.md" --command "make -C block" || status=1
+"$python" "$root/block/syncgen_leaf.py" --block "$out" --lib-dir "$IFFY_LIB_DIR" --lef-dir "$IFFY_LEF_DIR" \
+    --report "$reports/syncgen_leaf.md" --command "$command" || status=1
 exit $status

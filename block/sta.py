@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import functools
 import math
 import os
 import re
@@ -12,6 +13,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from iffy_chain import report  # noqa: E402
+
+COMMITTED = ROOT / "reports"
 KIT_LIBERTY = {
     "typ": "sg13g2_stdcell_typ_1p20V_25C.lib",
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
@@ -145,13 +152,126 @@ def judge(result: Result) -> tuple[list[TimingPath], list[str]]:
     return rows, failures
 
 
-def revision(root: Path = ROOT) -> str:
-    """The commit that the report comes from; a report that cannot name it is not written."""
-    from iffy_chain.report import ReportError, revision as described
+def shown(path) -> str:
+    return report.shown(path, ROOT)
+
+
+def describe(root: Path = ROOT) -> str:
     try:
-        return described(root, dirty=True)
-    except (ReportError, OSError) as error:
+        return report.revision(root, dirty=True)
+    except (report.ReportError, OSError) as error:
         raise StaError(f"cannot name the revision: {error}") from None
+
+
+def revision(path: Path) -> str:
+    """The revision that the report names; a committed report must come from a clean tree."""
+    try:
+        return report.refuse_dirty(describe(), path, COMMITTED, ROOT)
+    except report.ReportError as error:
+        raise StaError(str(error)) from None
+
+
+# Buffers between flops
+
+@dataclass(frozen=True)
+class CellPins:
+    inputs: frozenset
+    outputs: frozenset
+    clocks: frozenset
+    sequential: bool
+
+
+SEQUENTIAL = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
+
+
+def cell_pins(paths: list[Path]) -> dict[str, CellPins]:
+    """Pin directions of every cell in the Liberty files, and whether the cell holds state."""
+    cells = {}
+    for path in paths:
+        path = Path(path).resolve()
+        if not path.is_file():
+            raise StaError(f"no Liberty file {path}")
+        cells.update(library_pins(path, path.stat().st_mtime_ns))
+    return cells
+
+
+# The kit's Liberty takes a third of a second to read, and the tests time many blocks with it.
+@functools.cache
+def library_pins(path: Path, stamp: int) -> dict[str, CellPins]:
+    from iffy_chain.views import liberty
+    try:
+        library = liberty.read(path)
+    except liberty.LibertyError as error:
+        raise StaError(str(error)) from None
+    cells = {}
+    for cell in library.all("cell"):
+        pins = {"input": set(), "output": set(), "clock": set()}
+        for pin in cell.all("pin"):
+            direction = pin.attributes.get("direction")
+            for name in pin.names:
+                if direction in ("input", "inout"):
+                    pins["input"].add(name)
+                if direction in ("output", "inout"):
+                    pins["output"].add(name)
+                if pin.attributes.get("clock") == "true":
+                    pins["clock"].add(name)
+        sequential = any(cell.all(kind) for kind in SEQUENTIAL)
+        cells[cell.names[0]] = CellPins(frozenset(pins["input"]), frozenset(pins["output"]),
+                                        frozenset(pins["clock"]), sequential)
+    return cells
+
+
+def read_netlist(path: Path):
+    # syncgen_leaf.py beside this script reads the same netlist
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    try:
+        from syncgen_leaf import LeafError, read_netlist as read
+    finally:
+        sys.path.pop(0)
+    try:
+        return read(path)
+    except LeafError as error:
+        raise StaError(str(error)) from None
+
+
+def buffers_between_flops(netlist, cells: dict[str, CellPins]) -> list[tuple[str, str]]:
+    """(instance, cell) of every one-input cell on a path from an output of a flop or latch to one of its inputs that
+    is not a clock. Buffers and delay cells are found by their one input, whatever the flow names them."""
+    readers, drivers = {}, {}
+    starts, ends = set(), set()
+    for instance in netlist.instances.values():
+        if not instance.pins:
+            continue
+        if instance.cell not in cells:
+            raise StaError(f"no Liberty gives the pins of {instance.cell} ({instance.name})")
+        pins = cells[instance.cell]
+        for pin, net in instance.pins.items():
+            if pin not in pins.inputs | pins.outputs:
+                raise StaError(f"{instance.name} joins pin {pin}, which {instance.cell} does not have")
+            if pins.sequential:
+                if pin in pins.outputs:
+                    starts.add(net)
+                if pin in pins.inputs - pins.clocks:
+                    ends.add(net)
+                continue
+            if pin in pins.inputs:
+                readers.setdefault(net, set()).add(instance.name)
+            if pin in pins.outputs:
+                drivers.setdefault(net, set()).add(instance.name)
+
+    def reach(nets, gates, onward):
+        found, todo = set(), list(nets)
+        while todo:
+            for name in gates.get(todo.pop(), ()):
+                if name not in found:
+                    found.add(name)
+                    instance = netlist.instances[name]
+                    todo += [net for pin, net in instance.pins.items() if pin in onward(cells[instance.cell])]
+        return found
+
+    between = reach(starts, readers, lambda pins: pins.outputs) & reach(ends, drivers, lambda pins: pins.inputs)
+    return sorted((name, netlist.instances[name].cell) for name in between
+                  if len(cells[netlist.instances[name].cell].inputs) == 1)
 
 
 ANTENNA = re.compile(r"\[INFO ANT-000[12]\] Found (\S+) (net|pin) violations")
@@ -173,14 +293,14 @@ def antenna(log: Path) -> dict[str, int]:
     return found
 
 
-def markdown(rows: list[TimingPath], failures: list[str], result: Result, command: str,
-             violations: dict[str, int]) -> str:
+def markdown(rows: list[TimingPath], failures: list[str], result: Result, made: str,
+             violations: dict[str, int], buffers: list[tuple[str, str]]) -> str:
     cells = ", ".join(f"{count} {cell}" for cell, count in sorted(result.cells.items())) or "none"
     lines = [
-        f"<!-- generated by {command}; do not edit -->",
+        "<!-- generated by block/sta.py; do not edit -->",
         "# Chain block timing",
         "",
-        f"Made by `{command}` at revision {revision()}.",
+        made,
         "OpenSTA reads the routed netlist, its SDC and the SPEF that OpenRCX extracted at the end of the ORFS run.",
         "Each corner links the kit's sg13g2_stdcell Liberty and our own of the same corner,",
         "and the one SPEF is used at both corners.",
@@ -196,20 +316,26 @@ def markdown(rows: list[TimingPath], failures: list[str], result: Result, comman
         lines.append("The block fails timing:")
         lines.append("")
         lines += [f"- {failure}" for failure in failures]
+        lines.append("")
     else:
         lines.append("Every setup and hold slack, recovery and removal included, is at least zero.")
     lines.append(f"OpenROAD's antenna check after detailed routing found {violations['net']} net and "
                  f"{violations['pin']} pin violations.")
+    lines += ["", "## Buffers between flops", "",
+              f"The routed netlist has {len(buffers)} cells with one input (buffers, delay cells or inverters) on paths",
+              "from an output of a flop or latch to one of its inputs that is not a clock."]
+    if buffers:
+        lines += ["", "| Instance | Cell |", "|---|---|", *(f"| {name} | {cell} |" for name, cell in buffers)]
     lines.append("")
     return "\n".join(lines)
 
 
-def unjudged(error: StaError, command: str) -> str:
+def unjudged(error: StaError, made: str) -> str:
     return "\n".join([
-        f"<!-- generated by {command}; do not edit -->",
+        "<!-- generated by block/sta.py; do not edit -->",
         "# Chain block timing",
         "",
-        f"Made by `{command}` at revision {revision()}.",
+        made,
         f"The block's timing could not be judged, so it fails: {error}.",
         "",
     ])
@@ -229,15 +355,26 @@ def run_sta(script: Path, log: Path) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--block", type=Path, default=ROOT / "build" / "block")
     parser.add_argument("--lib-dir", type=Path, default=ROOT / "lib")
+    parser.add_argument("--lef-dir", type=Path, default=None, help="LEF folder that the flow read, named in the report")
     parser.add_argument("--kit-lib-dir", type=Path, default=kit_liberty_dir())
-    parser.add_argument("--report", type=Path, default=ROOT / "reports" / "block_sta.md")
-    parser.add_argument("--command", default="python block/sta.py", help="command named in the report")
+    parser.add_argument("--report", type=Path, default=ROOT / "build" / "reports" / "block_sta.md")
+    parser.add_argument("--command", default=None, help="command named in the report (default: this command line)")
     parser.add_argument("--routing-log", type=Path, default=None,
                         help="ORFS detailed-routing log (default: the flow's 5_2_route.log under --block)")
     args = parser.parse_args(argv)
+    command = args.command or report.command_line(__file__, argv, ROOT)
+
+    # a committed report is refused before anything runs
+    try:
+        made = revision(args.report)
+    except StaError as error:
+        print(f"sta.py: {error}", file=sys.stderr)
+        return 1
+    header = report.made_by(command, made, args.lib_dir, args.lef_dir, ROOT)
 
     work = args.block / "sta"
     work.mkdir(parents=True, exist_ok=True)
@@ -246,19 +383,24 @@ def main(argv: list[str] | None = None) -> int:
 
     args.report.parent.mkdir(parents=True, exist_ok=True)
     try:
+        libraries = [args.kit_lib_dir / KIT_LIBERTY["typ"], args.lib_dir / "iffy_typ.lib"]
+        buffers = buffers_between_flops(read_netlist(args.block / "6_final.v"), cell_pins(libraries))
         result = parse(run_sta(script, work / "sta.log"))
         rows, failures = judge(result)
         log = args.routing_log or args.block / "flow" / "logs" / "ihp-sg13g2" / "chain" / "base" / "5_2_route.log"
         violations = antenna(log)
         failures += [f"{count} {kind} antenna violations" for kind, count in violations.items() if count]
+        if revision(args.report) != made:
+            raise StaError(f"the revision changed from {made} during the run")
     except StaError as error:
-        args.report.write_text(unjudged(error, args.command))
+        args.report.write_text(unjudged(error, header))
         print(f"sta.py: {error}", file=sys.stderr)
         return 1
 
-    args.report.write_text(markdown(rows, failures, result, args.command, violations))
+    args.report.write_text(markdown(rows, failures, result, header, violations, buffers))
     for path in rows:
         print(f"{path.corner:5} {path.check:6} {path.slack:8.3f} ns  {path.start} -> {path.end}")
+    print(f"{len(buffers)} buffers between flops{': ' if buffers else ''}{', '.join(name for name, _ in buffers)}")
     for failure in failures:
         print(f"sta.py: {failure}", file=sys.stderr)
     return 1 if failures else 0

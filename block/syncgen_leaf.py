@@ -7,6 +7,7 @@ import math
 import re
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from iffy_chain import spice, tech  # noqa: E402
+from iffy_chain import report, spice, tech  # noqa: E402
 from iffy_chain.characterise import decks  # noqa: E402
 from iffy_chain.circuits import get  # noqa: E402
 from iffy_chain.views import liberty  # noqa: E402
@@ -29,7 +30,13 @@ SINK_CELLS = ("XSEUFF2_X1",)
 
 CORNERS = ("typ", "slow")
 LIMITS = ROOT / "signoff" / "iffy.limits.toml"
+PENDING = ROOT / "signoff" / "pending"
+COMMITTED = ROOT / "reports"
 EXTRACTED = ROOT / "build" / "extracted" / f"{GENERATOR}.spice"
+
+# Pending keys of this check: KEY_PREFIX t1_CORNER names T1 - T0 at that corner, t2_CORNER names T2 - T1
+KEY_PREFIX = "iffy-chain:block:syncgen_"
+QUANTITIES = ("t1", "t2")
 
 # Time before the first clock edge, and the simulation step
 LEAD = 0.2e-9
@@ -40,9 +47,9 @@ class LeafError(Exception):
     pass
 
 
-# Bench values
+# Design values
 
-def bench_values(path=LIMITS):
+def design_values(path=LIMITS):
     """T1 - T0 and T2 - T1 of each corner in seconds, and the share either way that the pulse rows allow: the middle
     and half width of the rows syncgen_t1_CORNER and syncgen_t2_CORNER of the limits file."""
     path = Path(path)
@@ -55,7 +62,7 @@ def bench_values(path=LIMITS):
     values, shares = {}, set()
     for corner in CORNERS:
         pair = []
-        for edge in ("t1", "t2"):
+        for edge in QUANTITIES:
             row = rows.get(f"syncgen_{edge}_{corner}", {})
             low, high = row.get("min"), row.get("max")
             if row.get("unit") != "ps" or not all(isinstance(value, (int, float)) for value in (low, high)) or not 0 < low < high:
@@ -67,6 +74,37 @@ def bench_values(path=LIMITS):
     if len(shares) != 1:
         raise LeafError(f"the pulse rows of {path} allow different shares: {sorted(shares)}")
     return values, shares.pop()
+
+
+# Pending rows
+
+PENDING_KEY = re.compile(r"[\w.*-]+(?::[\w.*-]+)+")
+
+
+def pending_keys(path=PENDING):
+    """Keys of the rows in the pending list that name a figure of this check."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise LeafError(f"cannot read the pending list {path}: {error}") from None
+    known = {f"{KEY_PREFIX}{quantity}_{corner}" for quantity in QUANTITIES for corner in CORNERS}
+    keys = set()
+    for line, row in enumerate(text.splitlines(), 1):
+        if not row.strip() or row.lstrip().startswith("#"):
+            continue
+        words = row.split(None, 1)
+        if row[0].isspace() or len(words) != 2 or not PENDING_KEY.fullmatch(words[0]):
+            raise LeafError(f"{path} line {line}: cannot read {row.strip()!r} as a key and its reason")
+        key = words[0]
+        if not key.startswith(KEY_PREFIX):
+            continue
+        if key not in known:
+            raise LeafError(f"{path} line {line}: {key} names no figure of this check; it knows {', '.join(sorted(known))}")
+        if key in keys:
+            raise LeafError(f"{path} line {line}: {key} is listed twice")
+        keys.add(key)
+    return keys
 
 
 # Routed netlist
@@ -342,8 +380,12 @@ def read_sdc(path):
     for value, names in re.findall(r"^\s*set_load\s+(?:-pin_load\s+)?(\S+)\s+\[get_ports\s+\{?([^}\]]*)\}?\]", text, re.M):
         for name in names.split():
             loads[name] = number(value, f"{path} set_load") * 1e-12
-    return Constraints(number(clocks[0], f"{path} create_clock") * 1e-9,
-                       number(transitions[0], f"{path} set_clock_transition") * 1e-9, loads)
+    period = number(clocks[0], f"{path} create_clock -period")
+    transition = number(transitions[0], f"{path} set_clock_transition")
+    # the deck's clock ramps must end before the next edge starts
+    if not 0 < decks.ramp(transition) < period / 2:
+        raise LeafError(f"{path}: a clock transition of {transitions[0]} ns does not fit a period of {clocks[0]} ns")
+    return Constraints(period * 1e-9, transition * 1e-9, loads)
 
 
 # Deck
@@ -508,17 +550,24 @@ def far_sink(times):
 @dataclass(frozen=True)
 class Figure:
     corner: str
+    quantity: str  # t1 or t2
     edge: str
     value: float
-    bench: float
+    design: float
+    share: float  # allowed either way
+
+    @property
+    def key(self):
+        """The pending row that would list this figure as a miss."""
+        return f"{KEY_PREFIX}{self.quantity}_{self.corner}"
 
     @property
     def difference(self):
-        return self.value / self.bench - 1
+        return self.value / self.design - 1
 
     @property
     def miss(self):
-        return abs(self.difference) > bench_values()[1]
+        return abs(self.difference) > self.share
 
 
 @dataclass(frozen=True)
@@ -531,14 +580,34 @@ class Result:
     figures: list
 
 
-def judge(found):
+def judge(found, design=None):
+    values, share = design or design_values()
     earliest, latest = earliest_and_latest(found.flops)
     far_a, far_b = far_sink(found.synca), far_sink(found.syncb)
-    first, second = bench_values()[0][found.corner]
-    figures = [Figure(found.corner, "T1 - T0, latest flop", far_a[1] - latest[1], first),
-               Figure(found.corner, "T1 - T0, earliest flop", far_a[1] - earliest[1], first),
-               Figure(found.corner, "T2 - T1", far_b[1] - far_a[1], second)]
+    first, second = values[found.corner]
+    figures = [Figure(found.corner, "t1", "T1 - T0, latest flop", far_a[1] - latest[1], first, share),
+               Figure(found.corner, "t1", "T1 - T0, earliest flop", far_a[1] - earliest[1], first, share),
+               Figure(found.corner, "t2", "T2 - T1", far_b[1] - far_a[1], second, share)]
     return Result(found.corner, earliest, latest, far_a, far_b, figures)
+
+
+@dataclass(frozen=True)
+class Verdict:
+    unlisted: list  # (generator, Figure) of each miss that no pending row names
+    stale: list  # pending keys under which no figure misses
+
+    @property
+    def failures(self):
+        return ([f"{figure.corner} {generator} {figure.edge} misses and {figure.key} is not in the pending list"
+                 for generator, figure in self.unlisted]
+                + [f"{key} is in the pending list, but every figure it names is within its limits" for key in self.stale])
+
+
+def verdict(results, keys):
+    figures = [(generator, figure) for generator, result in results for figure in result.figures]
+    unlisted = [(generator, figure) for generator, figure in figures if figure.miss and figure.key not in keys]
+    missed = {figure.key for _, figure in figures if figure.miss}
+    return Verdict(unlisted, sorted(set(keys) - missed))
 
 
 # Report
@@ -547,20 +616,37 @@ def ps(value):
     return f"{value * 1e12:.1f}"
 
 
-def revision():
-    from iffy_chain.report import ReportError, revision as described
+def shown(path):
+    return report.shown(path, ROOT)
+
+
+def describe():
     try:
-        return described(ROOT, dirty=True)
-    except (ReportError, OSError) as error:
+        return report.revision(ROOT, dirty=True)
+    except (report.ReportError, OSError) as error:
         raise LeafError(f"cannot name the revision: {error}") from None
 
 
-def markdown(found_layouts, results, command, constraints):
+def revision(path):
+    """The revision that the report names; a committed report must come from a clean tree."""
+    try:
+        return report.refuse_dirty(describe(), path, COMMITTED, ROOT)
+    except report.ReportError as error:
+        raise LeafError(str(error)) from None
+
+
+def result_cell(figure, keys):
+    if not figure.miss:
+        return "within"
+    return f"miss, listed ({figure.key})" if figure.key in keys else "miss, not listed"
+
+
+def markdown(found_layouts, results, constraints, keys, made):
     lines = [
-        f"<!-- generated by {command}; do not edit -->",
+        "<!-- generated by block/syncgen_leaf.py; do not edit -->",
         "# SYNCGEN_X1 on the clock leaf",
         "",
-        f"Made by `{command}` at revision {revision()}.",
+        made,
         "Each SYNCGEN_X1 must share its clock leaf net with the flops that it serves, and its SYNCA and SYNCB nets",
         "must reach their sinks with no cell between. Both hold in the routed netlist:",
         "",
@@ -584,30 +670,34 @@ def markdown(found_layouts, results, command, constraints):
         lines.append(f"| {result.corner} | {generator} | {ps(result.earliest[1])} ({result.earliest[0]}) | "
                      f"{ps(result.latest[1])} ({result.latest[0]}) | {ps(result.latest[1] - result.earliest[1])} | "
                      f"{result.far_a[0]} | {result.far_b[0]} |")
+    share = results[0][1].figures[0].share
     lines += [
         "",
-        f"A routed figure more than {bench_values()[1]:.0%} from the bench value of its corner is a miss.",
+        "The design value of each figure is the middle of its pulse row in the limits file, and a routed figure more",
+        f"than {share:.0%} from it is a miss. A miss fails the check unless a row of the pending list names it",
+        f"({KEY_PREFIX}t1_CORNER for T1 - T0, {KEY_PREFIX}t2_CORNER for T2 - T1).",
         "",
-        "| Corner | Generator | Edge | Routed (ps) | Bench (ps) | Difference | Result |",
+        "| Corner | Generator | Figure | Routed (ps) | Design value (ps) | Difference | Result |",
         "|---|---|---|---|---|---|---|",
     ]
-    misses = 0
     for generator, result in results:
         for figure in result.figures:
-            misses += figure.miss
-            lines.append(f"| {figure.corner} | {generator} | {figure.edge} | {ps(figure.value)} | {ps(figure.bench)} | "
-                         f"{figure.difference:+.1%} | {'miss' if figure.miss else 'within'} |")
-    lines += ["", f"{misses} of {sum(len(result.figures) for _, result in results)} figures are misses.", ""]
+            lines.append(f"| {figure.corner} | {generator} | {figure.edge} | {ps(figure.value)} | {ps(figure.design)} | "
+                         f"{figure.difference:+.1%} | {result_cell(figure, keys)} |")
+    judged = verdict(results, keys)
+    figures = [figure for _, result in results for figure in result.figures]
+    misses = sum(figure.miss for figure in figures)
+    lines += ["", f"{misses} of {len(figures)} figures miss, {len(judged.unlisted)} of them without a pending row."]
+    if judged.stale:
+        lines += ["", "These pending rows name no figure that misses, so they must be removed:", ""]
+        lines += [f"- {key}" for key in judged.stale]
+    lines += ["", "The check fails." if judged.failures else "The check passes.", ""]
     return "\n".join(lines)
 
 
-def unjudged(error, command):
-    try:
-        made = f"Made by `{command}` at revision {revision()}."
-    except LeafError as failure:
-        made = f"Made by `{command}`; {failure}."
+def unjudged(error, made):
     return "\n".join([
-        f"<!-- generated by {command}; do not edit -->",
+        "<!-- generated by block/syncgen_leaf.py; do not edit -->",
         "# SYNCGEN_X1 on the clock leaf",
         "",
         made,
@@ -616,11 +706,35 @@ def unjudged(error, command):
     ])
 
 
-def measure(block, lib_dir, extracted, corners=CORNERS, jobs=None):
+# Runs
+
+def simulate(found, work):
+    """One deck. A crossing that ngspice cannot find is named by its pin."""
+    try:
+        return spice.run(found.deck, work)
+    except spice.SpiceError as error:
+        failed = re.search(r"measure\s+(\w+)\b.*?(?:failed|out of interval)", str(error))
+        if failed is None:
+            raise
+        result = failed[1].lower()
+        base = result.removesuffix("_fall")
+        corner = found.deck.corner.name
+        if base in found.flops:
+            raise LeafError(f"{found.flops[base]} at {corner} does not rise after the clock edge ({error})") from None
+        name = {**found.synca, **found.syncb}.get(base)
+        if name is None:
+            raise
+        sense = "fall" if result.endswith("_fall") else "rise"
+        raise LeafError(f"{name} at {corner} does not fall and then rise after the clock edge, "
+                        f"ngspice finds no {sense} ({error})") from None
+
+
+def measure(block, lib_dir, extracted, corners=CORNERS, jobs=None, design=None):
     netlist = read_netlist(block / "6_final.v")
     found_layouts = layouts(netlist)
     nets = read_spef(block / "6_final.spef")
     constraints = read_sdc(block / "6_final.sdc")
+    design = design or design_values()
     work = block / "syncgen"
     cell_netlist = decks.prepare(extracted, get(GENERATOR), work / "netlist")
     plans = []
@@ -629,38 +743,59 @@ def measure(block, lib_dir, extracted, corners=CORNERS, jobs=None):
         libraries = [liberty.read(lib_dir / f"iffy_{name}.lib")]
         for layout in found_layouts:
             plans.append((layout.generator, plan(layout, nets, netlist, cell_netlist, libraries, constraints, corner)))
-    outputs = spice.run_all([found.deck for _, found in plans], root=work, jobs=jobs)
-    results = [(generator, judge(edges(found, output, found.deck.corner.name)))
+    with ThreadPoolExecutor(max_workers=jobs or spice.workers()) as pool:
+        outputs = list(pool.map(lambda item: simulate(item[1], work), plans))
+    results = [(generator, judge(edges(found, output, found.deck.corner.name), design))
                for (generator, found), output in zip(plans, outputs)]
     return found_layouts, results, constraints
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--block", type=Path, default=ROOT / "build" / "block")
     parser.add_argument("--lib-dir", type=Path, default=ROOT / "lib")
+    parser.add_argument("--lef-dir", type=Path, default=None, help="LEF folder that the flow read, named in the report")
     parser.add_argument("--extracted", type=Path, default=EXTRACTED)
+    parser.add_argument("--limits", type=Path, default=LIMITS, help="limits file with the pulse rows")
+    parser.add_argument("--pending", type=Path, default=PENDING)
     parser.add_argument("--report", type=Path, default=ROOT / "build" / "reports" / "syncgen_leaf.md")
-    parser.add_argument("--command", default="python block/syncgen_leaf.py", help="command named in the report")
+    parser.add_argument("--command", default=None, help="command named in the report (default: this command line)")
     args = parser.parse_args(argv)
+    command = args.command or report.command_line(__file__, argv, ROOT)
+
+    # a committed report is refused before anything runs
+    try:
+        made = revision(args.report)
+    except LeafError as error:
+        print(f"syncgen_leaf.py: {error}", file=sys.stderr)
+        return 1
+    header = report.made_by(command, made, args.lib_dir, args.lef_dir, ROOT)
 
     args.report.parent.mkdir(parents=True, exist_ok=True)
     try:
-        found_layouts, results, constraints = measure(args.block, args.lib_dir, args.extracted)
-        text = markdown(found_layouts, results, args.command, constraints)
+        keys = pending_keys(args.pending)
+        design = design_values(args.limits)
+        found_layouts, results, constraints = measure(args.block, args.lib_dir, args.extracted, design=design)
+        if revision(args.report) != made:
+            raise LeafError(f"the revision changed from {made} during the run")
+        text = markdown(found_layouts, results, constraints, keys, header)
     except (LeafError, spice.SpiceError, liberty.LibertyError, decks.NetlistError, tech.KitError) as error:
-        args.report.write_text(unjudged(error, args.command))
+        args.report.write_text(unjudged(error, header))
         print(f"syncgen_leaf.py: {error}", file=sys.stderr)
         return 1
 
     args.report.write_text(text)
     for generator, result in results:
         for figure in result.figures:
-            print(f"{figure.corner:5} {generator} {figure.edge:24} {ps(figure.value):>7} ps  bench {ps(figure.bench):>6} ps  "
-                  f"{figure.difference:+.1%}{'  miss' if figure.miss else ''}")
+            print(f"{figure.corner:5} {generator} {figure.edge:24} {ps(figure.value):>7} ps  "
+                  f"design {ps(figure.design):>6} ps  {figure.difference:+.1%}  {result_cell(figure, keys)}")
         print(f"{result.corner:5} {generator} T0 spread {ps(result.latest[1] - result.earliest[1])} ps "
               f"({result.earliest[0]} to {result.latest[0]})")
-    return 0
+    failures = verdict(results, keys).failures
+    for failure in failures:
+        print(f"syncgen_leaf.py: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

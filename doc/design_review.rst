@@ -153,8 +153,8 @@ row in signoff/pending.
        (DR-12 sets the rule), clock complements are made next to each latch,
        each cell has a width budget, and pin access is shown by routing every
        cell in the chain block.
-     - signoff's routed check of the chain block, which holds 4 BSFF_X1
-       and 1 MAJ3_X1. Every route of a pin that the generator's search may
+     - signoff's routed check of the chain block, which holds 4 BSFF_X1,
+       1 MAJ3_X1 and 1 SYNCGEN_X1. Every route of a pin that the generator's search may
        choose carries one Via1 spot with its Metal2 landing free of in-cell
        Metal2, so a cell without one fails. BSFF_X1 is 57 sites wide against
        a budget of 43 (iffy:goals:BSFF_X1.area_um2). pending: the hardened
@@ -296,11 +296,12 @@ row in signoff/pending.
        T1 are checked at every flop with the routed parasitics of the block
        and of the die. This is a rule in SYNCGEN_X1's description.
      - block/syncgen_leaf.py on the routed chain block, where the block
-       ports stand in for the flops' SYNC pins, in the green .ci/run whose
-       step times the README gives (reports/syncgen_leaf.md from make
-       views). Its T2 - T1 at slow
-       misses the bench by 16.7% (iffy-chain:block:syncgen_t2_slow).
-       Pending: the same check at every XSEUFF2_X1 and on the die.
+       ports stand in for the flops' SYNC pins, in every .ci/run
+       (reports/syncgen_leaf.md from make block-reports). A figure outside
+       its pulse row fails the block step unless a pending row names it.
+       T2 - T1 at slow misses its design value by 16.7%
+       (iffy-chain:block:syncgen_t2_slow). Pending: the same check at every
+       XSEUFF2_X1 and on the die.
 
 One finding left the plan unchanged. We expect the measured WMTT to come out
 near half of Eq. (2) of "Efficient Flip-Flop Designs for SET/SEU Mitigation

@@ -121,7 +121,7 @@ def deck_text():
         "vss vss 0 0",
     ]
     lines += [f"v{pin} {pin} 0 {pwl(chain.sources[pin])}" for pin in PINS]
-    lines += ["", "* stages joined by wire, Q to D and SO to SI, as the routed chain block joins its flops"]
+    lines += ["", "* stages joined by wire, Q to D and SO to SI"]
     for stage in range(STAGES):
         d = "d" if stage == 0 else f"q{stage - 1}"
         si = "si" if stage == 0 else f"so{stage - 1}"
@@ -141,6 +141,13 @@ def deck_text():
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def write(path=DECK):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(deck_text())
+    return path
 
 
 def read_waves(path):
@@ -211,8 +218,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         if arguments.action == "write":
-            DECK.parent.mkdir(exist_ok=True)
-            DECK.write_text(deck_text())
+            write()
             return 0
 
         # post script of the signoff bench: it runs in the run's folder or is told it

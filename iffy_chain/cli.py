@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import benches, circuits, compare, tech
+from . import benches, chain, circuits, compare, tech
 from .layout.router import RouteError
 from .report import ReportError
 
@@ -60,6 +60,9 @@ def build_cells(names, keep_committed=False, jobs=None):
     build = ROOT / "build"
     draw_cells(names)
 
+    # the chain bench is generated; the pulse bench is written by hand and stays as committed
+    chain_deck = chain.write(build / "benches" / chain.DECK.name)
+
     # extraction and characterisation of the whole library
     library = sorted(circuits.CELLS)
     missing = [name for name in library if not (build / "gds" / f"{name}.gds").is_file()]
@@ -90,6 +93,8 @@ def build_cells(names, keep_committed=False, jobs=None):
             shutil.copyfile(build / "cells" / f"{name}.cdl", ROOT / "cells" / f"{name}.cdl")
         (ROOT / "reports").mkdir(exist_ok=True)
         shutil.copyfile(build / "reports" / "cells.md", ROOT / "reports" / "cells.md")
+        (ROOT / "benches").mkdir(exist_ok=True)
+        shutil.copyfile(chain_deck, ROOT / "benches" / chain_deck.name)
         for folder in ("lef", "lib", "verilog"):
             (ROOT / folder).mkdir(exist_ok=True)
             for path in sorted((build / folder).glob(f"*.{COMMITTED[folder]}")):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import circuits, spice, tech
 from .characterise import decks, sequential
-from .report import LOAD, SLEW
+from .report import LOAD, SLEW, ReportError, Written
 
 OURS, KIT = "BSFF_X1", "sg13g2_sdfrbpq_1"
 CORNERS = ("typ", "slow")
@@ -490,3 +490,17 @@ def write(path, found):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(found, indent=1, sort_keys=True) + "\n")
     return path
+
+
+def read(path, name, corner):
+    """The run, slew and load of a written comparison, with the clock to Q, setup and hold of one flop at one corner."""
+    try:
+        written = Written(path)
+        run = written.entry("run")
+        if not isinstance(run, str) or not run:
+            raise CompareError(f"{written.path}: run is {run!r}, not a command and revision")
+        figures = {kind: {edge: written.number("flops", name, "corners", corner, kind, edge) for edge in EDGES.values()}
+                   for kind in ("clock_to_q", "setup", "hold")}
+        return {"run": run, "slew": written.number("slew"), "load": written.number("load"), **figures}
+    except ReportError as error:
+        raise CompareError(str(error)) from None

@@ -3,6 +3,7 @@ beside the kit's scan flop."""
 
 import json
 import math
+import shlex
 import subprocess
 from pathlib import Path
 
@@ -26,6 +27,32 @@ def revision(root, dirty=False):
     if name.endswith("-dirty") and not dirty:
         raise ReportError(f"{root} has uncommitted changes; a committed report is made from a committed revision")
     return name
+
+
+def shown(path, root):
+    """A path as a report gives it: from the project root where it lies inside."""
+    path = Path(path).resolve()
+    return str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
+
+
+def refuse_dirty(name, report, committed, root):
+    """The revision name for a report; one under the committed folder must come from a clean tree."""
+    if name.endswith("-dirty") and Path(report).resolve().is_relative_to(committed.resolve()):
+        raise ReportError(f"the tree has uncommitted changes ({name}), so no report is written under {shown(committed, root)}/")
+    return name
+
+
+def made_by(command, made, lib_dir, lef_dir, root):
+    source = f"the Liberty in {shown(lib_dir, root)}/"
+    if lef_dir is not None:
+        source += f" and a block routed with the LEF in {shown(lef_dir, root)}/"
+    return f"Made by `{command}` at revision {made}, from {source}."
+
+
+def command_line(script, argv, root):
+    words = ["python", shown(script, root)]
+    words += [shown(word, root) if word.startswith("/") else word for word in argv]
+    return " ".join(shlex.quote(word) for word in words)
 
 
 def worst(values):
@@ -127,31 +154,39 @@ def storage_figures(library, name):
     }
 
 
+class Written:
+    """A compare.json read back; a missing key or a value that is no number fails with the file and the key."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise ReportError(f"comparison not found: {self.path}")
+        try:
+            self.found = json.loads(self.path.read_text())
+        except ValueError as error:
+            raise ReportError(f"cannot read {self.path}: {error}") from None
+
+    def entry(self, *keys):
+        found = self.found
+        for key in keys:
+            if not isinstance(found, dict) or key not in found:
+                raise ReportError(f"{self.path} has no {'/'.join(keys)}")
+            found = found[key]
+        return found
+
+    def number(self, *keys):
+        value = self.entry(*keys)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ReportError(f"{self.path}: {'/'.join(keys)} is {value!r}, not a number")
+        return float(value)
+
+
 def comparison_lines(path, run):
     """The section on BSFF_X1 beside the kit's scan flop, from the compare.json of the same run."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"comparison not found: {path}")
-    try:
-        found = json.loads(path.read_text())
-    except ValueError as error:
-        raise ReportError(f"cannot read {path}: {error}") from None
+    written = Written(path)
+    path, found, entry, number = written.path, written.found, written.entry, written.number
     if not isinstance(found, dict) or found.get("run") != run:
         raise ReportError(f"{path} is not from the run `{run}`")
-
-    def entry(*keys):
-        found_here = found
-        for key in keys:
-            if not isinstance(found_here, dict) or key not in found_here:
-                raise ReportError(f"{path} has no {'/'.join(keys)}")
-            found_here = found_here[key]
-        return found_here
-
-    def number(*keys):
-        value = entry(*keys)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ReportError(f"{path}: {'/'.join(keys)} is {value!r}, not a number")
-        return float(value)
 
     def larger(name, corner, kind):
         """(edge, value) of the worse edge of a figure."""

@@ -1,3 +1,4 @@
+import copy
 import itertools
 import shutil
 
@@ -238,6 +239,17 @@ def test_capacitance_is_charge_over_swing_and_no_charge_raises():
         decks.read_capacitance(results, timeline, cases, VDD)
 
 
+def test_capacitance_takes_the_standing_current_out_of_the_charge():
+    """A 5 fF input (6 fC at 1.2 V) that also draws a steady 1 uA while high and gives back 0.5 uA while low,
+    about 1.6 fC and 0.8 fC over the two windows. Adding the standing charge instead of taking it out would read
+    7.7 fF and 6.3 fF, far outside the float tolerance of close()."""
+    timeline, cases = decks.Timeline(decks.QUICK_SLEW), [("A", {"B": 0})]
+    (rise_start, rise_stop), (fall_start, fall_stop) = timeline.windows()
+    results = {"rise_input0": -6e-15 - 1e-6 * (rise_stop - rise_start), "rise_input_standing0": -1e-6,
+               "fall_input0": 6e-15 + 0.5e-6 * (fall_stop - fall_start), "fall_input_standing0": 0.5e-6}
+    assert decks.read_capacitance(results, timeline, cases, VDD) == {"A": [close(5e-15)] * 2}
+
+
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_capacitance_of_the_reversed_sign_raises(edge):
     timeline, cases = decks.Timeline(decks.QUICK_SLEW), [("A", {"B": 0})]
@@ -326,6 +338,25 @@ def test_build_needs_typ_and_the_callables(tmp_path):
         characterise.build(["MAJ3_X1"], ("typ",), netlist_for=None, area_for=lambda name: 1.0, root=tmp_path)
     with pytest.raises(characterise.CharacteriseError, match="typ"):
         characterise.build(["MAJ3_X1"], ("slow",), netlist_for=lambda name: tmp_path, area_for=lambda name: 1.0, root=tmp_path)
+
+
+def test_build_writes_the_verilog_delays_from_the_typ_library(model, tmp_path, monkeypatch):
+    """The slow model has every table doubled, so a Verilog view taken from any library but the typ one shows other
+    delays. The slow corner is listed first, so the typ library is not simply the last one written."""
+    from iffy_chain.views import verilog
+    slow = copy.deepcopy(model)
+    slow.corner = tech.corner("slow")
+    for arc in slow.arcs:
+        arc.tables = {name: [[value * 2 for value in row] for row in rows] for name, rows in arc.tables.items()}
+    models = {("MAJ3_X1", "typ"): model, ("MAJ3_X1", "slow"): slow}
+    monkeypatch.setattr(characterise, "characterise", lambda cells, corners, *rest: {key: models[key] for key in models if key[1] in corners})
+    written = characterise.build(["MAJ3_X1"], ("slow", "typ"), netlist_for=lambda name: tmp_path, area_for=lambda name: 21.7728,
+                                 root=tmp_path, lib_folder=tmp_path / "lib", verilog_folder=tmp_path / "verilog", report=lambda line: None)
+    assert [path.name for path in written] == ["iffy_slow.lib", "iffy_typ.lib", "MAJ3_X1.v"]
+    text = (tmp_path / "verilog" / "MAJ3_X1.v").read_text()
+    assert "are from iffy_typ at" in text
+    assert text == verilog.text(circuits.get("MAJ3_X1"), tmp_path / "lib" / "iffy_typ.lib")
+    assert text != verilog.text(circuits.get("MAJ3_X1"), tmp_path / "lib" / "iffy_slow.lib")
 
 
 @pytest.mark.ngspice

@@ -438,49 +438,102 @@ def test_build_extracts_the_kit_flop_and_reports_the_comparison(tmp_path, monkey
     assert json.loads(path.read_text()) == {"run": run}
 
 
-# Against the committed Liberty
+# Reading a written comparison
 
-@pytest.fixture(scope="module")
-def measured(tmp_path_factory):
-    """compare.py's figures of BSFF_X1 at typ from the extracted netlist of the build, with the committed Liberty."""
-    netlist = ROOT / "build" / "extracted" / "BSFF_X1.spice"
-    if not netlist.is_file():
-        pytest.fail(f"{netlist} is missing; make cells extracts it")
-    folder = tmp_path_factory.mktemp("compare")
-    found = compare.measure([compare.OURS], ["typ"], lambda name: netlist, root=folder, report=lambda line: None)
-    return found[compare.OURS, "typ"], liberty.read(ROOT / "lib" / "iffy_typ.lib")
+def test_a_written_comparison_reads_back(tmp_path):
+    found = compare.read(written_summary(tmp_path), compare.OURS, "slow")
+    assert (found["run"], found["slew"], found["load"]) == ("run", compare.SLEW, compare.LOAD)
+    assert found["clock_to_q"] == {"rise": close(500e-12), "fall": close(520e-12)}
+    assert found["setup"] == {"rise": close(-60e-12), "fall": close(80e-12)}
+    assert found["hold"] == {"rise": close(170e-12), "fall": close(10e-12)}
 
 
-@pytest.mark.ngspice
-def test_clock_to_q_matches_the_committed_liberty(measured):
-    """Q's rise and fall at 70 ps and 4 fF lie 2% apart in BSFF_X1, so they are held to 1.5% each, which also
-    catches Q's edges exchanged."""
-    found, library = measured
-    stated = report.storage_figures(library, compare.OURS)
-    assert stated["arc"] == "CLK to Q"
-    assert found["clock_to_q"]["rise"] == close(stated["rise"], rel=0.015)
-    assert found["clock_to_q"]["fall"] == close(stated["fall"], rel=0.015)
+@pytest.mark.parametrize("change, message", [
+    (lambda found: found["flops"][compare.KIT]["corners"].pop("typ"), "has no flops/sg13g2_sdfrbpq_1/corners/typ/clock_to_q"),
+    (lambda found: found["flops"][compare.KIT]["corners"]["typ"]["hold"].pop("fall"), "has no flops/sg13g2_sdfrbpq_1/corners/typ/hold/fall"),
+    (lambda found: found["flops"][compare.KIT]["corners"]["typ"]["clock_to_q"].update(rise="2.1e-10"), "clock_to_q/rise is '2.1e-10', not a number"),
+    (lambda found: found["flops"][compare.KIT]["corners"]["typ"]["setup"].update(fall=None), "setup/fall is None, not a number"),
+    (lambda found: found.update(load=True), "load is True, not a number"),
+    (lambda found: found.pop("slew"), "has no slew"),
+    (lambda found: found.update(run=""), "run is '', not a command"),
+])
+def test_a_written_comparison_without_a_figure_fails(tmp_path, change, message):
+    with pytest.raises(compare.CompareError, match=message):
+        compare.read(written_summary(tmp_path, change=change), compare.KIT, "typ")
 
 
-def constraint_edges(library, kind):
-    """{"rise": value, "fall": value} of the D constraint to the rising CLK at 70 ps on both pins."""
+def test_a_missing_or_unreadable_written_comparison_fails(tmp_path):
+    with pytest.raises(compare.CompareError, match="comparison not found"):
+        compare.read(tmp_path / "compare.json", compare.OURS, "typ")
+    garble_text(tmp_path / "compare.json")
+    with pytest.raises(compare.CompareError, match="cannot read"):
+        compare.read(tmp_path / "compare.json", compare.OURS, "typ")
+
+
+# The comparison of the build against the kit's Liberty and our own
+
+COMPARISON = ROOT / "build" / "reports" / "compare.json"
+KIT_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
+CLOCK_TO_Q = 0.05
+
+
+def built(name):
+    """compare.py's figures of one flop at typ, from the comparison that make cells wrote."""
+    try:
+        return compare.read(COMPARISON, name, "typ")
+    except compare.CompareError as error:
+        pytest.fail(f"{error}; make cells writes it")
+
+
+def kit_clock_to_q(slew, load):
+    """CLK to Q of the kit flop in the kit's typ Liberty, on the arc with SCE low as our bench holds it."""
+    library = liberty.read(tech.stdcell("lib", KIT_LIBERTY))
+    corner = tech.corner("typ")
+    assert (float(library.attributes["nom_voltage"]), float(library.attributes["nom_temperature"])) == (corner.vdd, corner.temp)
+    assert compare.flops()[compare.KIT].ties["SCE"] == 0
+    pin = [pin for pin in report.only_cell(library, compare.KIT).all("pin") if pin.names == ["Q"]][0]
+    arcs = [timing for timing in pin.all("timing")
+            if timing.attributes.get("related_pin") == "CLK" and timing.attributes.get("when") == "!SCE"]
+    assert len(arcs) == 1
+    return {edge: liberty.lookup(arcs[0].all(f"cell_{edge}")[0], slew, load, liberty.TIME) for edge in ("rise", "fall")}
+
+
+def test_clock_to_q_of_the_kit_flop_matches_the_kit_liberty():
+    """Our bench's clock to Q of the kit flop against the kit's typ Liberty at the run's slew and load, within 5% on
+    each edge, the bar that signoff's arcs check sets between a Liberty and ngspice. On top of revision 237f9ac
+    (make cells) the bench gave 200.4 ps for Q rising and 215.3 ps for Q falling, where the table gives 206.9 ps and
+    215.6 ps, 3.2% and 0.1% apart. With the edges exchanged, the falling figure would lie 7.0% below the table's
+    (and the rising one 4.1% above it), and a factor of 2 moves either by 50% or more, so both fail. The test also
+    checks that the run's own figures still tell the edges apart at this tolerance."""
+    found = built(compare.KIT)
+    measured = found["clock_to_q"]
+    stated = kit_clock_to_q(found["slew"], found["load"])
+    for edge in ("rise", "fall"):
+        assert measured[edge] == close(stated[edge], rel=CLOCK_TO_Q), (edge, measured, stated)
+    exchanged = [measured[other] == close(stated[edge], rel=CLOCK_TO_Q) for edge, other in (("rise", "fall"), ("fall", "rise"))]
+    assert not all(exchanged), f"Q's edges exchanged would pass: {measured} against {stated}"
+
+
+def constraint_edges(library, kind, slew):
+    """{"rise": value, "fall": value} of the D constraint to the rising CLK at the given slew on both pins."""
     pin = [pin for pin in report.only_cell(library, compare.OURS).all("pin") if pin.names == ["D"]][0]
     timing = [timing for timing in pin.all("timing") if timing.attributes.get("timing_type") == f"{kind}_rising"]
     assert len(timing) == 1
-    return {edge: liberty.lookup(timing[0].all(f"{edge}_constraint")[0], compare.SLEW, compare.SLEW, liberty.TIME, liberty.TIME)
+    return {edge: liberty.lookup(timing[0].all(f"{edge}_constraint")[0], slew, slew, liberty.TIME, liberty.TIME)
             for edge in ("rise", "fall")}
 
 
-@pytest.mark.ngspice
 @pytest.mark.parametrize("kind", ["setup", "hold"])
-def test_setup_and_hold_match_the_committed_liberty(measured, kind):
-    """Each D edge within 20 ps, and the larger the same edge as in the Liberty. The Liberty interpolates at 70 ps
-    between its 20 ps and 200 ps grid points. There our bench lay 6 to 13 ps below it (compare.measure on top of
-    revision 8ba18e7), and at the 20 ps grid point with the characteriser's 1 fF it gave the table's values. The larger
-    figures (setup 52 ps, hold 98 ps) move by 26 ps or more under a factor of 2, and the two edges differ by 78 ps
-    or more, so either lies beyond 20 ps."""
-    found, library = measured
-    stated = constraint_edges(library, kind)
+def test_setup_and_hold_match_the_committed_liberty(kind):
+    """Each D edge of BSFF_X1 within 20 ps of the committed Liberty, and the larger one the same edge as there. The
+    Liberty interpolates at 70 ps between its 20 ps and 200 ps grid points. On top of revision 237f9ac (make cells)
+    our bench lay 6 to 13 ps below it: setup -35 and 40 ps against -26 and 52 ps for a rising and a falling D, and
+    hold 85 and 0 ps against 98 and 6 ps. A factor of 2 on the larger figures (setup 40 ps, hold 85 ps) leaves them
+    28 ps or more from the Liberty, and with the edges exchanged every figure lies 66 ps or more from it."""
+    found = built(compare.OURS)
+    assert found["slew"] == report.SLEW
+    library = liberty.read(ROOT / "lib" / "iffy_typ.lib")
+    stated = constraint_edges(library, kind, found["slew"])
     for edge in ("rise", "fall"):
         assert abs(found[kind][edge] - stated[edge]) <= 20e-12, (edge, found[kind], stated)
     worst = report.storage_figures(library, compare.OURS)["limits"]["D", "CLK", "rising"][kind]

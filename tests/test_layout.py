@@ -9,6 +9,7 @@ from iffy_chain.layout.geometry import merged
 from iffy_chain.layout.router import (M1, M2, SPOTS, Board, Candidate, Channel, RouteError, Shape, Terminal, access, candidates,
                                       hops, solve)
 from iffy_chain.layout.rules import row
+from iffy_chain.tech import KitError
 
 
 @pytest.fixture(scope="module")
@@ -189,6 +190,37 @@ def test_both_contact_rows_are_tracks_on_half_the_metal_pitch():
     assert rules.tracks[0] == rules.n_row and rules.tracks[-1] == rules.p_row
     for y in rules.tracks:
         assert (y - rules.n_row) % step == 0 or (rules.p_row - y) % step == 0
+
+
+@pytest.fixture
+def act_c(monkeypatch):
+    """Sets Act.c to the given nanometres for the next row(), with the kit's other rules, and clears the cached row
+    before and after."""
+    from iffy_chain import tech
+    kit_rule = tech.rule
+
+    def set_to(value):
+        monkeypatch.setattr(tech, "rule", lambda name, *rest, **keywords: value / 1000 if name == "Act_c" else kit_rule(name, *rest, **keywords))
+        row.cache_clear()
+        return row()
+
+    row.cache_clear()
+    yield set_to
+    monkeypatch.undo()
+    row.cache_clear()
+
+
+@pytest.mark.parametrize("past", [0, 1])
+def test_shared_extension_exactly_at_the_gate_spacing_fits_and_one_nm_more_fails(act_c, past):
+    rules = row()
+    inner = rules.slot - rules.rule["Gat_a"] // 2
+    limit = 2 * inner - rules.rule["Gat_d"]
+    assert limit > rules.rule["Act_c"]  # the kit's own Act.c leaves room
+    if past:
+        with pytest.raises(KitError, match="Act.c and Gat.d"):
+            act_c(limit + past)
+    else:
+        assert act_c(limit).shared_extension == inner - rules.rule["Gat_d"]
 
 
 def test_trunks_one_pitch_apart_are_clear_and_closer_are_refused():

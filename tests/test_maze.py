@@ -126,7 +126,7 @@ def test_gate_poly_clashes_with_a_gate_contact_of_its_column_at_any_height():
     assert ("gate", i, high, en.reach) in grid.clashes(("gate", i, low, enb.reach))
 
 
-def test_route_is_the_same_under_any_string_hash_seed():
+def test_route_is_the_same_under_two_string_hash_seeds():
     import subprocess
     import sys
     script = ("from test_maze import grid_cell; from iffy_chain.layout import rowcell; "

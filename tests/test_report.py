@@ -64,3 +64,16 @@ def test_dirty_tree_is_refused_unless_allowed(tmp_path):
     with pytest.raises(report.ReportError, match="uncommitted"):
         report.revision(tmp_path)
     assert report.revision(tmp_path, dirty=True) == f"{clean}-dirty"
+
+
+@pytest.mark.parametrize("ours, kit", [(85e-12, 0.0), (0.0, 85e-12)])
+def test_hold_of_zero_on_either_flop_gets_no_ratio(tmp_path, ours, kit):
+    from iffy_chain import compare
+    figures = {kind: {"rise": 100e-12, "fall": 90e-12} for kind in ("clock_to_q", "setup", "hold")}
+    figures |= {"energy": {"0": 20e-15, "0.5": 30e-15}, "held": {"low": 21e-15, "high": 19e-15}}
+    found = compare.summary({(name, corner): figures for name in (compare.OURS, compare.KIT) for corner in compare.CORNERS},
+                            {compare.OURS: 100.0, compare.KIT: 60.0}, {compare.OURS: 52, compare.KIT: 42}, "run")
+    for name, value in ((compare.OURS, ours), (compare.KIT, kit)):
+        found["flops"][name]["corners"]["typ"]["worst"]["hold"] = ["rise", value]
+    lines = report.comparison_lines(compare.write(tmp_path / "compare.json", found), "run")
+    assert f"| Hold (ps) | typ | {ours * 1e12:.1f} (rising D) | {kit * 1e12:.1f} (rising D) | signs differ |" in lines

@@ -1,8 +1,10 @@
-"""Our own energy figures against testbenches that share no code with the benches that made them: MAJ3_X1 internal
-energy and leakage of a written typ Liberty, and BSFF_X1 energy per cycle of the comparison with the kit flop.
+"""Our own figures against testbenches that share no code with the benches that made them: MAJ3_X1 internal energy
+and leakage of a written typ Liberty, BSFF_X1 energy per cycle of the comparison with the kit flop, and SYNCGEN_X1's
+pulse bench and committed typ Liberty.
 
-signoff re-simulates the delays (arcs); energy and leakage are our own figures and are compared here."""
+signoff re-simulates the delays of the row cells (arcs), but SYNCGEN_X1 is a bench cell, so its delays are here too."""
 
+import itertools
 import re
 
 import pytest
@@ -180,7 +182,19 @@ def test_bsff_energy_per_cycle_matches_a_capacitor_fed_second_simulation(tmp_pat
     assert stated == close(simulated, rel=0.05), (stated, simulated)
 
 
-# SYNCGEN_X1 pulse spacing
+# SYNCGEN_X1 pulse bench and Liberty
+
+# The pulse bench's load: 300 um of Metal2 at 2.535 ohm and 0.169 fF per um, then eight inputs of 4.04 fF
+WIRE_LENGTH, WIRE_R, WIRE_C, INPUTS = 300e-6, 300 * 2.535, 300 * 0.169e-15, 8 * 4.04e-15
+BENCH_START, BENCH_EDGE, BENCH_SLEW = 0.3e-9, 150e-12, 0.6 * 150e-12
+
+# Liberty copy: a grid point of the pulse tables, with CLK crossing half VDD at LIBERTY_RISE and LIBERTY_FALL
+LIBERTY_SLEW, LIBERTY_LOAD = 70e-12, 1e-15
+LIBERTY_RISE, LIBERTY_FALL, STOP = 0.4e-9, 1.4e-9, 2.6e-9
+
+EXTRACTED = ROOT / "build" / "extracted" / "SYNCGEN_X1.spice"
+WAVES = ("v(clk)", "v(far)", "v(farb)", "v(clklight)", "v(lighta)", "v(lightb)", "i(vclklight)", "i(vlight)")
+
 
 def clock_crossings(times, volts, level, rising=True):
     found = []
@@ -191,39 +205,267 @@ def clock_crossings(times, volts, level, rising=True):
     return found
 
 
-@pytest.mark.ngspice
-def test_syncgen_t1_of_the_pulse_bench_matches_a_second_simulation(tmp_path):
-    """T1 - T0 of the signoff bench on the committed schematic at typ, against a bench of its own: one PWL clock edge
-    after 2 ns of CLK low, the same load written out as one lumped RC, and crossings read from the written waves. On
-    top of revision afd6ec6 they gave 339.9 and 346.1 ps. 5% catches a factor of 2, and SYNCA's falling edge (about
-    80 ps after CLK) taken for its rise."""
-    said = bench_on_schematic(tmp_path / "deck", (ROOT / "benches" / "syncgen_pulse.sp").read_text(), "SYNCGEN_X1")
-    stated = float(re.search(r"(?m)^t1_t0 = (\S+)$", said)[1]) * 1e-12
+def first_after(times, volts, level, after, rising=True):
+    later = [time for time in clock_crossings(times, volts, level, rising) if time > after]
+    assert later, f"no {'rise' if rising else 'fall'} through {level:.3g} V after {after * 1e12:.1f} ps"
+    return later[0]
 
-    folder = tmp_path / "second"
-    folder.mkdir()
+
+def integral(times, values, start, stop):
+    total = 0.0
+    for k in range(1, len(times)):
+        if times[k - 1] >= start and times[k] <= stop:
+            total += (values[k] + values[k - 1]) / 2 * (times[k] - times[k - 1])
+    return total
+
+
+def as_subcircuit(text, name):
+    """The netlist with CDL devices made subcircuit calls and .subckt SYNCGEN_X1 renamed; also its ports in order."""
+    text = re.sub(r"(?im)^m", "XM", re.sub(r"\n\+", " ", text))
+    heading = re.search(r"(?im)^\.subckt\s+SYNCGEN_X1\s+(.*)$", text)
+    assert heading, "no .subckt SYNCGEN_X1"
+    text = re.sub(r"(?im)^(\.subckt\s+)SYNCGEN_X1\b", rf"\g<1>{name}", text)
+    text = re.sub(r"(?im)^(\.ends)\s+SYNCGEN_X1\b", r"\1", text)
+    return text, [word.upper() for word in heading[1].split() if "=" not in word]
+
+
+def syncgen_bench(folder, extracted):
+    """One deck with two copies of SYNCGEN_X1, each on its own supply and CLK source; the written waves by name.
+
+    The schematic copy drives the pulse bench's load, with the wire as ngspice's distributed RC line, and sees one
+    CLK edge of 150 ps from rail to rail. The copy of the extracted netlist has 1 fF on both outputs, and its CLK
+    rises and falls once with a 70 ps slew."""
     models = tech.kit_path("libs.tech", "ngspice", "models")
-    (folder / "syncgen.spice").write_text(re.sub(r"(?m)^M", "XM", (ROOT / "cells" / "SYNCGEN_X1.cdl").read_text()))
-    # 300 um of wire at 2.535 ohm and 0.169 fF per um, and eight inputs of 4.04 fF; the wire's capacitance is split
-    # between its ends
-    wire_r, wire_c, inputs = 300 * 2.535, 300 * 0.169e-15, 8 * 4.04e-15
+    schematic, schematic_ports = as_subcircuit((ROOT / "cells" / "SYNCGEN_X1.cdl").read_text(), "SYNCGEN_SCHEMATIC")
+    netlist, extracted_ports = as_subcircuit(extracted.read_text(), "SYNCGEN_EXTRACTED")
+    (folder / "schematic.spice").write_text(schematic)
+    (folder / "extracted.spice").write_text(netlist)
+
+    def copy(name, cell, ports, clock, supply, synca, syncb):
+        nodes = {"CLK": clock, "SYNCA": synca, "SYNCB": syncb, "VDD": supply, "VSS": "0"}
+        assert sorted(ports) == sorted(nodes), ports
+        return f"x{name} {' '.join(nodes[port] for port in ports)} {cell}"
+
+    ramp = LIBERTY_SLEW / 0.6
+    liberty_clock = (f"pwl(0 0 {LIBERTY_RISE - ramp / 2:.6g} 0 {LIBERTY_RISE + ramp / 2:.6g} {VDD} "
+                     f"{LIBERTY_FALL - ramp / 2:.6g} {VDD} {LIBERTY_FALL + ramp / 2:.6g} 0)")
     lines = [
-        "* second simulation of SYNCGEN_X1, CLK to SYNCA at the far pin",
-        f".lib {models}/cornerMOSlv.lib mos_tt", ".temp 25", ".include syncgen.spice",
+        "* second simulation of SYNCGEN_X1: the far pin of the schematic, and the extracted cell at a Liberty point",
+        f".lib {models}/cornerMOSlv.lib mos_tt", ".temp 25", ".include schematic.spice", ".include extracted.spice",
+        f".model metal2 urc(rperl={WIRE_R / WIRE_LENGTH:.6g} cperl={WIRE_C / WIRE_LENGTH:.6g})",
+
         f"vdd vdd 0 {VDD}",
-        f"vclk clk 0 pwl(0 0 2n 0 2.15n {VDD} 5n {VDD} 5.15n 0)",
-        "xgen clk synca syncb vdd 0 SYNCGEN_X1",
-        f"cnear synca 0 {wire_c / 2:.6g}", f"rwire synca far {wire_r:.6g}", f"cfar far 0 {wire_c / 2 + inputs:.6g}",
-        f"cnearb syncb 0 {wire_c / 2:.6g}", f"rwireb syncb farb {wire_r:.6g}", f"cfarb farb 0 {wire_c / 2 + inputs:.6g}",
-        ".option method=gear reltol=1e-4", ".control", "tran 1p 4n 0 5p", "wrdata waves.txt v(clk) v(far)", "quit", ".endc", ".end",
+        f"vclk clk 0 pwl(0 0 {BENCH_START:.6g} 0 {BENCH_START + BENCH_EDGE:.6g} {VDD})",
+        copy("gen", "SYNCGEN_SCHEMATIC", schematic_ports, "clk", "vdd", "synca", "syncb"),
+        f"uwire synca far 0 metal2 l={WIRE_LENGTH:g}", f"cfar far 0 {INPUTS:.6g}",
+        f"uwireb syncb farb 0 metal2 l={WIRE_LENGTH:g}", f"cfarb farb 0 {INPUTS:.6g}",
+
+        f"vlight vddlight 0 {VDD}", f"vclklight clklight 0 {liberty_clock}",
+        copy("light", "SYNCGEN_EXTRACTED", extracted_ports, "clklight", "vddlight", "lighta", "lightb"),
+        f"clighta lighta 0 {LIBERTY_LOAD:g}", f"clightb lightb 0 {LIBERTY_LOAD:g}",
+
+        ".option method=gear reltol=1e-4", ".control", f"tran 1p {STOP:.6g} 0 10p",
+        f"wrdata waves.txt {' '.join(WAVES)}", "quit", ".endc", ".end",
     ]
     (folder / "bench.sp").write_text("\n".join(lines) + "\n")
     ngspice(folder)
     rows = [[float(word) for word in line.split()] for line in (folder / "waves.txt").read_text().splitlines() if line.strip()]
-    times, clock, far = [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
-    edge = clock_crossings(times, clock, VDD / 2)
-    falls = clock_crossings(times, far, VDD / 2, rising=False)
-    rises = [time for time in clock_crossings(times, far, VDD / 2) if time > edge[0]]
-    assert len(edge) == 1 and len(falls) == 1 and falls[0] > edge[0] and rises
-    simulated = rises[0] - edge[0]
-    assert stated == close(simulated, rel=0.05), (stated, simulated)
+    assert rows and all(len(row) == 2 * len(WAVES) for row in rows), "waves.txt is garbled"
+    columns = list(zip(*rows))
+    return {"time": columns[0]} | {name: columns[2 * k + 1] for k, name in enumerate(WAVES)}
+
+
+def second_figures(waves):
+    """Figures of the far pin in seconds and shares of VDD, and of the Liberty point in SI units."""
+    times, found = waves["time"], {}
+
+    # far pin
+    edges = clock_crossings(times, waves["v(clk)"], VDD / 2)
+    assert len(edges) == 1, edges
+    t0 = edges[0]
+    t1 = first_after(times, waves["v(far)"], VDD / 2, first_after(times, waves["v(far)"], VDD / 2, t0, False))
+    t2 = first_after(times, waves["v(farb)"], VDD / 2, first_after(times, waves["v(farb)"], VDD / 2, t0, False))
+    found["t1_t0"], found["t2_t1"], found["low"], found["edge"] = t1 - t0, t2 - t1, [], []
+    for name in ("v(far)", "v(farb)"):
+        volts = waves[name]
+        found["low"].append(min(volt for time, volt in zip(times, volts) if time > t0) / VDD)
+        fall_start = first_after(times, volts, 0.8 * VDD, t0, False)
+        fall_end = first_after(times, volts, 0.2 * VDD, fall_start, False)
+        rise_start = first_after(times, volts, 0.2 * VDD, fall_end)
+        rise_end = first_after(times, volts, 0.8 * VDD, rise_start)
+        found["edge"] += [fall_end - fall_start, rise_end - rise_start]
+
+    # Liberty point: both outputs must pulse and be back at VDD before CLK falls
+    for name in ("v(lighta)", "v(lightb)"):
+        during = [volt for time, volt in zip(times, waves[name]) if LIBERTY_RISE < time < LIBERTY_FALL]
+        assert min(during) < 0.1 * VDD and during[-1] > 0.98 * VDD, name
+    rise = first_after(times, waves["v(clklight)"], VDD / 2, 0)
+    found["cell_fall"] = first_after(times, waves["v(lighta)"], VDD / 2, rise, False) - rise
+    start = first_after(times, waves["v(lighta)"], 0.8 * VDD, rise, False)
+    found["fall_transition"] = first_after(times, waves["v(lighta)"], 0.2 * VDD, start, False) - start
+    ramp = LIBERTY_SLEW / 0.6
+    rising, falling = (LIBERTY_RISE - ramp / 2, LIBERTY_FALL - ramp / 2), (LIBERTY_FALL - ramp / 2, STOP)
+    found["rise_capacitance"] = -integral(times, waves["i(vclklight)"], *rising) / VDD
+    found["fall_capacitance"] = integral(times, waves["i(vclklight)"], *falling) / VDD
+    found["energy"] = -VDD * integral(times, waves["i(vlight)"], 0, STOP) - 2 * LIBERTY_LOAD * VDD ** 2
+    assert times[0] == 0
+    found["leakage"] = -VDD * waves["i(vlight)"][0]
+    return found
+
+
+@pytest.fixture(scope="module")
+def syncgen_runs(tmp_path_factory):
+    """(what the signoff pulse bench prints on the committed schematic at typ, the second bench's figures)."""
+    if not EXTRACTED.is_file():
+        pytest.fail(f"{EXTRACTED} is missing; make cells extracts it")
+    folder = tmp_path_factory.mktemp("syncgen")
+    said = bench_on_schematic(folder / "deck", (ROOT / "benches" / "syncgen_pulse.sp").read_text(), "SYNCGEN_X1")
+    printed = {}
+    for name, value in re.findall(r"(?m)^(t1_t0|t2_t1|low|edge) = (\S+)$", said):
+        printed.setdefault(name, []).append(float(value))
+    assert {name: len(values) for name, values in printed.items()} == {"t1_t0": 1, "t2_t1": 1, "low": 2, "edge": 4}, said
+    stated = {"t1_t0": printed["t1_t0"][0] * 1e-12, "t2_t1": printed["t2_t1"][0] * 1e-12, "low": printed["low"],
+              "edge": [value * 1e-12 for value in printed["edge"]]}
+    (folder / "second").mkdir()
+    return stated, second_figures(syncgen_bench(folder / "second", EXTRACTED))
+
+
+# The second bench reads the first CLK edge after the operating point, and the signoff bench reads its second cycle.
+# A trial of the second bench with the signoff bench's 4 ns clock gave T1 - T0 of 347.7 ps in the first cycle and
+# 342.2 ps in the second, and SYNCA's lowest level at 0.067 and 0.076 of VDD, so most of the gap between the benches is
+# that choice of cycle. Figures quoted below are from runs on top of revision 237f9ac.
+
+@pytest.mark.ngspice
+def test_syncgen_t1_of_the_pulse_bench_matches_a_second_simulation(syncgen_runs):
+    """T1 - T0 was 339.9 ps in the signoff bench and 347.2 ps in the second. 5% catches a factor of 2, and SYNCA's
+    fall at the far pin (175 ps after CLK) taken for its rise."""
+    stated, simulated = syncgen_runs
+    assert stated["t1_t0"] == close(simulated["t1_t0"], rel=0.05), (stated, simulated)
+
+
+@pytest.mark.ngspice
+def test_syncgen_t2_of_the_pulse_bench_matches_a_second_simulation(syncgen_runs):
+    """T2 - T1 was 218.2 ps in the signoff bench and 222.5 ps in the second. 5% catches a factor of 2, SYNCB's fall
+    at the far pin (33 ps after T1) taken for its rise, and T2 read from T0 (570 ps)."""
+    stated, simulated = syncgen_runs
+    assert stated["t2_t1"] == close(simulated["t2_t1"], rel=0.05), (stated, simulated)
+
+
+@pytest.mark.ngspice
+def test_syncgen_edges_of_the_pulse_bench_match_a_second_simulation(syncgen_runs):
+    """20-80% fall and rise of SYNCA and then SYNCB at the far pin: 82.5, 92.3, 80.8 and 96.2 ps in the signoff
+    bench, 83.1, 92.4, 81.1 and 96.2 ps in the second. 5% catches a factor of 2, a 10-90% edge (a third longer at
+    least), and the fall and rise of one output exchanged, which lie 11% (SYNCA) and 19% (SYNCB) apart."""
+    stated, simulated = syncgen_runs
+    for edge, (said, found) in enumerate(zip(stated["edge"], simulated["edge"])):
+        assert said == close(found, rel=0.05), (edge, stated["edge"], simulated["edge"])
+
+
+@pytest.mark.ngspice
+def test_syncgen_lows_of_the_pulse_bench_match_a_second_simulation(syncgen_runs):
+    """Lowest SYNCA and SYNCB level at the far pin during the pulse: 0.0744 and 0.0791 of VDD in the signoff bench,
+    0.0682 and 0.0661 in the second. Near VSS a relative tolerance means nothing, so the two are held within 2% of
+    VDD (24 mV), the share in which the characteriser takes an output to be at its rail. That catches a pulse that
+    stops 24 mV or more short of where the other bench takes it, and so a factor of 2 on either level."""
+    stated, simulated = syncgen_runs
+    for output, said, found in zip(("SYNCA", "SYNCB"), stated["low"], simulated["low"]):
+        assert abs(said - found) <= 0.02, (output, stated["low"], simulated["low"])
+
+
+def syncgen_cell():
+    cells = [cell for cell in liberty.read(ROOT / "lib" / "iffy_typ.lib").all("cell") if cell.names == ["SYNCGEN_X1"]]
+    assert len(cells) == 1
+    return cells[0]
+
+
+def syncgen_pin(name):
+    pins = [pin for pin in syncgen_cell().all("pin") if pin.names == [name]]
+    assert len(pins) == 1
+    return pins[0]
+
+
+def synca_table(kind):
+    timing = syncgen_pin("SYNCA").all("timing")
+    assert len(timing) == 1 and timing[0].attributes["related_pin"] == "CLK"
+    return liberty.lookup(timing[0].all(kind)[0], LIBERTY_SLEW, LIBERTY_LOAD, liberty.TIME)
+
+
+def cycle_energy(slew):
+    powers = syncgen_pin("CLK").all("internal_power")
+    assert len(powers) == 1
+    return sum(liberty.lookup_row(powers[0].all(kind)[0], slew, liberty.ENERGY) for kind in ("rise_power", "fall_power"))
+
+
+@pytest.mark.ngspice
+def test_syncgen_clock_to_synca_fall_of_the_typ_liberty_matches_a_second_simulation(syncgen_runs):
+    """CLK to SYNCA falling at 70 ps and 1 fF, a grid point of the committed typ Liberty, against the extracted netlist
+    that the characteriser read: 90.5 ps in the Liberty and 90.2 ps in the second bench. 5% catches a factor of 2,
+    cell_rise in its place (274.2 ps), and the table read with slew and load exchanged (77.1 ps)."""
+    _, simulated = syncgen_runs
+    assert synca_table("cell_fall") == close(simulated["cell_fall"], rel=0.05), simulated["cell_fall"]
+
+
+@pytest.mark.ngspice
+def test_syncgen_synca_fall_slew_of_the_typ_liberty_matches_a_second_simulation(syncgen_runs):
+    """SYNCA's 20-80% fall at the same point: 22.5 ps in the Liberty and 23.9 ps in the second bench, whose 10 ps
+    time step draws this short edge with few points (a trial with a 2 ps step gave 22.5 ps). 10% catches a factor of
+    2, a 10-90% slew (a third longer at least), the 16.3 ps of the rise in its place, and the table read with slew
+    and load exchanged (27.7 ps)."""
+    _, simulated = syncgen_runs
+    assert synca_table("fall_transition") == close(simulated["fall_transition"], rel=0.10), simulated["fall_transition"]
+
+
+@pytest.mark.ngspice
+def test_syncgen_clock_capacitance_of_the_typ_liberty_matches_a_second_simulation(syncgen_runs):
+    """Charge that the 70 ps CLK source delivers over its rise and takes back over its fall, over VDD, with 1 fF on
+    both outputs: 43.71 and 7.17 fF in the Liberty, 43.67 and 7.17 fF in the second bench. The rise is the greater
+    and is also the pin's capacitance. 5% catches a factor of 2 and the edges exchanged, which lie six times apart."""
+    _, simulated = syncgen_runs
+    clock = syncgen_pin("CLK").attributes
+    stated = {kind: float(clock[kind]) * liberty.CAPACITANCE for kind in ("capacitance", "rise_capacitance", "fall_capacitance")}
+    assert stated["capacitance"] == close(simulated["rise_capacitance"], rel=0.05), (stated, simulated)
+    assert stated["rise_capacitance"] == close(simulated["rise_capacitance"], rel=0.05), (stated, simulated)
+    assert stated["fall_capacitance"] == close(simulated["fall_capacitance"], rel=0.05), (stated, simulated)
+
+
+@pytest.mark.ngspice
+def test_syncgen_cycle_energy_of_the_typ_liberty_matches_a_second_simulation(syncgen_runs):
+    """rise_power plus fall_power of CLK at 70 ps against the supply's energy over the light copy's whole cycle, less
+    the 2.9 fJ that charges its two 1 fF loads: 154.74 fJ in the Liberty and 155.10 fJ in the second bench. Leakage
+    over the cycle is about 3 aJ and is left in. 5% catches a factor of 2 and fall_power (30.7 fJ) left out."""
+    _, simulated = syncgen_runs
+    assert cycle_energy(LIBERTY_SLEW) == close(simulated["energy"], rel=0.05), simulated["energy"]
+
+
+@pytest.mark.ngspice
+def test_syncgen_leakage_of_the_typ_liberty_matches_a_second_simulation(syncgen_runs):
+    """Supply current of the light copy at the operating point, CLK low, times VDD: 1071.7 pW in the Liberty's !CLK
+    state and 1071.7 pW in the second bench. 5% catches a factor of 2 and the CLK state (1289.9 pW) in its place."""
+    _, simulated = syncgen_runs
+    groups = {group.attributes["when"]: group for group in syncgen_cell().all("leakage_power")}
+    stated = float(groups["!CLK"].attributes["value"]) * liberty.LEAKAGE
+    assert stated == close(simulated["leakage"], rel=0.05), (stated, simulated["leakage"])
+
+
+def test_syncgen_bench_energy_with_loads_matches_a_hand_calculation():
+    """The cycle energy with loads in reports/cells.md at typ, which the signoff bench gave on the extracted cell in
+    the run at revision f67a028, against a hand calculation from the committed typ Liberty. Each output swings down
+    and up once a cycle, so the supply delivers C VDD^2 for each: 2 x 83.0 fF x 1.44 V^2 = 239.1 fJ. With the
+    Liberty's 154.7 fJ at the bench's 90 ps CLK slew that makes 393.8 fJ, against 378.6 fJ in the report.
+
+    The internal part is smaller with the bench's load than with the Liberty's 1 fF. A trial on the extracted cell
+    (on top of revision 237f9ac, the bench's second cycle) drew 379.3 fJ with the bench's load and 157.5 fJ with 1 fF,
+    which leaves 140.2 and 154.6 fJ once the loads' charge is taken out. 10% covers that and catches the load counted
+    at half (30% low), the loads left out and a factor of 2."""
+    lines = (ROOT / "reports" / "cells.md").read_text().splitlines()
+    headings = [line for line in lines if "Cycle energy with loads (fJ)" in line]
+    assert len(headings) == 1, "reports/cells.md has no single table of bench figures"
+    columns = [word.strip() for word in headings[0].strip("|").split("|")]
+    table = itertools.takewhile(lambda line: line.startswith("|"), lines[lines.index(headings[0]) + 2:])
+    rows = [[word.strip() for word in line.strip("|").split("|")] for line in table]
+    typical = [row for row in rows if row[:2] == ["SYNCGEN_X1", "typ"]]
+    assert len(typical) == 1
+    stated = float(typical[0][columns.index("Cycle energy with loads (fJ)")]) * 1e-15
+
+    load = 2 * (WIRE_C + INPUTS) * VDD ** 2
+    assert stated == close(cycle_energy(BENCH_SLEW) + load, rel=0.10), (stated, cycle_energy(BENCH_SLEW), load)

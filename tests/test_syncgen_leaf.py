@@ -1,4 +1,6 @@
 import importlib.util
+import math
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -23,11 +25,27 @@ def block(tmp_path, netlist="syncgen_block.v", spef="syncgen_block.spef", sdc="s
     return folder
 
 
-def run_main(tmp_path, folder, extracted=CASES / "syncgen_standin.spice"):
+def edited(tmp_path, name, old, new):
+    """A copy of a case with one piece of text replaced, which must be there."""
+    text = (CASES / name).read_text()
+    assert old in text
+    path = tmp_path / name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# Every figure of the stand-in misses the design values, so each is listed.
+ALL_LISTED = [f"iffy-chain:block:syncgen_{quantity}_{corner}" for quantity in ("t1", "t2") for corner in ("typ", "slow")]
+
+
+def run_main(tmp_path, folder, extracted=CASES / "syncgen_standin.spice", pending=None, extra=()):
     report = tmp_path / "syncgen_leaf.md"
+    if pending is None:
+        pending = tmp_path / "pending"
+        pending.write_text("".join(f"{key}  The stand-in is not SYNCGEN_X1.\n" for key in ALL_LISTED))
     code = leaf.main(["--block", str(folder), "--lib-dir", str(CASES / "syncgen_lib"), "--extracted", str(extracted),
-                      "--report", str(report)])
-    return code, report.read_text()
+                      "--report", str(report), "--pending", str(pending), *extra])
+    return code, report.read_text() if report.exists() else None
 
 
 # judgement
@@ -35,9 +53,10 @@ def run_main(tmp_path, folder, extracted=CASES / "syncgen_standin.spice"):
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 @pytest.mark.parametrize("edge", [0, 1])
 def test_difference_just_past_the_limit_is_a_miss(corner, edge):
-    bench = leaf.bench_values()[0][corner][edge]
-    for share, miss in ((1.151, True), (1.149, False), (0.849, True), (0.851, False)):
-        assert leaf.Figure(corner, "edge", bench * share, bench).miss is miss
+    values, share = leaf.design_values()
+    design = values[corner][edge]
+    for ratio, miss in ((1.151, True), (1.149, False), (0.849, True), (0.851, False)):
+        assert leaf.Figure(corner, "t1", "edge", design * ratio, design, share).miss is miss
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -61,6 +80,7 @@ def test_judge_takes_the_far_sinks_and_both_flop_edges(order):
                        ordered({"synca": 300e-12, "hard:SYNCA": 350e-12}),
                        ordered({"syncb": 600e-12, "hard:SYNCB": 560e-12}))
     result = leaf.judge(found)
+    assert [figure.key for figure in result.figures] == ["iffy-chain:block:syncgen_t1_typ"] * 2 + ["iffy-chain:block:syncgen_t2_typ"]
     assert result.earliest == ("a:CLK", 10e-12) and result.latest == ("b:CLK", 30e-12)
     assert result.far_a == ("hard:SYNCA", 350e-12) and result.far_b == ("syncb", 600e-12)
     values = {figure.edge: figure.value for figure in result.figures}
@@ -153,23 +173,8 @@ def test_port_sink_without_a_load_fails(tmp_path):
     assert "no load on port syncb" in text
 
 
-# ngspice on the hand-written block with a behavioural generator
-
-@pytest.mark.ngspice
-def test_small_block_picks_the_far_sinks_and_flop_edges(tmp_path):
-    code, text = run_main(tmp_path, block(tmp_path))
-    assert code == 0
-    for corner in ("typ", "slow"):
-        row = next(line for line in text.splitlines() if line.startswith(f"| {corner} | syncgen | ") and "(lane" in line)
-        cells = [cell.strip() for cell in row.split("|")]
-        assert "(lane[0].flop:CLK)" in cells[3] and "(lane[1].flop:CLK)" in cells[4]
-        assert float(cells[5]) > 20
-        assert cells[6:8] == ["hard:SYNCA", "syncb"]
-    assert "| typ | syncgen | T2 - T1 |" in text
-
-
-def test_bench_values_come_from_the_pulse_rows():
-    values, share = leaf.bench_values()
+def test_design_values_come_from_the_pulse_rows():
+    values, share = leaf.design_values()
     assert values["typ"] == (pytest.approx(335e-12), pytest.approx(225e-12))
     assert values["slow"] == (pytest.approx(500e-12), pytest.approx(380e-12)) and share == pytest.approx(0.15)
 
@@ -185,7 +190,7 @@ def test_missing_or_garbled_pulse_rows_fail(tmp_path, text, message):
     if text is not None:
         path.write_text(text)
     with pytest.raises(leaf.LeafError, match=message):
-        leaf.bench_values(path)
+        leaf.design_values(path)
 
 
 def test_pulse_rows_of_unequal_shares_fail(tmp_path):
@@ -197,4 +202,259 @@ def test_pulse_rows_of_unequal_shares_fail(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text("\n".join(rows))
     with pytest.raises(leaf.LeafError, match="different shares"):
-        leaf.bench_values(path)
+        leaf.design_values(path)
+
+
+# pending rows
+
+# Routed figures of the chain block in ps (T1 - T0 at the latest and earliest flop, T2 - T1), from the report of
+# the run at revision f67a028 with uncommitted changes
+ROUTED = {"typ": (319.1, 319.1, 193.7), "slow": (474.1, 474.1, 316.5)}
+
+
+def routed(**changed):
+    values, share = leaf.design_values()
+    results = []
+    for corner, figures in ROUTED.items():
+        latest, earliest, second = changed.get(corner, figures)
+        t1, t2 = values[corner]
+        results.append(("syncgen", leaf.Result(corner, ("a:CLK", 1e-12), ("b:CLK", 1e-12), ("synca", 0.3e-9),
+                                               ("syncb", 0.5e-9), [
+            leaf.Figure(corner, "t1", "T1 - T0, latest flop", latest * 1e-12, t1, share),
+            leaf.Figure(corner, "t1", "T1 - T0, earliest flop", earliest * 1e-12, t1, share),
+            leaf.Figure(corner, "t2", "T2 - T1", second * 1e-12, t2, share)])))
+    return results
+
+
+def test_listed_slow_t2_miss_passes():
+    keys = leaf.pending_keys(CASES / "leaf_pending")
+    assert keys == {"iffy-chain:block:syncgen_t2_slow"}
+    results = routed()
+    assert [figure.miss for _, result in results for figure in result.figures] == [False] * 5 + [True]
+    assert leaf.verdict(results, keys).failures == []
+
+
+@pytest.mark.parametrize("corner, index, key", [
+    ("typ", 0, "syncgen_t1_typ"), ("typ", 1, "syncgen_t1_typ"), ("typ", 2, "syncgen_t2_typ"),
+    ("slow", 0, "syncgen_t1_slow"), ("slow", 1, "syncgen_t1_slow"),
+])
+def test_unlisted_miss_fails(corner, index, key):
+    figures = list(ROUTED[corner])
+    figures[index] *= 0.8
+    judged = leaf.verdict(routed(**{corner: figures}), leaf.pending_keys(CASES / "leaf_pending"))
+    assert [figure.key for _, figure in judged.unlisted] == [f"iffy-chain:block:{key}"]
+    assert judged.stale == [] and len(judged.failures) == 1
+
+
+@pytest.mark.parametrize("index", [0, 1])
+def test_t1_row_covers_a_miss_at_either_flop(index):
+    figures = list(ROUTED["typ"])
+    figures[index] *= 0.8
+    keys = {"iffy-chain:block:syncgen_t1_typ", "iffy-chain:block:syncgen_t2_slow"}
+    assert leaf.verdict(routed(typ=figures), keys).failures == []
+
+
+def test_stale_row_is_reported_and_fails():
+    results = routed(slow=(474.1, 474.1, 380.0))
+    keys = leaf.pending_keys(CASES / "leaf_pending")
+    judged = leaf.verdict(results, keys)
+    assert judged.unlisted == [] and judged.stale == ["iffy-chain:block:syncgen_t2_slow"]
+    assert judged.failures == ["iffy-chain:block:syncgen_t2_slow is in the pending list, but every figure it names "
+                               "is within its limits"]
+    layout = leaf.Layout("syncgen", "leaf", ("a:CLK",), {"SYNCA": "synca", "SYNCB": "syncb"},
+                         {"SYNCA": ("synca",), "SYNCB": ("syncb",)})
+    text = leaf.markdown([layout], results, leaf.Constraints(10e-9, 150e-12, {}), keys, "Made by `make block`.")
+    assert "- iffy-chain:block:syncgen_t2_slow" in text and text.rstrip().endswith("The check fails.")
+
+
+@pytest.mark.parametrize("slow, pending, code, cell", [
+    ((474.1, 474.1, 316.5), "leaf_pending", 0, "miss, listed (iffy-chain:block:syncgen_t2_slow)"),
+    ((474.1, 474.1, 316.5), "empty", 1, "miss, not listed"),
+    ((474.1, 474.1, 380.0), "leaf_pending", 1, "within"),
+])
+def test_main_fails_on_an_unlisted_miss_or_a_stale_row(monkeypatch, tmp_path, slow, pending, code, cell):
+    layout = leaf.Layout("syncgen", "leaf", ("a:CLK",), {"SYNCA": "synca", "SYNCB": "syncb"},
+                         {"SYNCA": ("synca",), "SYNCB": ("syncb",)})
+    found = ([layout], routed(slow=slow), leaf.Constraints(10e-9, 150e-12, {}))
+    monkeypatch.setattr(leaf, "measure", lambda *args, **kwargs: found)
+    (tmp_path / "empty").write_text("# nothing pending\n")
+    path = CASES / pending if pending != "empty" else tmp_path / pending
+    result, text = run_main(tmp_path, tmp_path, pending=path,
+                            extra=["--command", "make block", "--lef-dir", str(ROOT / "build" / "lef")])
+    assert result == code
+    row = next(line for line in text.splitlines() if line.startswith("| slow | syncgen | T2 - T1 |"))
+    assert f"| {slow[2]:.1f} | 380.0 |" in row and row.endswith(f"| {cell} |")
+    assert ("- iffy-chain:block:syncgen_t2_slow" in text) is (cell == "within")
+    assert "Made by `make block` at revision" in text and "routed with the LEF in build/lef/" in text
+
+
+def test_project_pending_list_reads():
+    known = {f"iffy-chain:block:syncgen_{quantity}_{corner}" for quantity in ("t1", "t2") for corner in ("typ", "slow")}
+    assert leaf.pending_keys() <= known
+
+
+@pytest.mark.parametrize("text, message", [
+    ("iffy-chain:block:syncgen_t2_slow\n", "line 2: cannot read"),
+    ("iffy-chain:block:syncgen_t2_slow  Short.\n  The reason goes on.\n", "line 3: cannot read"),
+    ("syncgen_t2_slow  Short.\n", "line 2: cannot read"),
+    ("iffy-chain:block:syncgen_t3_slow  Short.\n", "syncgen_t3_slow names no figure"),
+    ("iffy-chain:block:syncgen_t2_fast  Short.\n", "syncgen_t2_fast names no figure"),
+    ("iffy-chain:block:syncgen_t2_slow  Short.\niffy-chain:block:syncgen_t2_slow  Again.\n", "listed twice"),
+    (b"iffy-chain:block:syncgen_t2_slow  \xff\xfe\n", "cannot read the pending list"),
+    (None, "cannot read the pending list"),
+])
+def test_garbled_or_missing_pending_list_fails(tmp_path, text, message):
+    path = tmp_path / "pending"
+    if isinstance(text, bytes):
+        path.write_bytes(b"# open items\n" + text)
+    elif text is not None:
+        path.write_text("# open items\n" + text)
+    with pytest.raises(leaf.LeafError, match=message):
+        leaf.pending_keys(path)
+
+
+def test_missing_pending_list_fails_before_any_run(tmp_path):
+    code, text = run_main(tmp_path, block(tmp_path), pending=tmp_path / "none")
+    assert code == 1
+    assert "could not be made" in text and "cannot read the pending list" in text
+    assert not (tmp_path / "block" / "syncgen").exists()
+
+
+# committed reports
+
+def test_dirty_tree_is_refused_for_a_committed_report(monkeypatch, tmp_path):
+    monkeypatch.setattr(leaf, "describe", lambda: "abc1234-dirty")
+    with pytest.raises(leaf.LeafError, match="uncommitted changes"):
+        leaf.revision(ROOT / "reports" / "syncgen_leaf.md")
+    assert leaf.revision(tmp_path / "syncgen_leaf.md") == "abc1234-dirty"
+    monkeypatch.setattr(leaf, "describe", lambda: "abc1234")
+    assert leaf.revision(ROOT / "reports" / "syncgen_leaf.md") == "abc1234"
+
+
+def test_dirty_tree_writes_no_committed_report(monkeypatch, tmp_path):
+    committed = tmp_path / "reports"
+    monkeypatch.setattr(leaf, "COMMITTED", committed)
+    monkeypatch.setattr(leaf, "describe", lambda: "abc1234-dirty")
+    folder = block(tmp_path)
+    code = leaf.main(["--block", str(folder), "--lib-dir", str(CASES / "syncgen_lib"),
+                      "--extracted", str(CASES / "syncgen_standin.spice"), "--report", str(committed / "syncgen_leaf.md")])
+    assert code == 1
+    assert not (committed / "syncgen_leaf.md").exists() and not (folder / "syncgen").exists()
+
+
+def test_report_names_its_own_command_line(tmp_path):
+    code, text = run_main(tmp_path, block(tmp_path, sdc=None))
+    assert code == 1
+    assert f"Made by `python block/syncgen_leaf.py --block {tmp_path / 'block'} --lib-dir tests/cases/syncgen_lib " in text
+    assert "from the Liberty in tests/cases/syncgen_lib/." in text
+
+
+# refusals
+
+@pytest.mark.parametrize("old, new, message", [
+    ("*I *6:CLK I *D BSFF_X1", "*I *6:CLK O *D BSFF_X1", "clock leaf leaf has 2 drivers"),
+    ("*I *5:X O *D sg13g2_buf_4", "*I *5:X I *D sg13g2_buf_4", "clock leaf leaf has 0 drivers"),
+    ("5 *2:2 *3:1 0.0004", "5 *2:2 *4:1 0.0004", "net synca has a capacitor on leaf:2 and syncb:1, neither of them its own"),
+])
+def test_spef_that_the_deck_cannot_take_fails(tmp_path, old, new, message):
+    folder = block(tmp_path, spef=None)
+    shutil.copy(edited(tmp_path, "syncgen_block.spef", old, new), folder / "6_final.spef")
+    code, text = run_main(tmp_path, folder)
+    assert code == 1
+    assert "could not be made" in text and message in text
+
+
+def test_sync_net_on_an_input_port_fails(tmp_path):
+    path = edited(tmp_path, "syncgen_block.v", " output synca;", " input synca;")
+    with pytest.raises(leaf.LeafError, match="SYNCA net synca of syncgen is on input port synca"):
+        leaf.layouts(leaf.read_netlist(path))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("-period 4.0000", "-period four", "create_clock -period: 'four' is not a number"),
+    ("-period 4.0000", "-period -4", "create_clock -period: '-4' is not a finite value"),
+    ("-period 4.0000", "-period 0", "does not fit a period of 0 ns"),
+    ("-period 4.0000", "-period", "create_clock -period: '\\[get_ports' is not a number"),
+    ("set_clock_transition 0.1000", "set_clock_transition fast", "set_clock_transition: 'fast' is not a number"),
+    ("set_clock_transition 0.1000", "set_clock_transition 0", "a clock transition of 0 ns"),
+    ("set_clock_transition 0.1000", "set_clock_transition 1.21", "a clock transition of 1.21 ns does not fit"),
+    ("set_clock_transition 0.1000 [get_clocks {clk}]", "", "exactly one create_clock"),
+])
+def test_garbled_sdc_period_or_transition_fails(tmp_path, old, new, message):
+    with pytest.raises(leaf.LeafError, match=message):
+        leaf.read_sdc(edited(tmp_path, "syncgen_block.sdc", old, new))
+
+
+def test_transition_just_inside_half_the_period_is_read(tmp_path):
+    # a 1.19 ns transition ramps for 1.98 ns of the 4 ns period
+    constraints = leaf.read_sdc(edited(tmp_path, "syncgen_block.sdc", "set_clock_transition 0.1000", "set_clock_transition 1.19"))
+    assert constraints.transition == pytest.approx(1.19e-9, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("fall, rise", [(4.3e-9, 4.25e-9), (4.1e-9, 4.5e-9), (4.3e-9, 4.3e-9)])
+def test_sync_sink_that_does_not_fall_and_then_rise_fails(fall, rise):
+    found = leaf.Plan(None, 4.2e-9, 4.25e-9, {"flops_0": "a:CLK"}, {"synca_0": "hard:SYNCA"}, {"syncb_0": "syncb"})
+    results = {"flops_0": 4.26e-9, "synca_0": 4.5e-9, "synca_0_fall": 4.3e-9, "syncb_0": rise, "syncb_0_fall": fall}
+    with pytest.raises(leaf.LeafError, match="syncb at typ does not fall and then rise after the clock edge"):
+        leaf.edges(found, results, "typ")
+
+
+def test_sync_sink_that_never_falls_is_named(monkeypatch, tmp_path):
+    output = (CASES / "leaf_no_pulse.out").read_text()
+    monkeypatch.setattr(leaf.spice, "run", lambda deck, root=None: leaf.spice.parse(output, deck.results))
+    with pytest.raises(leaf.LeafError, match="hard:SYNCA at typ does not fall and then rise after the clock edge, "
+                                             "ngspice finds no rise"):
+        leaf.measure(block(tmp_path), CASES / "syncgen_lib", CASES / "syncgen_standin.spice", corners=("typ",), jobs=1)
+
+
+# routed figures against a hand calculation
+
+def ramp_lag(rc, length):
+    """How far the half-swing crossing of one RC lags that of a straight ramp of the given length into it."""
+    return rc * math.log(2 * rc / length * (math.exp(length / rc) - 1)) - length / 2
+
+
+@pytest.mark.ngspice
+def test_small_block_against_a_hand_calculation(tmp_path):
+    """The stand-in block through the whole check: its layout, the far sinks, the flop edges and the figures against
+    Elmore delays of its networks. The SYNC nets' 4 kOhm wires are cut to 400 Ohm, so that the SYNCB net settles
+    within the SYNCB pulse and every step is one RC. The far sinks stay the ones at the end of those wires.
+
+    Hand calculation (fF and ps), with the 0.1 ns clock transition making a 167 ps ramp at the leaf driver:
+    - T0 at lane[1].flop:CLK: Elmore RC of the leaf, 15 Ohm x 12.9 fF + 5 kOhm x 5.9 fF + 5 kOhm x 2.5 fF = 42.2.
+      The ramp is four times longer, so the pin lags by about the RC. T0 at lane[0].flop:CLK is 0.2.
+    - SYNCA rises when the stand-in's late node (1 kOhm, 300 fF) crosses half VDD: 211.8 after the clock, the lag
+      of one RC behind the ramp (0.69 RC would give 207).
+    - The SYNCA net from the stand-in's 500 Ohm to hard:SYNCA: 0.69 x (510 Ohm x 21.9 fF + 400 Ohm x 8.5 fF
+      + 400 Ohm x 4.5 fF) = 11.3, and 0.69 x 500 Ohm x 21.9 fF = 7.6 to the generator's own SYNCA pin.
+    - The slow node (1 kOhm, 200 fF) follows the SYNCA pin. The pulse is 211.8 wide, so slow falls only to
+      exp(-211.8 / 200) of VDD and crosses half again 200 x ln(2 (1 - exp(-211.8 / 200))) = 53.5 after SYNCA rises.
+    - The SYNCB net to the syncb port: 0.69 x (510 Ohm x 22.5 fF + 400 Ohm x 15 fF + 400 Ohm x 11 fF) = 15.2.
+
+    So T1 - T0 is 211.8 + 11.3 - 42.2 = 180.9 at the latest flop and 222.9 at the earliest, and T2 - T1 is
+    7.6 + 53.5 + 15.2 - 11.3 = 64.9. The run on top of revision 237f9ac gave 184.9, 225.5 and 68.1 at typ and
+    185.1, 225.6 and 68.2 at slow. The 10% catches a factor of 2 in any RC, the earliest and latest flops exchanged (225.5 against 180.9), a SYNC
+    fall taken for its rise and SYNCA exchanged with SYNCB."""
+    femto = 1e-15
+    leaf_rc = 15 * 12.9 * femto + 5000 * (3.4 + 2.5) * femto + 5000 * 2.5 * femto
+    late = ramp_lag(1e3 * 300 * femto, 0.1e-9 / 0.6)
+    synca_far = math.log(2) * (510 * 21.9 * femto + 400 * 8.5 * femto + 400 * 4.5 * femto)
+    synca_pin = math.log(2) * 500 * 21.9 * femto
+    recover = 200e-12 * math.log(2 * (1 - math.exp(-late / 200e-12)))
+    syncb_far = math.log(2) * (510 * 22.5 * femto + 400 * 15 * femto + 400 * 11 * femto)
+    expected = {"T1 - T0, latest flop": late + synca_far - leaf_rc,
+                "T1 - T0, earliest flop": late + synca_far - 0.2e-12,
+                "T2 - T1": synca_pin + recover + syncb_far - synca_far}
+
+    folder = block(tmp_path, spef=None)
+    text = (CASES / "syncgen_block.spef").read_text()
+    (folder / "6_final.spef").write_text(re.sub(r" 4000$", " 400", text, flags=re.M))
+    code, report = run_main(tmp_path, folder)
+    assert code == 0
+    rows = [[cell.strip() for cell in line.split("|")[1:-1]] for line in report.splitlines() if line.startswith("| ")]
+    for corner in ("typ", "slow"):
+        (edges,) = [row for row in rows if row[:2] == [corner, "syncgen"] and "(lane" in row[2]]
+        assert "(lane[0].flop:CLK)" in edges[2] and "(lane[1].flop:CLK)" in edges[3] and float(edges[4]) > 20
+        assert edges[5:7] == ["hard:SYNCA", "syncb"]
+        figures = {row[2]: float(row[3]) * 1e-12 for row in rows if row[:2] == [corner, "syncgen"] and "T" in row[2]}
+        assert figures == pytest.approx(expected, rel=0.10, abs=0)

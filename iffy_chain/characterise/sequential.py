@@ -769,7 +769,7 @@ def scan_flop():
             {"CLK": 1}, {"CLK": 0, "D": 1}, {"CLK": 1}, {"CLK": 0, "D": 0}, {"CLK": 1},
             {"CLK": 0, "D": 1, "CAPTURE": 1, "SCB": 1}, {"CLK": 1}, {"CLK": 0, "D": 0}, {"CLK": 1}), (
             Measure(2, ("Q",)), Measure(4, ("Q",)), Measure(6, ("Q", "SO"), "CAPTURE"), Measure(8, ("Q", "SO"), "CAPTURE"))),
-        # CAPTURE high as well made UPDATE to Q up to 12% slower at typ, since Q then drives LA too; the scan
+        # CAPTURE high as well made UPDATE to Q up to 11% slower at typ, since Q then drives LA too; the scan
         # sequence never raises the two together, so the arc is taken with CAPTURE low alone.
         Transfer("update", "UPDATE", "rising_edge", scan | {"D": 1}, (
             {"CLK": 1, "SCA": 0, "SCB": 0}, {"CLK": 0}, {"UPDATE": 1}, {"UPDATE": 0, "SI": 1}, {"SCA": 1, "SCB": 1}, {"SCA": 0, "SCB": 0},
@@ -777,7 +777,7 @@ def scan_flop():
         Transfer("scb", "SCB", "rising_edge", scan, (*shift, {"SCB": 0, "UPDATE": 1}, *shift[1:]), (
             Measure(2, ("SO",)), Measure(5, ("SO",)), Measure(8, ("Q", "SO"), "UPDATE"), Measure(11, ("Q", "SO"), "UPDATE"))),
         # SCA and SI reach SO only while SCA and SCB overlap, which the scan sequence never does, so their paths are
-        # taken with UPDATE high alone, where Q switches too and SO was up to 65% slower at typ.
+        # taken with UPDATE high alone, where Q switches too and SO was up to 25% slower at typ.
         Transfer("sca", "SCA", "rising_edge", scan | {"UPDATE": 1}, open_la, (Measure(2, ("Q", "SO"), "UPDATE"), Measure(5, ("Q", "SO"), "UPDATE"))),
         Transfer("si", "SI", "combinational", scan | {"UPDATE": 1}, ({"SI": 1}, {"SI": 0}), (
             Measure(0, ("Q", "SO"), "UPDATE"), Measure(1, ("Q", "SO"), "UPDATE"))),

@@ -1,4 +1,4 @@
-"""Test circuit for the row-cell generator: a transmission-gate D flip-flop with split gates (20 transistors)."""
+"""Test circuit for the row-cell generator: a transmission-gate D flip-flop with no split column (20 transistors)."""
 
 from iffy_chain.circuits import Circuit, Device
 

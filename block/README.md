@@ -19,17 +19,23 @@ A SYNCGEN_X1 sits on the flops' clock leaf and drives the ports `synca` and `syn
 | scan_out | output | SO of the last flop |
 | synca, syncb | output | SYNCA and SYNCB of the SYNCGEN_X1, the far sinks of its SYNC nets until XSEUFF2_X1 is built |
 
-The SDC (chain.sdc) sets a 10 ns clock with 2 ns input and output delays, which leaves wide margin at the slow corner. It times the functional mode only: the scan strobes are held low by case analysis, because scan shift, capture and update are strobed slowly from outside. Those modes are shown by the BSFF_X1 chain bench (doc/benches.md), which joins four extracted stages by wire as this block does, since hold repair inserts no buffer between its flops. `synca` and `syncb` get no output delay, because they carry pulses rather than data of the clock domain. They get the same 10 fF load as the other outputs, and syncgen_leaf.py takes that load as the far sink.
+The SDC (chain.sdc) sets a 10 ns clock with 2 ns input and output delays, which leaves wide margin at the slow corner. It times the functional mode only: the scan strobes are held low by case analysis, because scan shift, capture and update are strobed slowly from outside. Those modes are shown by the BSFF_X1 chain bench (doc/benches.md), which joins four extracted stages by wire. That matches the block only while hold repair puts no buffer between its flops, so sta.py counts those buffers on every run (see Timing). `synca` and `syncb` get no output delay, because they carry pulses rather than data of the clock domain. They get the same 10 fF load as the other outputs, and syncgen_leaf.py takes that load as the far sink.
 
 ## Running it
 
 From the project root:
 
-    make -C block
+    make block
 
-This calls run.sh, which checks that the views exist (lef/CELL.lef, build/gds/CELL.gds, cells/CELL.cdl, lib/iffy_typ.lib and lib/iffy_slow.lib), copies the ihp-sg13g2 platform of ORFS to a temporary folder under /tmp, adds our CDL to the copy and runs the ORFS flow with config.mk. The flow works in build/block/flow/ and its log is build/block/flow.log. The final database, GDS, netlist, SDC and SPEF are copied to build/block/6_final.*. The README's CI step times give the run time of this step.
+This calls run.sh with the fresh views of `make cells` (build/lef and build/lib) and writes both reports below to build/reports. It is the block step of CI. run.sh checks that the views exist (CELL.lef, build/gds/CELL.gds, cells/CELL.cdl, iffy_typ.lib and iffy_slow.lib), copies the ihp-sg13g2 platform of ORFS to a temporary folder under /tmp, adds our CDL to the copy and runs the ORFS flow with config.mk. The flow works in build/block/flow/ and its log is build/block/flow.log. The final database, GDS, netlist, SDC and SPEF are copied to build/block/6_final.*. The README's CI step times give the run time of this step. `make -C block` runs the same script on the committed lef/ and lib/.
 
 The script stops with a non-zero exit when a view is missing, when any ORFS step fails, or when our own timing check or the SYNCGEN_X1 check below fails.
+
+The committed reports (reports/block_sta.md and reports/syncgen_leaf.md) must name a committed revision, so they have a target of their own:
+
+    make block-reports
+
+It routes the block from the committed lef/ and lib/ and writes both reports to reports/. Run it on a clean tree after the views that `make views` wrote have been committed, so that build/gds still holds the GDS of the same build. run.sh refuses a tree with uncommitted changes before the flow starts, and sta.py and syncgen_leaf.py refuse again before they write anything under reports/. Every report names the command that made it, the revision, and the Liberty and LEF folders that were read.
 
 ## Flow settings
 
@@ -45,9 +51,13 @@ We keep the flow close to the platform defaults. The points worth knowing are:
 
 ## Timing
 
-sta.py runs OpenSTA on the routed netlist with the SPEF from the flow. The typ corner links the kit's sg13g2_stdcell_typ_1p20V_25C Liberty with our lib/iffy_typ.lib, and the slow corner links sg13g2_stdcell_slow_1p08V_125C with lib/iffy_slow.lib. The worst setup and hold slack of each corner are written to build/reports/block_sta.md (reports/block_sta.md when `make views` runs it), and the script fails when any of them is negative, when a corner has no timed path, or when a driver is left without parasitics. It can be rerun alone on an existing build:
+sta.py runs OpenSTA on the routed netlist with the SPEF from the flow. The typ corner links the kit's sg13g2_stdcell_typ_1p20V_25C Liberty with our iffy_typ.lib, and the slow corner links sg13g2_stdcell_slow_1p08V_125C with iffy_slow.lib. Ours come from the folder that the flow read (build/lib for `make block`, lib/ for `make block-reports`). The worst setup and hold slack of each corner are written to build/reports/block_sta.md (reports/block_sta.md from `make block-reports`), and the script fails when any of them is negative, when a corner has no timed path, when a driver is left without parasitics, or when detailed routing left antenna violations.
 
-    .venv/bin/python block/sta.py
+The report also counts the buffers between flops. Those are the cells with one input (buffers, delay cells and inverters, whatever the flow names them) on a path in 6_final.v from an output of a flop or latch to one of its inputs that is not a clock. The voter and the load multiplexers lie on such paths too, but are not counted because they have more inputs. Pin directions and clock pins come from the typ Liberty files, and a cell or pin that they do not give fails the run, as does a netlist that cannot be read. The count does not fail the block by itself. It tells whether the chain bench's stages joined by wire still match the routed block.
+
+sta.py can be rerun alone on an existing build:
+
+    .venv/bin/python block/sta.py --lib-dir build/lib --lef-dir build/lef
 
 ## SYNCGEN_X1 pulse check
 
@@ -58,6 +68,15 @@ It then measures the pulse edges in ngspice at typ and slow, one run each. The d
 - T0 is the clock at a flop CLK pin of the leaf. The report gives the earliest and the latest flop and the spread between them.
 - T1 and T2 are SYNCA and SYNCB rising again at the far sink of their net, the sink whose crossing is latest.
 
-T1 - T0 is given for both the latest and the earliest T0, and T2 - T1 once. Each figure is compared with the bench value of its corner, the middle of its pulse row (syncgen_t1_CORNER or syncgen_t2_CORNER in signoff/iffy.limits.toml), and one further away than the row allows (15%) is marked as a miss. A miss does not fail the run. The script exits non-zero when the layout check fails or when it cannot measure, for example when a file, a net or a crossing is missing. It can be rerun alone on an existing build:
+T1 - T0 is given for both the latest and the earliest T0, and T2 - T1 once. Each figure is compared with the design value of its corner, the middle of its pulse row (syncgen_t1_CORNER or syncgen_t2_CORNER in signoff/iffy.limits.toml), and one further away than the row allows (15%) is a miss. A miss fails the run unless signoff/pending has a row that names it:
 
-    .venv/bin/python block/syncgen_leaf.py
+| Pending key | Figures it names |
+|---|---|
+| iffy-chain:block:syncgen_t1_CORNER | T1 - T0 at that corner, at the latest and at the earliest flop |
+| iffy-chain:block:syncgen_t2_CORNER | T2 - T1 at that corner |
+
+The report's Result column says for every miss whether it is listed. A row under which no figure misses is stale, and the run fails until it is removed, because signoff's rule is that a pending row under which nothing fails must go. A pending list that is missing or has a line that is not a key followed by its reason also fails the run, as does a row of this check whose key names no figure (syncgen_t3_typ, say).
+
+The script also fails when the layout check fails or when it cannot measure, for example when a file, a net or a crossing is missing, when the clock leaf has other than one driver in the SPEF, when a capacitor in a net's SPEF section touches no node of that net, when a SYNC net is on an input port, or when the SDC's period or clock transition is not a number or the clock ramp does not fit in half a period. It can be rerun alone on an existing build:
+
+    .venv/bin/python block/syncgen_leaf.py --lib-dir build/lib --lef-dir build/lef
