@@ -18,14 +18,21 @@ reports=${IFFY_REPORTS:-$root/build/reports}
 command=${IFFY_COMMAND:-make -C block}
 
 # The committed reports must name a committed revision, so a tree with changes is refused
-# before the flow starts. The scripts refuse it again when they write.
+# before the flow starts. They are written to build/ first and copied only once both scripts
+# have passed on an unchanged tree, because the first report written would dirty the tree
+# for the second.
 mkdir -p "$reports"
+revision=
+written=$reports
 if [[ $(cd "$reports" && pwd -P) == $(cd "$root/reports" 2>/dev/null && pwd -P) ]]; then
     revision=$(git -C "$root" describe --always --dirty)
     if [[ $revision == *-dirty ]]; then
         echo "run.sh: the tree has uncommitted changes ($revision); commit them before writing reports/" >&2
         exit 1
     fi
+    written=$root/build/reports/committed
+    rm -rf "$written"
+    mkdir -p "$written"
 fi
 
 # views
@@ -69,9 +76,22 @@ done
 # timing
 status=0
 "$python" "$root/block/sta.py" --block "$out" --lib-dir "$IFFY_LIB_DIR" --lef-dir "$IFFY_LEF_DIR" \
-    --report "$reports/block_sta.md" --command "$command" || status=1
+    --report "$written/block_sta.md" --command "$command" || status=1
 
 # SYNCGEN_X1 on its clock leaf
 "$python" "$root/block/syncgen_leaf.py" --block "$out" --lib-dir "$IFFY_LIB_DIR" --lef-dir "$IFFY_LEF_DIR" \
-    --report "$reports/syncgen_leaf.md" --command "$command" || status=1
+    --report "$written/syncgen_leaf.md" --command "$command" || status=1
+
+# committed reports
+if [[ -n $revision ]]; then
+    now=$(git -C "$root" describe --always --dirty)
+    if (( status != 0 )); then
+        echo "run.sh: a check failed, so reports/ is left as it was; see $written" >&2
+    elif [[ $now != "$revision" ]]; then
+        echo "run.sh: the tree changed from $revision to $now during the run; reports/ is left as it was" >&2
+        status=1
+    else
+        cp "$written/block_sta.md" "$written/syncgen_leaf.md" "$reports/"
+    fi
+fi
 exit $status

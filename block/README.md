@@ -35,7 +35,7 @@ The committed reports (reports/block_sta.md and reports/syncgen_leaf.md) must na
 
     make block-reports
 
-It routes the block from the committed lef/ and lib/ and writes both reports to reports/. Run it on a clean tree after the views that `make views` wrote have been committed, so that build/gds still holds the GDS of the same build. run.sh refuses a tree with uncommitted changes before the flow starts, and sta.py and syncgen_leaf.py refuse again before they write anything under reports/. Every report names the command that made it, the revision, and the Liberty and LEF folders that were read.
+It routes the block from the committed lef/ and lib/ and writes both reports to reports/. Run it on a clean tree after the views that `make views` wrote have been committed, so that build/gds still holds the GDS of the same build. run.sh refuses a tree with uncommitted changes before the flow starts. Both scripts then write to build/reports/committed, and run.sh copies the two reports to reports/ only when both checks passed and the tree is still at the revision it started from, because the first report written to reports/ would make the tree dirty for the second. Run alone, sta.py and syncgen_leaf.py refuse to write under reports/ from a tree with changes. Every report names the command that made it, the revision, and the Liberty and LEF folders that were read.
 
 ## Flow settings
 
