@@ -51,14 +51,14 @@ Other targets: `make cells` writes fresh views and the generated chain bench und
 
 `.ci/run` installs the apt packages and the venv, runs `make cells`, `make block` and `signoff run signoff/iffy.toml`, prints the pending list and the time of each step, and ends with the tests. It must finish within 60 minutes on a 2-core machine.
 
-Step times of a green run: `.ci/run` on a clean clone of revision 7283572, held to 2 cores with `taskset -c 0,1` and run with an empty HOME. signoff ended `SIGNOFF OPEN` with goals as the only open check (the area of BSFF_X1, a pending row), and pytest reported 470 passed and 4 expected failures (the listed generator misses). The tests took 647 s, so the run took about 54 minutes, close to the 60-minute limit.
+Step times of a green run: `.ci/run` on a clean clone of revision dbebf1b, held to 2 cores with `taskset -c 0,1` and run with an empty HOME, on an 8-core machine whose other cores ran no flow at the time. signoff ended `SIGNOFF OPEN` with goals as the only open check (the area of BSFF_X1, a pending row), and pytest reported 555 passed and 4 expected failures (the listed generator misses). The run took about 41 minutes. The green run at 7283572 took 54 minutes while other runs loaded the machine, and this issue removed one fixture of 17 ngspice runs from the tests.
 
 | Step | Time (s) |
 |---|---|
 | install-system | 5 |
-| install-python | 33 |
-| cells (drawing, extraction, 213 characterisation runs, 68 comparison runs, 2 pulse bench runs) | 1057 |
-| block (ORFS) | 450 |
-| signoff (the two faults redraw BSFF_X1 and SYNCGEN_X1) | 1038 |
-| tests | 647 |
-| total | about 3230 |
+| install-python | 24 |
+| cells (drawing, extraction, 213 characterisation runs, 68 comparison runs, 2 pulse bench runs) | 736 |
+| block (ORFS) | 349 |
+| signoff (the two faults redraw BSFF_X1 and SYNCGEN_X1) | 941 |
+| tests | 406 |
+| total | about 2460 |
