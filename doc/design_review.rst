@@ -6,7 +6,10 @@ work. That review worked concrete cases through the plan and gave DR-1 to
 DR-11, and the plan was changed for each of them. The change to the row-cell
 generator after the first landing had one more review of the same kind, which
 gave DR-12, and the grid router that draws the flops had another, which gave
-DR-13. A second review, made by
+DR-13. The change to wiring plans and the CI budget had one more, which gave
+DR-14 to DR-18; the table carries DR-15, DR-17 and DR-18, which the wiring
+plans answer, and DR-14 and DR-16 come with the CI budget and the pin
+targets. A second review, made by
 reading the plan and the specification only, gave R2-1 to R2-4. All four
 cases hold for the plan, and each fix is a rule that goes into the
 description of its cell when that cell is built. None of the cells that they concern is built yet, so none
@@ -226,6 +229,56 @@ row in signoff/pending.
        column further out.
        signoff's drc, lvs and abutment of BSFF_X1, and its routed check of
        the chain block with BSFF_X1 and MAJ3_X1.
+   * - DR-15
+     - high
+     - syncgen_short removes two delta1 stages: eight devices, four of 32
+       columns and the nets D2, D3, S3 and S4. With plan columns given as
+       absolute grid columns, every line of M, SYNCA, SYNCB, E1, E2, SB, CLK
+       and CLKD pointed four columns past its terminals, the fault's build
+       failed, and signoff counts a crash as no catch.
+     - A wiring plan names every column as a device's gate column and a slot
+       offset, so a patch edits only the entries of the nets that change. The
+       syncgen_short patch deletes the entries of D2 and D3, wires CLKD from
+       stage 2 as it was wired from stage 4, and runs D1 on to MN6's gate as
+       D3 ran; bsff_d_si_swap trades the names of the D and SI entries. No
+       other entry changes.
+     - signoff's faults check: syncgen_short caught by spec:syncgen_t1_typ
+       and bsff_d_si_swap by logic:BSFF_X1, each faulted copy drawn from its
+       patched plan (RUN_FAULTS).
+   * - DR-17
+     - medium
+     - Two same-net rules lived only in the router's path search. A hand
+       edit that puts two CLKN Via1 0.255 um apart (0.065 um gap against
+       V1.b 0.22) or D's Metal2 over its own access via would pass a compiler
+       that checks only clashes between nets, to be caught late by signoff's
+       DRC or only in ORFS.
+     - The plan compiler applies every rule that the routers search under:
+       legality of each shape for its net, clashes between nets, two Via1 of
+       one net closer than V1.b, a pin's access via on its own Metal2, a
+       band's lane to the cell edge at the 0.36 um jumper clearance, every
+       terminal and piece of a net joined, a spot or band on every pin. It
+       stops at the first failure with the plan line, net, item and place.
+     - tests/test_plan.py: a clash, a missed terminal, a wire on another
+       net's contact, a gate contact outside its range, two Via1 of one net
+       a slot apart and two slots apart, an access via on its own Metal2, a
+       band lane 5 nm from another net's Metal2 and one slot further, a pin
+       with no spot, a net that the circuit lacks and one that the plan
+       lacks, a column of no device, thirteen garbled lines, a piece that
+       joins no terminal, and one plan compiled twice to the same GDS.
+   * - DR-18
+     - medium
+     - A plan committed as router output with its command line goes stale
+       when the router changes: the command no longer reproduces it, and no
+       check compares it with a rebuild.
+     - A plan is hand source in stick form. `iffy-chain cells route` prints
+       a proposal, and each committed plan's header names the router and
+       revision that its first draft came from and says that the file is
+       kept by hand and is not regenerated. No build or CI step routes.
+     - the headers of iffy_chain/circuits/*.wiring, held by
+       tests/test_plan.py, which also holds that drawing a cell imports
+       neither router. At the revision that added the plans, `iffy-chain
+       cells route` printed each of the three committed plans' entries
+       unchanged.
    * - R2-1
      - high
      - With SCANMODE high, CLK low and Q at 1, shifting a 0 in sets LA and

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import benches, chain, circuits, compare, tech
-from .layout.router import RouteError
+from .layout.board import LayoutError
 from .report import ReportError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -101,6 +101,21 @@ def build_cells(names, keep_committed=False, jobs=None):
                 shutil.copyfile(path, ROOT / folder / path.name)
 
 
+def route_cell(arguments):
+    from . import report
+    from .layout.drafting import grid, propose
+
+    seed = grid.SEED if arguments.seed is None else arguments.seed
+    rounds = grid.ROUNDS if arguments.rounds is None else arguments.rounds
+    circuit = circuits.get(arguments.name)
+    router = arguments.router or circuit.router
+    options = f" --seed {seed} --rounds {rounds}" if router == "grid" else ""
+    header = [f"{circuit.name} wiring plan: a proposal of the {router} router, printed by",
+              f"`iffy-chain cells route {circuit.name} --router {router}{options}` at revision {report.revision(ROOT, dirty=True)}.",
+              "Edit it by hand, and once committed say in this header that the file is kept by hand and not regenerated."]
+    return propose.draft(circuit, router, seed, rounds, header)
+
+
 def not_built(command):
     def run(arguments):
         raise BuildError(f"{command} is not built yet; it is listed in signoff/pending")
@@ -121,6 +136,12 @@ def main(argv=None):
     draw = cells_commands.add_parser("draw", help="layout, CDL and LEF of the named cells under build/, without characterisation")
     draw.add_argument("names", nargs="+", metavar="CELL")
     draw.add_argument("--schematics", default=None, metavar="FOLDER", help="also write each CDL into FOLDER")
+    route = cells_commands.add_parser(
+        "route", help="print a router's proposal for a cell's wiring plan (a drafting tool, never a build step)")
+    route.add_argument("name", metavar="CELL")
+    route.add_argument("--router", choices=("grid", "channel"), default=None, help="default: the circuit's own")
+    route.add_argument("--seed", type=int, default=None, help="the grid router's net order seed")
+    route.add_argument("--rounds", type=int, default=None, help="the grid router's rounds before it gives up")
 
     for name, text in (("upset", "critical charge per node"), ("window", "sampling window against Eq. (2) and Eq. (3)"),
                        ("pads", "LVDS pad figures"), ("die", "test die assembly")):
@@ -132,15 +153,17 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "cells":
-            for name in arguments.names:
+            for name in getattr(arguments, "names", [getattr(arguments, "name", None)]):
                 circuits.get(name)
-            if arguments.action == "draw":
+            if arguments.action == "route":
+                print(route_cell(arguments), end="")
+            elif arguments.action == "draw":
                 draw_cells(arguments.names, arguments.schematics)
             else:
                 build_cells(arguments.names, arguments.keep_committed, arguments.jobs)
         else:
             arguments.run(arguments)
-    except (KeyError, BuildError, benches.BenchError, compare.CompareError, RouteError, tech.KitError, ReportError) as error:
+    except (KeyError, BuildError, benches.BenchError, compare.CompareError, LayoutError, tech.KitError, ReportError) as error:
         message = error.args[0] if error.args else str(error)
         print(f"iffy-chain: {message}", file=sys.stderr)
         return 1

@@ -6,8 +6,9 @@ from iffy_chain.layout.geometry import Rect
 from iffy_chain.layout.placement import orient, place
 from iffy_chain.layout import repairs
 from iffy_chain.layout.geometry import merged
-from iffy_chain.layout.router import (M1, M2, SPOTS, Board, Candidate, Channel, RouteError, Shape, Terminal, access, candidates,
-                                      hops, solve)
+from iffy_chain.layout.board import M1, M2, Board, Channel, LayoutError, Shape, Terminal
+from iffy_chain.layout.drafting import propose
+from iffy_chain.layout.drafting.channel import SPOTS, Candidate, RouteError, access, candidates, hops, solve
 from iffy_chain.layout.rules import row
 from iffy_chain.tech import KitError
 
@@ -105,6 +106,11 @@ def test_too_narrow_device_fails():
         rowcell.draw(circuit)
 
 
+def drafted(circuit, router=None, **options):
+    """The circuit drawn from a drafting router's proposal, as a plan is first drawn."""
+    return rowcell.draw(circuit, wiring=propose.draft(circuit, router, **options))
+
+
 def case(name):
     import importlib
     import sys
@@ -116,7 +122,7 @@ def case(name):
 @pytest.mark.xfail(strict=True, raises=RouteError,
                    reason="listed miss in signoff/pending (iffy-chain:generator:tg_flop)")
 def test_transmission_gate_flop_routes():
-    drawing = rowcell.draw(case("tgff"))
+    drawing = drafted(case("tgff"), "channel")
     assert drawing.width % row().site == 0
 
 
@@ -125,14 +131,14 @@ def test_transmission_gate_flop_routes():
 def test_scan_flop_routes_in_its_budget():
     circuit = case("scanflop")
     assert place(circuit).width <= 44 * row().site
-    drawing = rowcell.draw(circuit)
+    drawing = drafted(circuit, "channel")
     assert drawing.width <= 44 * row().site
 
 
 @pytest.mark.xfail(strict=True, raises=RouteError,
                    reason="listed miss in signoff/pending (iffy-chain:generator:scan_jam)")
 def test_scan_flop_of_pass_gate_latches_routes_in_its_budget():
-    drawing = rowcell.draw(case("scanjam"))
+    drawing = drafted(case("scanjam"), "channel")
     assert drawing.width <= 44 * row().site
 
 
@@ -173,7 +179,7 @@ def test_device_too_wide_for_a_gate_contact_fails():
     span = (rules.p_top - rules.n_bottom) / 1000
     devices = [Device("MP", "pmos", "Y", "A", "VDD", round(span / 2, 2)), Device("MN", "nmos", "Y", "A", "VSS", round(span / 2, 2))]
     circuit = Circuit("WIDE", ["A"], ["Y"], devices, {"Y": "!A"}, [("MP", "MN")])
-    with pytest.raises(RouteError, match="no room for a gate contact"):
+    with pytest.raises(LayoutError, match="no room for a gate contact"):
         rowcell.draw(circuit)
 
 
@@ -267,7 +273,7 @@ def test_hops_need_two_slots_between_own_contacts_and_never_follow_one_another()
 def test_a_pinned_net_takes_its_track():
     circuit = get("MAJ3_X1")
     circuit.tracks = {"B": 2.13}
-    drawing = rowcell.draw(circuit)
+    drawing = drafted(circuit, "channel")
     half = row().rule["M1_a"] // 2
     assert any(rect.y0 == 2130 - half and rect.y1 == 2130 + half and rect.width > 1000 for rect in drawing.pins["B"])
 
@@ -276,7 +282,7 @@ def test_a_net_pinned_onto_a_contact_row_fails():
     circuit = get("MAJ3_X1")
     circuit.tracks = {"B": row().n_row / 1000}
     with pytest.raises(RouteError):
-        rowcell.draw(circuit)
+        propose.draft(circuit, "channel")
 
 
 @pytest.mark.parametrize("height, allowed", [(1140, True), (1110, False)])
@@ -357,7 +363,7 @@ def test_notch_of_one_net_is_filled_and_one_with_another_net_in_it_fails():
     blocked.add(M1, Rect(0, 1000, 1000, 1160), "A")
     blocked.add(M1, Rect(1100, 1000, 2000, 1160), "A")
     blocked.add(M1, Rect(1040, 700, 1060, 1500), "B")
-    with pytest.raises(RouteError, match="cannot be filled"):
+    with pytest.raises(LayoutError, match="cannot be filled"):
         repairs.fill_notches(blocked, rules, "CASE")
 
 
@@ -374,5 +380,5 @@ def test_island_under_the_minimum_area_grows_and_a_boxed_one_fails():
     for rect in (Rect(1000 - space - 160, 700, 1000 - space, 1500), Rect(1160 + space, 700, 1160 + space + 160, 1500),
                  Rect(700, 1000 - space - 160, 1500, 1000 - space), Rect(700, 1160 + space, 1500, 1160 + space + 160)):
         boxed.add(M1, rect, "B")
-    with pytest.raises(RouteError, match="minimum area"):
+    with pytest.raises(LayoutError, match="minimum area"):
         repairs.fix_areas(boxed, rules, "CASE")

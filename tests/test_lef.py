@@ -57,7 +57,9 @@ def test_input_of_a_pass_gate_has_diffusion_area_and_no_gate_area(tmp_path):
     sys.path.insert(0, str(Path(__file__).parent / "cases"))
     import passgate
     circuit = passgate.circuit().check()
-    text = lef.write(circuit, rowcell.draw(circuit), tmp_path / "PASSGATE_TEST.lef").read_text()
+    from iffy_chain.layout.drafting import propose
+    drawing = rowcell.draw(circuit, wiring=propose.draft(circuit, "grid"))
+    text = lef.write(circuit, drawing, tmp_path / "PASSGATE_TEST.lef").read_text()
     pins = dict(re.findall(r"(?s)PIN (\w+)\n(.*?)END \1", text))
     assert "ANTENNADIFFAREA" in pins["A"] and "ANTENNAGATEAREA" not in pins["A"]
     assert "ANTENNAGATEAREA" in pins["EN"] and "ANTENNADIFFAREA" not in pins["EN"]

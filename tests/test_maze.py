@@ -4,13 +4,16 @@ from pathlib import Path
 import pytest
 
 from iffy_chain.circuits import get
-from iffy_chain.layout import maze, rowcell
+from iffy_chain.layout import rowcell
+from iffy_chain.layout.board import M1, M2, Board, Channel, heights
+from iffy_chain.layout.drafting import grid as maze
+from iffy_chain.layout.drafting import propose
+from iffy_chain.layout.drafting.channel import RouteError
 from iffy_chain.layout.geometry import Rect
 from iffy_chain.layout.placement import place
-from iffy_chain.layout.router import M1, M2, Board, Channel, RouteError
 from iffy_chain.layout.rules import row
 
-from test_layout import case
+from test_layout import case, drafted
 
 
 def two_inverters(router="grid"):
@@ -41,7 +44,7 @@ def grid_of(circuit):
 def test_heights_start_at_both_contact_rows_a_half_pitch_apart():
     rules = row()
     channel = Channel(rules, 4800)
-    found = maze.heights(channel)
+    found = heights(channel)
     assert found[0] == rules.n_row and found[-1] == rules.p_row
     steps = {high - low for low, high in zip(found, found[1:])}
     half = (rules.rule["M1_a"] + rules.rule["M1_b"] + 1) // 2
@@ -129,50 +132,45 @@ def test_gate_poly_clashes_with_a_gate_contact_of_its_column_at_any_height():
 def test_route_is_the_same_under_two_string_hash_seeds():
     import subprocess
     import sys
-    script = ("from test_maze import grid_cell; from iffy_chain.layout import rowcell; "
-              "d = rowcell.draw(grid_cell('MAJ3_X1')); print(sorted((l, r.x0, r.y0, r.x1, r.y1) for l, r, _ in d.shapes))")
+    script = ("from test_maze import grid_cell; from iffy_chain.layout.drafting import propose; "
+              "print(propose.draft(grid_cell('MAJ3_X1'), 'grid'))")
     found = []
     for seed in ("1", "2"):
         result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True,
                                 cwd=Path(__file__).parent, env={**os.environ, "PYTHONHASHSEED": seed})
         found.append(result.stdout)
-    assert found[0] == found[1] and found[0].startswith("[(")
+    assert found[0] == found[1] and "style grid" in found[0]
 
 
 # routing
 
 def test_two_inverters_route_with_a_band_for_the_input_and_a_spot_for_the_output():
     circuit = two_inverters()
-    drawing = rowcell.draw(circuit)
+    drawing = drafted(circuit, "grid")
     assert drawing.width % row().site == 0
     assert drawing.pins["A"] and drawing.pins["Y"]
 
 
-def test_maj3_needs_some_rounds_and_fails_with_one_fewer(monkeypatch):
+def test_maj3_needs_some_rounds_and_fails_with_one_fewer():
     circuit = grid_cell("MAJ3_X1")
     needed = None
     for rounds in range(1, 12):
-        monkeypatch.setattr(maze, "ROUNDS", rounds)
         try:
-            rowcell.draw(circuit)
+            drafted(circuit, "grid", rounds=rounds)
         except RouteError:
             continue
         needed = rounds
         break
     assert needed is not None
-    monkeypatch.setattr(maze, "ROUNDS", needed - 1)
     with pytest.raises(RouteError, match=f"no route found in {needed - 1} rounds"):
-        rowcell.draw(circuit)
+        propose.draft(circuit, "grid", rounds=needed - 1)
 
 
 @pytest.mark.xfail(strict=True, raises=RouteError,
                    reason="listed miss in signoff/pending (iffy-chain:generator:tg_flop)")
-def test_transmission_gate_flop_routes_on_the_grid(monkeypatch):
+def test_transmission_gate_flop_routes_on_the_grid():
     # a quarter of the rounds, to keep CI short: the listed run with 800 fails too
-    monkeypatch.setattr(maze, "ROUNDS", 200)
-    circuit = case("tgff")
-    circuit.router = "grid"
-    drawing = rowcell.draw(circuit)
+    drawing = drafted(case("tgff"), "grid", rounds=200)
     assert drawing.width % row().site == 0
 
 

@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass, field
 from importlib import import_module
+from pathlib import Path
 
 LENGTH = 0.13
 
@@ -34,8 +35,9 @@ class Circuit:
     functions: dict  # output -> Liberty function
     plan: list  # gate columns, each (pmos name or None, nmos name or None); None alone is a diffusion break
     storage: list = field(default_factory=list)
-    tracks: dict = field(default_factory=dict)  # net -> trunk height in um, where the search cannot settle it
-    router: str = "channel"  # channel, or grid for latches and flops
+    tracks: dict = field(default_factory=dict)  # net -> trunk height in um, for the channel router's drafts
+    router: str = "channel"  # the drafting router: channel, or grid for latches and flops
+    wiring: Path = None  # the committed wiring plan
     description: str = ""
     trigger: str = ""  # for a pulse cell, the input whose rising edge sends a low pulse down every output
 
@@ -83,4 +85,7 @@ CELLS = {
 def get(name):
     if name not in CELLS:
         raise KeyError(f"unknown cell {name}; known: {', '.join(sorted(CELLS))}")
-    return import_module(f"{__name__}.{CELLS[name]}").circuit().check()
+    module = import_module(f"{__name__}.{CELLS[name]}")
+    circuit = module.circuit()
+    circuit.wiring = Path(module.__file__).with_suffix(".wiring")
+    return circuit.check()

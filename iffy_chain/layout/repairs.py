@@ -2,7 +2,7 @@
 
 from .. import tech
 from .geometry import Rect, merged
-from .router import M1, M2, RouteError
+from .board import M1, M2, LayoutError
 
 
 def fill_contacts(board, channel, nets):
@@ -35,9 +35,9 @@ def fix_areas(board, rules, name):
                     break
                 if not all(_stretch(board, net, layer, polygon, least) for polygon in small):
                     where = [str(polygon.bbox()) for polygon in small]
-                    raise RouteError(f"{name}: {layer} of net {net} stays under the minimum area at {where}")
+                    raise LayoutError(f"{name}: {layer} of net {net} stays under the minimum area at {where}")
             else:
-                raise RouteError(f"{name}: {layer} of net {net} did not reach the minimum area")
+                raise LayoutError(f"{name}: {layer} of net {net} did not reach the minimum area")
 
 
 def _stretch(board, net, layer, polygon, least):
@@ -79,10 +79,10 @@ def fill_notches(board, rules, name):
                     box = _facing(pair) or pair.bbox()
                     rect = Rect(_snap(box.left, -1), _snap(box.bottom, -1), _snap(box.right, 1), _snap(box.top, 1))
                     if not board.clear(layer, rect, net):
-                        raise RouteError(f"{name}: a notch of net {net} on {layer} at {rect} cannot be filled")
+                        raise LayoutError(f"{name}: a notch of net {net} on {layer} at {rect} cannot be filled")
                     board.add(layer, rect, net)
             else:
-                raise RouteError(f"{name}: notches of net {net} on {layer} remain")
+                raise LayoutError(f"{name}: notches of net {net} on {layer} remain")
 
 
 def _facing(pair):

@@ -1,12 +1,15 @@
-"""Row cell generator: PMOS over NMOS in one row, routed in the gap between the strips."""
+"""Row cell generator: PMOS over NMOS in one row, wired in the gap between the strips from the cell's wiring plan.
+
+The build's path is placement, the plan compiler, repairs and drawing; it never searches. The drafting routers
+(layout/drafting) propose plans offline and are not imported here."""
 
 from dataclasses import dataclass, field
 
 from .. import tech
-from . import maze, repairs
-from .geometry import Rect, merged, nm
+from . import plan, repairs
+from .board import EDGE, M1, M2, Board, Channel, LayoutError, Shape, Terminal
+from .geometry import Rect, merged
 from .placement import RAILS, place
-from .router import EDGE, M1, M2, Board, Candidate, Channel, RouteError, Shape, Terminal, access, candidates, solve
 from .rules import row as row_rules
 
 @dataclass
@@ -57,7 +60,7 @@ def terminals(circuit, placement, rules):
             continue
         row = rules.n_row if diffusion.strip == "n" else rules.p_row
         if not diffusion.low + half <= row <= diffusion.high - half:
-            raise RouteError(f"{circuit.name}: diffusion {diffusion.strip}{diffusion.slot} is too narrow for a contact")
+            raise LayoutError(f"{circuit.name}: diffusion {diffusion.strip}{diffusion.slot} is too narrow for a contact")
         kind = "bottom" if diffusion.strip == "n" else "top"
         found.setdefault(diffusion.net, []).append(Terminal(diffusion.net, kind, placement.x(diffusion.slot), diffusion.slot,
                                                            diffusion.low + half, diffusion.high - half))
@@ -73,8 +76,9 @@ def terminals(circuit, placement, rules):
         for part, net, reach in parts:
             span = gate_range(x, activ, rules, reach, part)
             if span is None:
-                raise RouteError(f"{circuit.name}: no room for a gate contact in slot {column.slot}")
-            found.setdefault(net, []).append(Terminal(net, "gate", x, column.slot, *span, reach))
+                raise LayoutError(f"{circuit.name}: no room for a gate contact in slot {column.slot}")
+            devices = tuple(device.name for device in (column.pmos, column.nmos) if device and device.gate == net)
+            found.setdefault(net, []).append(Terminal(net, "gate", x, column.slot, *span, reach, devices))
     return found
 
 
@@ -101,61 +105,39 @@ def fixed_shapes(channel, nets, rules):
     return shapes
 
 
-def draw(circuit):
+def prepare(circuit):
+    """Placement, contacts and the board with the shapes that every wiring shares."""
     rules = row_rules()
-    rule = rules.rule
     placement = place(circuit)
     channel = Channel(rules, placement.width)
     nets = terminals(circuit, placement, rules)
-    board = Board(rule)
+    board = Board(rules.rule)
     board.add_all(fixed_shapes(channel, nets, rules))
-
-    ports = [*circuit.inputs, *circuit.outputs]
-    if circuit.router == "grid":
-        signals = {net: found for net, found in nets.items() if net not in RAILS}
-        try:
-            routes = maze.route(channel, placement, board, signals, ports, circuit.inputs)
-        except RouteError as error:
-            raise RouteError(f"{circuit.name}: {error}") from None
-        for net, shapes in routes.items():
-            for layer, shape in shapes:
-                if not board.clear(layer, shape.rect, net):
-                    raise RouteError(f"{circuit.name}: {layer} of net {net} at {shape.rect} is too close to another shape")
-                board.add(layer, shape.rect, net, virtual=shape.virtual)
-        return finish(circuit, placement, board, rules, channel, nets)
-
-    pinned = {net: nm(height) for net, height in circuit.tracks.items()}
-    options = {net: candidates(channel, net, found, net in ports, pinned.get(net))
-               for net, found in nets.items() if net not in RAILS}
-
-    # each route of a pin carries its via spot, so that the search keeps the spots clear too
-    seen = {}
-    for port in ports:
-        reachable = []
-        for option in options[port]:
-            for spot in access(board, channel, option, port in circuit.inputs, seen):
-                reachable.append(Candidate(port, option.y, option.parts + [((port, "access", spot[0][1].rect), spot)]))
-        if not reachable:
-            raise RouteError(f"{circuit.name}: pin {port} has no spot for a Via1 from above on any of its routes")
-        options[port] = reachable
-    try:
-        choice = solve(board, options)
-    except RouteError as error:
-        raise RouteError(f"{circuit.name}: {error}") from None
-    for option in choice.values():
-        board.add_all(option.shapes)
-    return finish(circuit, placement, board, rules, channel, nets)
+    return rules, placement, channel, nets, board
 
 
-def finish(circuit, placement, board, rules, channel, nets):
+def draw(circuit, wiring=None):
+    """The cell drawn from a wiring plan: the text given, or else the committed plan beside the circuit module."""
+    rules, placement, channel, nets, board = prepare(circuit)
+    if wiring is None:
+        if circuit.wiring is None or not circuit.wiring.is_file():
+            raise LayoutError(f"{circuit.name} has no wiring plan{f' ({circuit.wiring})' if circuit.wiring else ''}")
+        wiring, source = circuit.wiring.read_text(), circuit.wiring.name
+    else:
+        source = f"{circuit.name} plan"
+    pads = plan.compile(plan.parse(wiring, source), circuit, placement, channel, board, nets)
+    return finish(circuit, placement, board, rules, channel, nets, pads)
+
+
+def finish(circuit, placement, board, rules, channel, nets, pads):
     repairs.fill_contacts(board, channel, nets)
     repairs.fill_notches(board, rules, circuit.name)
     repairs.fix_areas(board, rules, circuit.name)
     repairs.fill_notches(board, rules, circuit.name)
-    return render(circuit, placement, board, rules)
+    return render(circuit, placement, board, rules, pads)
 
 
-def render(circuit, placement, board, rules):
+def render(circuit, placement, board, rules, pads):
     rule = rules.rule
     width, height = placement.width, rules.height
     drawing = Drawing(circuit.name, width, height)
@@ -199,7 +181,7 @@ def render(circuit, placement, board, rules):
         centre = db_point(placement.x(diffusion.slot), (diffusion.low + diffusion.high) // 2)
         found = [region for region in regions if region.inside(centre)]
         if len(found) != 1:
-            raise RouteError(f"{circuit.name}: no single diffusion region at slot {diffusion.slot}")
+            raise LayoutError(f"{circuit.name}: no single diffusion region at slot {diffusion.slot}")
         drawing.diffusion_area[diffusion.net] = drawing.diffusion_area.get(diffusion.net, 0) + found[0].area()
 
     # routed shapes
@@ -219,9 +201,10 @@ def render(circuit, placement, board, rules):
             continue
         rects = board.shapes(port, M1)
         if not rects:
-            raise RouteError(f"{circuit.name}: port {port} has no Metal1")
+            raise LayoutError(f"{circuit.name}: port {port} has no Metal1")
         drawing.pins[port] = rects
-        anchor = max(rects, key=lambda rect: rect.area)
+        # the largest piece, of equal ones the access pad and then the lowest leftmost
+        anchor = max(rects, key=lambda rect: (rect.area, rect in pads.get(port, ()), -rect.y0, -rect.x0))
         drawing.labels[port] = ((anchor.x0 + anchor.x1) // 2, (anchor.y0 + anchor.y1) // 2)
     drawing.obstructions[M1] = [shape.rect for shape in board.layers[M1] if shape.net not in circuit.ports
                                 and shape.net != EDGE and not shape.wide and not shape.virtual]
@@ -244,6 +227,6 @@ def _boundary(placement, rules):
         low = n_top + max(rule["NW_d"], rule["pSD_j"], rule["pSD_d"])
         high = p_bottom - max(rule["NW_c"], rule["pSD_i"], rule["pSD_c"])
         if low > high:
-            raise RouteError(f"strips too close for the well edge: {low} > {high}")
+            raise LayoutError(f"strips too close for the well edge: {low} > {high}")
         edges.append(min(max(kit_edge, low), high))
     return edges

@@ -70,7 +70,7 @@ def rect_lines(rects, indent, least):
 
 
 def macro(circuit, drawing):
-    from ..layout.router import M1, M2
+    from ..layout.board import M1, M2
     from ..layout.rules import row
     rule = row().rule
     least = {M1: rule["M1_a"], M2: rule["M2_a"]}

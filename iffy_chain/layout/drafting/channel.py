@@ -1,4 +1,4 @@
-"""Channel router for row cells.
+"""Channel router for row cells, a drafting tool: its result is printed as a wiring plan and never drawn directly.
 
 Every signal net gets one horizontal Metal1 trunk at a height chosen for it, with branches down from its
 PMOS contacts and up from its NMOS contacts, and its gate contacts sitting on the trunk. A branch on
@@ -9,88 +9,15 @@ column on either side. The heights and layers are found by a constraint search o
 from dataclasses import dataclass
 from itertools import product
 
-from .geometry import Rect
+from ..board import M1, M2, Board, LayoutError, Shape
+from ..geometry import Rect, nm
 
-M1, M2 = "Metal1", "Metal2"
-EDGE = "<edge>"
 NODES = 200_000  # search steps before a cell is given up
 SPOTS = 3  # via spots offered on each route of a pin
 
 
-class RouteError(RuntimeError):
+class RouteError(LayoutError):
     pass
-
-
-@dataclass
-class Shape:
-    rect: Rect
-    net: str
-    wide: bool = False
-    virtual: bool = False  # room kept free for the block's router; never drawn
-
-
-class Board:
-    """Shapes placed so far, by layer, with the spacing each layer needs, binned for quick look-up.
-
-    It holds same-layer spacing on Metal1, Metal2, Via1, Cont and GatPoly, and the wide-metal
-    spacing next to the rails. Everything else (gate contacts against Activ, enclosures) is kept by
-    construction, and signoff's drc is the judge of the finished cell."""
-
-    BIN = 1000
-
-    def __init__(self, rules):
-        self.rules = rules
-        self.layers = {name: [] for name in (M1, M2, "Via1", "Cont", "GatPoly")}
-        self.bins = {name: {} for name in self.layers}
-        self.space = {M1: rules["M1_b"], M2: rules["M2_b"], "Via1": rules["V1_b"],
-                      "Cont": rules["Cnt_b"], "GatPoly": rules["Gat_b"]}
-        self.reach = max(rules["M1_e"], *self.space.values())
-
-    def keys(self, rect, margin=0):
-        low_x, high_x = (rect.x0 - margin) // self.BIN, (rect.x1 + margin) // self.BIN
-        low_y, high_y = (rect.y0 - margin) // self.BIN, (rect.y1 + margin) // self.BIN
-        return [(x, y) for x in range(low_x, high_x + 1) for y in range(low_y, high_y + 1)]
-
-    def near(self, layer, rect):
-        seen, found = set(), []
-        for key in self.keys(rect, self.reach):
-            for shape in self.bins[layer].get(key, ()):
-                if id(shape) not in seen:
-                    seen.add(id(shape))
-                    found.append(shape)
-        return found
-
-    def gap_needed(self, layer, first, second):
-        if first.net != second.net:
-            return self.rules["M1_e"] if (first.wide or second.wide) else self.space[layer]
-        return self.space[layer] if layer in ("Cont", "Via1") else 0
-
-    def too_close(self, layer, first, second):
-        gap = first.rect.distance(second.rect)
-        if first.net == second.net:
-            return 0 < gap < self.gap_needed(layer, first, second)
-        return gap < self.gap_needed(layer, first, second)
-
-    def clear(self, layer, rect, net):
-        probe = Shape(rect, net)
-        return not any(self.too_close(layer, probe, shape) for shape in self.near(layer, rect))
-
-    def all_clear(self, shapes):
-        return all(self.clear(layer, shape.rect, shape.net) for layer, shape in shapes)
-
-    def add(self, layer, rect, net, wide=False, virtual=False):
-        shape = Shape(rect, net, wide, virtual)
-        self.layers[layer].append(shape)
-        for key in self.keys(rect):
-            self.bins[layer].setdefault(key, []).append(shape)
-        return shape
-
-    def add_all(self, shapes):
-        for layer, shape in shapes:
-            self.add(layer, shape.rect, shape.net, shape.wide, shape.virtual)
-
-    def shapes(self, net, layer, drawn=True):
-        return [shape.rect for shape in self.layers[layer] if shape.net == net and not (drawn and shape.virtual)]
 
 
 def _bound(rects):
@@ -116,17 +43,6 @@ def _apart(space, first, second):
 
 
 @dataclass
-class Terminal:
-    net: str
-    kind: str  # bottom, top or gate
-    x: int
-    column: int
-    low: int = 0  # where its contact may sit: a gate's span in the gap, a diffusion's up its strip
-    high: int = 0
-    reach: int = None  # gate of a lone or split device: its poly runs from the pad to this y
-
-
-@dataclass
 class Candidate:
     """One route of a net, made of parts (trunk pieces, branches, contacts, vias) that other routes share."""
     net: str
@@ -146,72 +62,6 @@ class Candidate:
         for rect in rects[1:]:
             box = box.union(rect)
         return box
-
-
-class Channel:
-    """Shapes of one row cell's routing: contact rows at the strip edges, the tracks between them."""
-
-    def __init__(self, row, width):
-        self.rules, self.width, self.height, self.slot = row.rule, width, row.height, row.slot
-        self.n_row, self.p_row = row.n_row, row.p_row  # rail-side contact rows
-        self.tracks, self.pin_clearance = row.tracks, row.pin_clearance
-
-    def m1(self, x0, y0, x1, y1, net):
-        half = self.rules["M1_a"] // 2
-        return (M1, Shape(Rect(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half), net))
-
-    def diffusion_contact(self, x, y, net):
-        rule = self.rules
-        cut = rule["Cnt_a"]
-        return [("Cont", Shape(Rect.centred(x, y, cut, cut), net)),
-                (M1, Shape(Rect.centred(x, y, cut, cut + 2 * rule["M1_c1"]), net))]
-
-    def gate_contact(self, x, y, net, reach=None):
-        rule = self.rules
-        cut = rule["Cnt_a"]
-        pad = cut + 2 * rule["Cnt_d"]
-        shapes = [("Cont", Shape(Rect.centred(x, y, cut, cut), net)),
-                  (M1, Shape(Rect.centred(x, y, cut + 2 * rule["M1_c1"], cut), net)),
-                  ("GatPoly", Shape(Rect.centred(x, y, pad, pad), net))]
-        if reach is not None:
-            half = rule["Gat_a"] // 2
-            shapes.append(("GatPoly", Shape(Rect(x - half, min(y, reach), x + half, max(y, reach)), net)))
-        return shapes
-
-    def via(self, x, y, net, upright=True, virtual=False):
-        """Via1 with its Metal1 pad and Metal2 landing; upright puts the long enclosure along y."""
-        rule = self.rules
-        cut = rule["V1_a"]
-        pad = (cut + 2 * rule["V1_c"], cut + 2 * rule["V1_c1"])
-        landing = (max(cut + 2 * rule["M2_c"], rule["M2_a"]), cut + 2 * rule["M2_c1"])
-        if not upright:
-            pad, landing = pad[::-1], landing[::-1]
-        return [(M1, Shape(Rect.centred(x, y, *pad), net)),
-                ("Via1", Shape(Rect.centred(x, y, cut, cut), net, virtual=virtual)),
-                (M2, Shape(Rect.centred(x, y, *landing), net, virtual=virtual))]
-
-    def branch(self, net, x, row, y, layer):
-        """A diffusion contact on its row joined to the trunk at y: Metal1, or Metal2 with a Via1 at each end."""
-        if layer == M1:
-            return (net, M1, x, row, y), [self.m1(x, row, x, y, net)]
-        half = self.rules["M2_a"] // 2
-        landing = self.rules["V1_a"] // 2 + self.rules["M2_c1"]
-        return (net, M2, x, row, y), [*self.via(x, row, net), *self.via(x, y, net),
-                                      (M2, Shape(Rect(x - half, min(row, y) - landing, x + half, max(row, y) + landing), net))]
-
-    def piece(self, net, layer, left, right, y):
-        """A stretch of trunk as a part: Metal1, or a horizontal Metal2 hop with a Via1 at each end."""
-        if layer == M1:
-            return (net, M1, left, right, y), [self.m1(left, y, right, y, net)]
-        half = self.rules["M2_a"] // 2
-        landing = self.rules["V1_a"] // 2 + self.rules["M2_c1"]
-        return (net, M2, left, right, y), [*self.via(left, y, net, upright=False), *self.via(right, y, net, upright=False),
-                                           (M2, Shape(Rect(left - landing, y - half, right + landing, y + half), net))]
-
-    def access_band(self, x, net):
-        """Metal2 kept clear on a pin's column, so that no in-cell Metal2 comes within the jumper clearance."""
-        half = self.pin_clearance - self.rules["M2_b"]
-        return (M2, Shape(Rect(x - half, 0, x + half, self.height), net, virtual=True))
 
 
 def candidates(channel, net, terminals, port=False, pinned=None):
@@ -447,3 +297,25 @@ def access(board, channel, option, band=False, seen=None, most=SPOTS):
         if len(found) == most:
             break
     return found
+
+
+def route(circuit, channel, board, nets):
+    """{net: Candidate} for every signal net; nets maps a net to its terminals, rails left out."""
+    ports = [*circuit.inputs, *circuit.outputs]
+    pinned = {net: nm(height) for net, height in circuit.tracks.items()}
+    options = {net: candidates(channel, net, found, net in ports, pinned.get(net)) for net, found in nets.items()}
+
+    # each route of a pin carries its via spot, so that the search keeps the spots clear too
+    seen = {}
+    for port in ports:
+        reachable = []
+        for option in options[port]:
+            for spot in access(board, channel, option, port in circuit.inputs, seen):
+                reachable.append(Candidate(port, option.y, option.parts + [((port, "access", spot[0][1].rect), spot)]))
+        if not reachable:
+            raise RouteError(f"{circuit.name}: pin {port} has no spot for a Via1 from above on any of its routes")
+        options[port] = reachable
+    try:
+        return solve(board, options)
+    except RouteError as error:
+        raise RouteError(f"{circuit.name}: {error}") from None

@@ -1,33 +1,22 @@
-"""Grid router for row cells that the channel router cannot finish: Metal1 and Metal2 on a grid of slot
-columns and evenly spaced heights, every net routed as a tree and rerouted with negotiated congestion
-until no two nets come within a spacing of each other."""
+"""Grid router for row cells that the channel router cannot finish, a drafting tool: Metal1 and Metal2 on a grid
+of slot columns and evenly spaced heights, every net routed as a tree and rerouted with negotiated congestion
+until no two nets come within a spacing of each other. Its result is printed as a wiring plan."""
 
 import heapq
 import random
 from itertools import count
 
-from .geometry import Rect
-from .router import M1, M2, Board, RouteError, Shape
+from ..board import M1, M2, Shape, heights
+from ..geometry import Rect
+from .channel import RouteError
 
-ROUNDS = 800  # rip-up and reroute passes before a cell is given up
+ROUNDS = 800  # rip-up and reroute passes before a cell is given up, unless the caller gives a count
 COST = {"m1": 1.0, "m2": 1.3, "via": 4.0, "gate": 0.5, "spot": 2.0, "band": 2.0}
 LAYER = {"m1": M1, "m2": M2}
 CUTS = ("via", "spot", "band")
 ACCESS = ("spot", "band")
-SEED = 3  # order of the nets in each round after the first; BSFF_X1 routes with it in 800 rounds, not with 1, 2 or 4
+SEED = 3  # order of the nets in each round after the first, unless the caller gives a seed
 GROWTH = 1.1  # of the price of shared room, each round
-
-
-def heights(channel):
-    """Half a Metal1 pitch apart, counted from each contact row to the middle of the gap, so that either row
-    keeps its full pitch to the wires next to it."""
-    rule = channel.rules
-    step = (rule["M1_a"] + rule["M1_b"] + 1) // 2
-    step += -step % 5
-    middle = (channel.n_row + channel.p_row) // 2
-    lower = range(channel.n_row, middle + 1, step)
-    upper = range(channel.p_row, middle, -step)
-    return sorted({*lower, *upper})
 
 
 class Grid:
@@ -162,9 +151,9 @@ class Net:
         self.nodes, self.edges = set(), set()
 
 
-def route(channel, placement, board, nets, ports, inputs):
-    """{net: [(layer, Shape)]} for every signal net. nets maps a net to its terminals; ports and inputs
-    name the pins, each of which gets a Via1 spot for the block's router."""
+def route(channel, placement, board, nets, ports, inputs, seed=SEED, rounds=ROUNDS):
+    """{net: resources} for every signal net. nets maps a net to its terminals; ports and inputs name the pins,
+    each of which gets a Via1 spot for the block's router."""
     grid = Grid(channel, placement, board)
     grid.gates = {}
     jobs = []
@@ -194,11 +183,11 @@ def route(channel, placement, board, nets, ports, inputs):
             spots = [("band", i, j, side) for _, i, j in spots for side in ("up", "down")]
         job.groups.append(spots)
 
-    negotiate(grid, jobs)
-    return {job.name: shapes_of(grid, job) for job in jobs}
+    negotiate(grid, jobs, seed, rounds)
+    return {job.name: sorted(job.nodes, key=repr) for job in jobs}
 
 
-def negotiate(grid, jobs):
+def negotiate(grid, jobs, seed=SEED, rounds=ROUNDS):
     """PathFinder: route every net at the present price of each resource, raise the price of what is
     shared, and reroute the nets that share until none do."""
     total, own = {}, {job.name: {} for job in jobs}
@@ -211,9 +200,9 @@ def negotiate(grid, jobs):
                 own[job.name][other] = own[job.name].get(other, 0) + sign
 
     pressure = 0.5
-    order, shuffle = list(jobs), random.Random(SEED)
+    order, shuffle = list(jobs), random.Random(seed)
     involved = {job.name for job in jobs}
-    for _ in range(ROUNDS):
+    for _ in range(rounds):
         for job in order:
             if job.name not in involved:
                 continue
@@ -233,7 +222,7 @@ def negotiate(grid, jobs):
         shuffle.shuffle(order)
     worst = sorted({job.name for job in jobs for resource in job.nodes
                     if total.get(resource, 0) - own[job.name].get(resource, 0) > 0})
-    raise RouteError(f"no route found in {ROUNDS} rounds; nets {', '.join(worst)} still share room")
+    raise RouteError(f"no route found in {rounds} rounds; nets {', '.join(worst)} still share room")
 
 
 def tree(grid, job, others, history, pressure):
@@ -316,20 +305,4 @@ def own_on(came, resource):
         if resource[0] in (*CUTS, "m2"):
             found.append(resource)
         resource = came[resource]
-    return found
-
-
-def shapes_of(grid, job):
-    """The net's shapes. Neighbouring wire nodes of the net are joined even where its tree does not join
-    them, because they would stand closer than the spacing; every other net keeps clear of both."""
-    found = []
-    for resource in job.nodes:
-        found += grid.shapes(resource, job.name)
-    edges = {(first, second) for first, second in job.edges if first[0] == second[0] and first[0] in LAYER}
-    for kind, i, j in [resource for resource in job.nodes if resource[0] in LAYER]:
-        for step in ((kind, i + 1, j), (kind, i, j + 1)):
-            if step in job.nodes and ((kind, i, j), step) not in edges and (step, (kind, i, j)) not in edges:
-                edges.add(((kind, i, j), step))
-    for first, second in edges:
-        found += grid.edge_shapes(first, second, job.name)
     return found

@@ -28,6 +28,10 @@ and the tests, which read the netlists that `make cells` extracts:
 
     make setup cells test
 
+A cell's wiring plan is source. To draft one, a router prints a proposal, which is then edited and committed by hand; no build step routes:
+
+    .venv/bin/iffy-chain cells route BSFF_X1 --router grid --seed 3 --rounds 800
+
 `make setup` makes a Python 3.12 venv with uv and installs the pinned packages of the Makefile (gdsfactory 9.51.0, klayout 0.30.12, gplugins[sax] 2.1.5, pdk-schema 0.3.0, scikit-rf 1.13.0, pytest 9.2.0), then ihp-gdsfactory 2.0.1 and this package with `--no-deps`, because ihp-gdsfactory names gdsfactoryplus, which we do not use. pyproject.toml lists the same versions. gdsfactory 9.51 and ihp-gdsfactory 2.0.1 are served and used as named. klayout-pex is not installed yet: the row cells' parasitics come from Magic through `signoff extract`, and klayout-pex joins with the pad blocks. The layer map is the plugin's LAYER, imported when a GDS is written (the import takes about 40 s); the kit's own sg13g2_* cells are never used.
 
 Other targets: `make cells` writes fresh views and the generated chain bench under `build/` only, together with the report that sets BSFF_X1 beside the kit's sg13g2_sdfrbpq_1 (both simulated by the benches of `iffy_chain/compare.py`). `make views` rebuilds and updates the committed views (`cells/`, `lef/`, `lib/`, `verilog/`, `benches/bsff_chain.sp`) and `reports/cells.md`. `make block` places and routes the chain block from the views under `build/`, with its reports under `build/reports/`. `make block-reports` routes it from the committed `lef/` and `lib/` and writes `reports/block_sta.md` and `reports/syncgen_leaf.md`, once the views are committed. Both `make views` and `make block-reports` refuse a tree with uncommitted changes, so that every committed report names a committed revision. `make signoff` runs `signoff run signoff/iffy.toml`. The command line is `iffy-chain cells build CELL...`; the studies (`upset`, `window`, `pads`, `die`) exit with an error until they are built.
@@ -36,8 +40,8 @@ Other targets: `make cells` writes fresh views and the generated chain bench und
 
 | Folder | Contents |
 |---|---|
-| `iffy_chain/circuits` | one module per cell: transistors, sizes and the column plan (the schematic) |
-| `iffy_chain/layout` | rule table, column placement, channel router, repairs (`doc/layout.md`) |
+| `iffy_chain/circuits` | one module per cell: transistors, sizes and the column plan (the schematic), and beside it the cell's wiring plan (`CELL.wiring`), kept by hand |
+| `iffy_chain/layout` | rule table, column placement, the wiring plan compiler, repairs; the drafting routers in `layout/drafting` (`doc/layout.md`) |
 | `iffy_chain/views` | GDS, CDL, LEF, Liberty and Verilog writers |
 | `iffy_chain/characterise`, `iffy_chain/spice.py` | ngspice decks, the run pool and the Liberty tables |
 | `cells`, `lef`, `lib`, `verilog` | committed views, generated; `make views` rewrites them |

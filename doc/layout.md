@@ -1,16 +1,19 @@
 # Row-cell generator
 
-Every row cell is drawn by `iffy_chain/layout` from its circuit module: the transistor list with hand-written sizes and a column plan, which is the stick diagram. The generator places one PMOS strip over one NMOS strip in a 3.78 um CoreSite row and routes the nets in the gap between the strips. Nothing is copied from the kit's cells. The few kit facts we take (rail width, the NWell and pSD edge of sg13g2_inv_1) are read from the kit's LEF and GDS at build time.
+Every row cell is drawn by `iffy_chain/layout` from its circuit module and its wiring plan. The circuit module holds the transistor list with hand-written sizes and a column plan; the wiring plan beside it (`iffy_chain/circuits/CELL.wiring`) holds the wires in stick form. The generator places one PMOS strip over one NMOS strip in a 3.78 um CoreSite row and draws the planned wires in the gap between the strips. Nothing is copied from the kit's cells. The few kit facts we take (rail width, the NWell and pSD edge of sg13g2_inv_1) are read from the kit's LEF and GDS at build time.
 
-The work is split the way a field generator splits it:
+The build's path is placement, plan compiler, repairs and drawing, and it never searches. The two routers are drafting tools: `iffy-chain cells route CELL` runs one offline and prints a proposal in the plan's form, which is edited by hand and committed. No build or CI step routes, and `tests/test_plan.py` holds that drawing a cell imports neither router.
 
 | Module | Step |
 |---|---|
 | `placement.py` | device orientation, diffusion sharing and breaks |
-| `rowcell.py` | contact sites of every net, shapes that every route shares, drawing of wells, implants, devices and pins |
-| `router.py` | the board that holds spacing, the channel router's routes of each net and the search over all nets |
-| `maze.py` | the grid router of latches and flops |
+| `board.py` | the board that holds spacing, and the shapes of contacts, vias and wires |
+| `plan.py` | the wiring plan's reader and compiler |
 | `repairs.py` | extra diffusion contacts, same-net notches, minimum area |
+| `rowcell.py` | contact sites of every net, shapes that every wiring shares, drawing of wells, implants, devices and pins |
+| `drafting/channel.py` | the channel router (drafting only) |
+| `drafting/grid.py` | the grid router of latches and flops (drafting only) |
+| `drafting/propose.py` | a router's result printed as a plan |
 | `views/gds.py`, `views/lef.py` | GDS and LEF abstract |
 
 ## Rules
@@ -38,7 +41,49 @@ Each device's Activ is as tall as the device, so a column of 0.42 um devices lea
 
 A flop's plan should have no split column. Each pass gate shares its column with the keeper device on the same clock (in `tests/cases/tgff.py`, MP2 with MN3 on CLKP and MP3 with MN2 on CLKN), and a device without a partner stands alone in its column.
 
-## Routing resource
+## Wiring plans
+
+A plan has a style line and one entry a net, and an entry may go on over lines that start with white space:
+
+```
+style grid
+D1     gate MP2A n6 ; gate MP2B n6 ; m1 n3 MP1B+1..MP2B-1 ; m1 n5 MP1B+2..MP2B ; m1 n6 MP2B..MP2A
+       m1 p3 MP1A-1..MP1B+2 ; m1 MP1A-1 p3..p0 ; m1 MP1B+1 n0..n3 ; m1 MP1B+1 p3..p0 ; m1 MP1B+2 n5..p3
+```
+
+| Item | Meaning |
+|---|---|
+| `m1 TRACK COL..COL` | Metal1 along a track; `m1 COL TRACK..TRACK` up a column; `m1 COL TRACK` one point |
+| `m2 ...` | the same on Metal2 |
+| `via COL TRACK [FORM]` | Via1 with its Metal1 pad and Metal2 landing |
+| `gate DEVICE TRACK` | the gate contact of the device's column on the track |
+| `spot COL TRACK [FORM]` | an output pin's access: the Via1 pad drawn, the via and its landing kept free for the block's router |
+| `band COL TRACK DIRECTION [FORM]` | an input pin's access, with a Metal2 lane from it up, down or both ways to the cell edge kept free |
+
+A column is a device's gate column and a slot offset (`MP6`, `MP6+1`, `MN9-2`), never an absolute column, so that a change that removes devices moves every other wire with its devices and edits only the entries of the nets that change (design review DR-15). A track is a height in the gap: `n0` is the NMOS contact row and `nK` lies K half Metal1 pitches (0.17 um) above it, `p0` is the PMOS contact row and `pK` lies K below it.
+
+The style says how wires become rectangles, so that a plan draws exactly what its router drew. In `grid` every track must be one of the grid router's heights and a wire is drawn point by point, neighbouring points of one net joined whether one item holds both or not; vias are square. In `trunk` a wire is one rectangle, a Metal2 wire reaches past each end as far as a via landing, a via's form (`upright` or `flat`) gives the long side of its enclosure, and a gate contact outside its range sits at the nearest height it may, on a Metal1 stub from the track. BSFF_X1 and SYNCGEN_X1 are grid plans, MAJ3_X1 a trunk plan.
+
+The compiler holds a plan to every rule that the routers search under (design review DR-17) and stops at the first failure, naming the plan line, the net, the item and the place in um:
+
+| Rule | Checked as |
+|---|---|
+| a resource is legal for its net | each shape keeps the board's spacing from the contacts, rails, straps and cell edges of other nets; a gate contact lies in its column's range |
+| no clash between nets | each shape keeps the board's spacing from every shape of other nets placed before it |
+| two Via1 of one net | no closer than V1.b unless they coincide |
+| a pin's access via | its Via1 landing keeps the Metal2 spacing from the pin's own Metal2 and via landings |
+| input band and jumper clearance | a band's lane (0.36 um from the column) keeps clear of every other net's Metal2 to its cell edge |
+| joins | every terminal of the net (diffusion contacts and gate columns) and every drawn piece of it in one piece, through Metal1, Metal2, Via1 and the gate contacts' cuts |
+| pins | every input holds a band, every output a spot |
+| names | every net of the plan is a signal net of the circuit with contacts, every such net has an entry, every column names a device, every track lies in the gap |
+
+Where shapes of equal area tie for a pin's label, the label goes on the access pad and then on the lowest leftmost piece. The routers' own order left that choice to Python's set order, so that BSFF_X1's D and Q labels moved between string hash seeds at revision 5c8e940.
+
+Each plan's header names the router and revision that its first draft came from and says that the file is kept by hand and is not regenerated (design review DR-18). `iffy-chain cells route CELL --router grid --seed N --rounds N` prints a proposal with a header that says the same of itself.
+
+## Channel router (drafting)
+
+### Routing resource
 
 | Resource | What it is | Numbers |
 |---|---|---|
@@ -56,17 +101,17 @@ A net with a PMOS and an NMOS contact in one column (an inverter's output) usual
 
 The board checks same-layer spacing on Metal1, Metal2, Via1, Cont and GatPoly, and the wide-metal spacing next to the rails; gate contacts are held clear of Activ when their range is worked out. signoff's drc is the judge of the finished cell.
 
-## Search
+### Search
 
 Every net gets a list of routes: each trunk height, with each choice of branch layers, hops and pin extensions. A route is made of parts (a trunk stretch, a branch, a gate contact), and parts are shared between routes, so each part is checked once against the shapes that every route shares and once against every part of another net near it. Routes with a part that clashes with the contacts or supply straps are dropped.
 
 The search then picks one route a net so that no two clash. It takes the net with the fewest routes left, tries its routes in order of how few others they rule out, and after each choice drops every route of the other nets that clashes with it. When a net has no route left, the search goes back to the latest net that took one of its routes, not merely to the last net chosen. It stops after 200,000 tries. Where it fails, the error names the net that ran out of room deepest in the search and the nets already placed beside it.
 
-After routing, more contacts go up each diffusion, same-net notches are filled, and Metal1 and Metal2 islands under the minimum area are lengthened at their narrow end.
+After a plan is compiled, more contacts go up each diffusion, same-net notches are filled, and Metal1 and Metal2 islands under the minimum area are lengthened at their narrow end.
 
-## Grid router
+## Grid router (drafting)
 
-The channel router above gives each net one trunk, which is too little for a flop (see Limits). A circuit with `router="grid"` is routed by `maze.py` instead. Its grid has one column at every slot of the placement (gate and contact columns alike) and one row at every trunk height. Each grid point offers these resources:
+The channel router above gives each net one trunk, which is too little for a flop (see Limits). A circuit with `router="grid"` is drafted by `drafting/grid.py` instead. Its grid has one column at every slot of the placement (gate and contact columns alike) and one row at every trunk height. Each grid point offers these resources:
 
 | Resource | Shapes |
 |---|---|
@@ -78,18 +123,18 @@ The channel router above gives each net one trunk, which is too little for a flo
 
 Every pin must hold one spot or band, and every gate contact may sit at any height its range allows. A resource is legal for a net when its shapes keep clear of the contacts, rails and straps. Two resources clash when their shapes on one layer would stand closer than the spacing, and this is worked out once from the shapes.
 
-The nets are routed by negotiation (PathFinder). In each round every net that shares room is ripped up and joined again, terminal group by terminal group, by the cheapest path from its tree so far. The price of a resource is its base cost (Metal1 1, Metal2 1.3, Via1 4, gate 0.5, spot and band 2) plus its history, times one plus the pressure for each other net that holds it or a clash of it. Shared resources add 1 to their history after each round, and the pressure starts at 0.5 and grows by 10% a round. The order of the nets is shuffled between rounds with a fixed seed, and ties go by a sorted order, so a cell routes the same way on every machine. The router gives up after 800 rounds and names the nets that still share room. BSFF_X1 converges with seed 3 and not with seeds 1, 2 or 4 in 800 rounds, so its route is a narrow one and any change to the grid or the plan can lose it.
+The nets are routed by negotiation (PathFinder). In each round every net that shares room is ripped up and joined again, terminal group by terminal group, by the cheapest path from its tree so far. The price of a resource is its base cost (Metal1 1, Metal2 1.3, Via1 4, gate 0.5, spot and band 2) plus its history, times one plus the pressure for each other net that holds it or a clash of it. Shared resources add 1 to their history after each round, and the pressure starts at 0.5 and grows by 10% a round. The order of the nets is shuffled between rounds with a seed (3 unless `--seed` gives another), and ties go by a sorted order, so a cell routes the same way on every machine. The router gives up after 800 rounds (or `--rounds`) and names the nets that still share room. At revision 237f9ac BSFF_X1 converged with seeds 3, 5, 6 and 8 and not with 1, 2, 4 and 7 in 800 rounds, each seed giving a different layout; that is why the build compiles a committed plan instead. `iffy-chain cells route BSFF_X1 --seed 3 --rounds 800` took 2 minutes on one core at the revision that brought the plans.
 
-Two rules are not clashes between nets. A pin's access via (of its spot or band) may not clash with the pin's own Metal2 or Via1, because all in-cell Metal2 is LEF OBS and the block's router treats the net's own Metal2 there like any other (BSFF_X1's D reaches both of its diffusions through Metal2, and its access via needs a Metal1 stub off to one side). A band's lane is kept clear of other nets only, since the block's router can also leave the landing upward. And a Via1 of a net may not stand closer than V1.b to another of the same net, because the pads then merge but the cuts break the rule. The path search refuses both.
+Two rules are not clashes between nets. A pin's access via (of its spot or band) may not clash with the pin's own Metal2 or Via1, because all in-cell Metal2 is LEF OBS and the block's router treats the net's own Metal2 there like any other (BSFF_X1's D reaches both of its diffusions through Metal2, and its access via needs a Metal1 stub off to one side). A band's lane is kept clear of other nets only, since the block's router can also leave the landing upward. And a Via1 of a net may not stand closer than V1.b to another of the same net, because the pads then merge but the cuts break the rule. The path search refuses both, and the plan compiler holds a plan to both.
 
 ## Results
 
-Each case was drawn by `rowcell.draw` on the generator of the commit that brought this page, with the channel router unless the case names the grid router. Rows marked as run before the access rule were drawn on the grid router of this page without the rule that keeps a pin's access via off its own Metal2, and with 400 rounds. MAJ3_X1 and BSFF_X1 were then judged by `signoff run signoff/iffy.toml` in full (the README gives that run).
+The three cells are drawn from their committed plans. Every other case was drafted by a router of the commit that brought this page (the channel router unless the case names the grid router) and drawn from that draft, as `tests/test_layout.py` and `tests/test_maze.py` do. Rows marked as run before the access rule were drawn on the grid router of this page without the rule that keeps a pin's access via off its own Metal2, and with 400 rounds. MAJ3_X1 and BSFF_X1 were then judged by `signoff run signoff/iffy.toml` in full (the README gives that run).
 
 | Case | Transistors | Placed width | Result |
 |---|---|---|---|
-| MAJ3_X1 | 12 | 4.32 um (9 sites) | routes; drc, abutment, lvs, lef and routed pass |
-| BSFF_X1, grid router, every diffusion break two slots wider | 52 | 27.36 um (57 sites) | routes with seed 3 in under 800 rounds (3 to 6 minutes on one core); drc, abutment, lvs, pex, lef, original and routed pass |
+| MAJ3_X1, trunk plan from the channel router | 12 | 4.32 um (9 sites) | drc, abutment, lvs, lef and routed pass |
+| BSFF_X1, grid plan, every diffusion break two slots wider | 52 | 27.36 um (57 sites) | drafted with seed 3 in under 800 rounds; drc, abutment, lvs, pex, lef, original and routed pass |
 | BSFF_X1's plan with its breaks at the normal width, grid router | 52 | 21.12 um (44 sites) | no route in 400 rounds, run before the access rule |
 | BSFF_X1 with keeper stacks that share diffusion with their pass gates, grid router | 52 | 19.20 um (40 sites) | no route in 400 rounds, run before the access rule |
 | the same with its six breaks two slots wider, grid router | 52 | 22.08 um (46 sites) | no route in 400 rounds, run before the access rule |
