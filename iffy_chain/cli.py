@@ -153,7 +153,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "cells":
-            for name in getattr(arguments, "names", [getattr(arguments, "name", None)]):
+            for name in [arguments.name] if arguments.action == "route" else arguments.names:
                 circuits.get(name)
             if arguments.action == "route":
                 print(route_cell(arguments), end="")

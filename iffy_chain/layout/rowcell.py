@@ -124,7 +124,7 @@ def draw(circuit, wiring=None):
             raise LayoutError(f"{circuit.name} has no wiring plan{f' ({circuit.wiring})' if circuit.wiring else ''}")
         wiring, source = circuit.wiring.read_text(), circuit.wiring.name
     else:
-        source = f"{circuit.name} plan"
+        source = "plan"
     pads = plan.compile(plan.parse(wiring, source), circuit, placement, channel, board, nets)
     return finish(circuit, placement, board, rules, channel, nets, pads)
 
