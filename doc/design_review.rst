@@ -244,7 +244,9 @@ row in signoff/pending.
        other entry changes.
      - signoff's faults check: syncgen_short caught by spec:syncgen_t1_typ
        and bsff_d_si_swap by logic:BSFF_X1, each faulted copy drawn from its
-       patched plan (RUN_FAULTS).
+       patched plan, in the 2-core CI run on a clean clone of revision
+       4d93a7a (the check took 199 s, against 13 minutes when each fault
+       routed its cell again).
    * - DR-17
      - medium
      - Two same-net rules lived only in the router's path search. A hand

@@ -55,14 +55,14 @@ Other targets: `make cells` writes fresh views and the generated chain bench und
 
 `.ci/run` installs the apt packages and the venv, runs `make cells`, `make block` and `signoff run signoff/iffy.toml`, prints the pending list and the time of each step, and ends with the tests. It must finish within 60 minutes on a 2-core machine.
 
-Step times of a green run: `.ci/run` on a clean clone of revision dbebf1b, held to 2 cores with `taskset -c 0,1` and run with an empty HOME, on an 8-core machine whose other cores ran no flow at the time. signoff ended `SIGNOFF OPEN` with goals as the only open check (the area of BSFF_X1, a pending row), and pytest reported 555 passed and 4 expected failures (the listed generator misses). The run took about 41 minutes. The green run at 7283572 took 54 minutes while other runs loaded the machine, and this issue removed one fixture of 17 ngspice runs from the tests.
+Step times of a green run: `.ci/run` on a clean clone of revision 4d93a7a, held to 2 cores with `taskset -c 0,1` and run with an empty HOME, on an 8-core machine whose other cores ran no flow at the time. signoff ended `SIGNOFF OPEN` with goals as the only open check (the area of BSFF_X1, a pending row), and pytest reported 594 passed and 4 expected failures (the listed generator misses). The run took 30 minutes. The cells are now drawn from their wiring plans with no routing, and each fault redraws its cell from its patched plan; the run at dbebf1b, when the build and the faults still routed, took 41 minutes.
 
 | Step | Time (s) |
 |---|---|
-| install-system | 5 |
-| install-python | 24 |
-| cells (drawing, extraction, 213 characterisation runs, 68 comparison runs, 2 pulse bench runs) | 736 |
-| block (ORFS) | 349 |
-| signoff (the two faults redraw BSFF_X1 and SYNCGEN_X1) | 941 |
-| tests | 406 |
-| total | about 2460 |
+| install-system | 3 |
+| install-python | 26 |
+| cells (drawing from plans, extraction, 213 characterisation runs, 68 comparison runs, 2 pulse bench runs) | 602 |
+| block (ORFS) | 264 |
+| signoff (faults 199 s of it) | 516 |
+| tests | 394 |
+| total | 1809 |
