@@ -112,9 +112,13 @@ class Channel:
         self.n_row, self.p_row = row.n_row, row.p_row  # rail-side contact rows
         self.tracks, self.pin_clearance = row.tracks, row.pin_clearance
 
+    def wire(self, layer, x0, y0, x1, y1, net):
+        """A wire of the layer's width from point to point; one point gives a square."""
+        half = self.rules["M1_a" if layer == M1 else "M2_a"] // 2
+        return (layer, Shape(Rect(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half), net))
+
     def m1(self, x0, y0, x1, y1, net):
-        half = self.rules["M1_a"] // 2
-        return (M1, Shape(Rect(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half), net))
+        return self.wire(M1, x0, y0, x1, y1, net)
 
     def diffusion_contact(self, x, y, net):
         rule = self.rules
@@ -164,20 +168,36 @@ class Channel:
         return (net, M2, left, right, y), [*self.via(left, y, net, upright=False), *self.via(right, y, net, upright=False),
                                            (M2, Shape(Rect(left - landing, y - half, right + landing, y + half), net))]
 
-    def access_band(self, x, net):
-        """Metal2 kept clear on a pin's column, so that no in-cell Metal2 comes within the jumper clearance."""
+    def square_via(self, x, y, net, virtual=False):
+        """Via1 with a square Metal1 pad and Metal2 landing, as the grid draws it; virtual keeps the via and landing
+        free for the block's router, the pad drawn."""
+        rule = self.rules
+        cut = rule["V1_a"]
+        pad, landing = cut + 2 * rule["V1_c1"], cut + 2 * rule["M2_c1"]
+        return [(M1, Shape(Rect.centred(x, y, pad, pad), net)),
+                ("Via1", Shape(Rect.centred(x, y, cut, cut), net, virtual=virtual)),
+                (M2, Shape(Rect.centred(x, y, landing, landing), net, virtual=virtual))]
+
+    def access_band(self, x, net, low=0, high=None):
+        """Metal2 kept clear on a pin's column from low to high (the whole cell by default), so that no in-cell
+        Metal2 comes within the jumper clearance."""
         half = self.pin_clearance - self.rules["M2_b"]
-        return (M2, Shape(Rect(x - half, 0, x + half, self.height), net, virtual=True))
+        high = self.height if high is None else high
+        return (M2, Shape(Rect(x - half, low, x + half, high), net, virtual=True))
 
 
+
+
+def track_step(rule):
+    """Half a Metal1 pitch, on the 5 nm grid."""
+    step = (rule["M1_a"] + rule["M1_b"] + 1) // 2
+    return step + -step % 5
 
 
 def heights(channel):
     """The grid's heights: half a Metal1 pitch apart, counted from each contact row to the middle of the gap, so
     that either row keeps its full pitch to the wires next to it."""
-    rule = channel.rules
-    step = (rule["M1_a"] + rule["M1_b"] + 1) // 2
-    step += -step % 5
+    step = track_step(channel.rules)
     middle = (channel.n_row + channel.p_row) // 2
     lower = range(channel.n_row, middle + 1, step)
     upper = range(channel.p_row, middle, -step)

@@ -34,7 +34,7 @@ failure with the net and the place.
 import re
 from dataclasses import dataclass
 
-from .board import EDGE, M1, M2, LayoutError, Shape, heights
+from .board import EDGE, M1, M2, LayoutError, Shape, heights, track_step
 from .geometry import Rect
 
 RAILS = ("VDD", "VSS")
@@ -156,11 +156,6 @@ class Frame:
 
     def error(self, item, message):
         return PlanError(f"{self.circuit.name}: {self.source}:{item.line}: net {item.net}: '{item.text}': {message}")
-
-
-def track_step(rule):
-    step = (rule["M1_a"] + rule["M1_b"] + 1) // 2
-    return step + -step % 5
 
 
 def track_name(y, channel):
@@ -310,38 +305,27 @@ def access_shapes(frame, x, y, net, direction, upright):
     channel = frame.channel
     keep = f"<access {net}>"
     if frame.style == "grid":
-        rule = frame.rules
-        cut = rule["V1_a"]
-        pad, landing = cut + 2 * rule["V1_c1"], cut + 2 * rule["M2_c1"]
-        shapes = [(M1, Shape(Rect.centred(x, y, pad, pad), net)),
-                  ("Via1", Shape(Rect.centred(x, y, cut, cut), net, virtual=True)),
-                  (M2, Shape(Rect.centred(x, y, landing, landing), keep, virtual=True))]
+        pad, cut, landing = channel.square_via(x, y, net, virtual=True)
     else:
         pad, cut, landing = channel.via(x, y, net, upright, virtual=True)
-        shapes = [pad, cut, (M2, Shape(landing[1].rect, keep, virtual=True))]
+    shapes = [pad, cut, (M2, Shape(landing[1].rect, keep, virtual=True))]
     if direction:
-        half = channel.pin_clearance - frame.rules["M2_b"]
         low, high = {"up": (y, channel.height), "down": (0, y), "both": (0, channel.height)}[direction]
-        shapes.append((M2, Shape(Rect(x - half, low, x + half, high), keep, virtual=True)))
+        shapes.append(channel.access_band(x, keep, low, high))
     return shapes
 
 
 # shapes of each style
 
 def grid_shapes(frame, item, terminals):
-    channel, rule = frame.channel, frame.rules
+    channel = frame.channel
     x = frame.placement.x
     if item.kind in ("m1", "m2"):
-        size = rule["M1_a"] if item.kind == "m1" else rule["M2_a"]
         layer = M1 if item.kind == "m1" else M2
-        return [(layer, Shape(Rect.centred(x(slot), y, size, size), item.net)) for slot, y in points(frame, item)]
+        return [channel.wire(layer, x(slot), y, x(slot), y, item.net) for slot, y in points(frame, item)]
     if item.kind == "via":
         slot, y, _, _ = point(frame, item, 0)
-        cut = rule["V1_a"]
-        pad, landing = cut + 2 * rule["V1_c1"], cut + 2 * rule["M2_c1"]
-        return [(M1, Shape(Rect.centred(x(slot), y, pad, pad), item.net)),
-                ("Via1", Shape(Rect.centred(x(slot), y, cut, cut), item.net)),
-                (M2, Shape(Rect.centred(x(slot), y, landing, landing), item.net))]
+        return channel.square_via(x(slot), y, item.net)
     if item.kind == "gate":
         terminal, y = gate_terminal(frame, item, terminals)
         if not terminal.low <= y <= terminal.high:
@@ -359,18 +343,15 @@ def grid_shapes(frame, item, terminals):
 
 def grid_edges(frame, net, items):
     """Wires between neighbouring points of the net on each metal, whether or not one item holds both."""
-    rule = frame.rules
     x = frame.placement.x
+    above = dict(zip(frame.grid, frame.grid[1:]))
     found = []
-    for kind, layer, size in (("m1", M1, rule["M1_a"]), ("m2", M2, rule["M2_a"])):
+    for kind, layer in (("m1", M1), ("m2", M2)):
         nodes = {point for item in items if item.kind == kind for point in points(frame, item)}
-        above = dict(zip(frame.grid, frame.grid[1:]))
-        half = size // 2
         for slot, y in sorted(nodes):
             for other in ((slot + 1, y), (slot, above.get(y))):
                 if other in nodes:
-                    (x0, y0), (x1, y1) = (x(slot), y), (x(other[0]), other[1])
-                    found.append((layer, Shape(Rect(x0 - half, y0 - half, x1 + half, y1 + half), net)))
+                    found.append(frame.channel.wire(layer, x(slot), y, x(other[0]), other[1], net))
     return found
 
 

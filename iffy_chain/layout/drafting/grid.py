@@ -6,7 +6,7 @@ import heapq
 import random
 from itertools import count
 
-from ..board import M1, M2, Shape, heights
+from ..board import M1, M2, heights
 from ..geometry import Rect
 from .channel import RouteError
 
@@ -42,33 +42,22 @@ class Grid:
             return self.shape_cache[key]
         kind = resource[0]
         x, y = self.point(resource)
-        rule = self.rules
         if kind in LAYER:
-            size = rule["M1_a"] if kind == "m1" else rule["M2_a"]
-            found = [(LAYER[kind], Shape(Rect.centred(x, y, size, size), net))]
+            found = [self.channel.wire(LAYER[kind], x, y, x, y, net)]
         elif kind in ("via", "spot", "band"):
-            cut = rule["V1_a"]
-            pad, landing = cut + 2 * rule["V1_c1"], cut + 2 * rule["M2_c1"]
-            virtual = kind != "via"
-            found = [(M1, Shape(Rect.centred(x, y, pad, pad), net)),
-                     ("Via1", Shape(Rect.centred(x, y, cut, cut), net, virtual=virtual)),
-                     (M2, Shape(Rect.centred(x, y, landing, landing), net, virtual=virtual))]
+            found = self.channel.square_via(x, y, net, virtual=kind != "via")
             if kind == "band":
                 # the block's Metal2 leaves the pin's via upward or downward, out of the cell
-                half = self.channel.pin_clearance - rule["M2_b"]
                 low, high = (y, self.channel.height) if resource[3] == "up" else (0, y)
-                found.append((M2, Shape(Rect(x - half, low, x + half, high), f"<access {net}>", virtual=True)))
+                found.append(self.channel.access_band(x, f"<access {net}>", low, high))
         else:
             found = self.channel.gate_contact(x, y, net, resource[3] if len(resource) > 3 else None)
         self.shape_cache[key] = found
         return found
 
     def edge_shapes(self, first, second, net):
-        kind = first[0]
-        size = self.rules["M1_a"] if kind == "m1" else self.rules["M2_a"]
         (x0, y0), (x1, y1) = self.point(first), self.point(second)
-        half = size // 2
-        return [(LAYER[kind], Shape(Rect(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half), net))]
+        return [self.channel.wire(LAYER[first[0]], x0, y0, x1, y1, net)]
 
     def legal(self, resource, net):
         key = (resource, net)

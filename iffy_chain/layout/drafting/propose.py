@@ -27,8 +27,8 @@ class Namer:
             offset = slot - entry[0]
             return abs(offset), offset < 0
         own = [entry for entry in self.columns if net in entry[2] and abs(slot - entry[0]) <= NEAR]
-        _, name, _ = min(own or self.columns, key=rank)
-        offset = slot - next(entry[0] for entry in self.columns if entry[1] == name)
+        device_slot, name, _ = min(own or self.columns, key=rank)
+        offset = slot - device_slot
         return name if offset == 0 else f"{name}{offset:+d}"
 
     def track(self, y):
