@@ -154,19 +154,20 @@ class Channel:
         """A diffusion contact on its row joined to the trunk at y: Metal1, or Metal2 with a Via1 at each end."""
         if layer == M1:
             return (net, M1, x, row, y), [self.m1(x, row, x, y, net)]
-        half = self.rules["M2_a"] // 2
-        landing = self.rules["V1_a"] // 2 + self.rules["M2_c1"]
-        return (net, M2, x, row, y), [*self.via(x, row, net), *self.via(x, y, net),
-                                      (M2, Shape(Rect(x - half, min(row, y) - landing, x + half, max(row, y) + landing), net))]
+        return (net, M2, x, row, y), [*self.via(x, row, net), *self.via(x, y, net), self.jumper(x, row, x, y, net)]
 
     def piece(self, net, layer, left, right, y):
         """A stretch of trunk as a part: Metal1, or a horizontal Metal2 hop with a Via1 at each end."""
         if layer == M1:
             return (net, M1, left, right, y), [self.m1(left, y, right, y, net)]
-        half = self.rules["M2_a"] // 2
-        landing = self.rules["V1_a"] // 2 + self.rules["M2_c1"]
         return (net, M2, left, right, y), [*self.via(left, y, net, upright=False), *self.via(right, y, net, upright=False),
-                                           (M2, Shape(Rect(left - landing, y - half, right + landing, y + half), net))]
+                                           self.jumper(left, y, right, y, net)]
+
+    def jumper(self, x0, y0, x1, y1, net):
+        """Metal2 along a row or up a column, reaching a via landing past each end."""
+        half, landing = self.rules["M2_a"] // 2, self.rules["V1_a"] // 2 + self.rules["M2_c1"]
+        along, across = (landing, half) if y0 == y1 else (half, landing)
+        return (M2, Shape(Rect(min(x0, x1) - along, min(y0, y1) - across, max(x0, x1) + along, max(y0, y1) + across), net))
 
     def square_via(self, x, y, net, virtual=False):
         """Via1 with a square Metal1 pad and Metal2 landing, as the grid draws it; virtual keeps the via and landing

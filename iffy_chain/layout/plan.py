@@ -35,7 +35,6 @@ import re
 from dataclasses import dataclass
 
 from .board import EDGE, M1, M2, LayoutError, Shape, heights, track_step
-from .geometry import Rect
 
 RAILS = ("VDD", "VSS")
 LANE = 3  # index of a band's lane among its access shapes
@@ -356,7 +355,7 @@ def grid_edges(frame, net, items):
 
 
 def trunk_shapes(frame, item, terminals):
-    channel, rule = frame.channel, frame.rules
+    channel = frame.channel
     x = frame.placement.x
     if item.kind == "m1":
         ends = points(frame, item)
@@ -367,10 +366,7 @@ def trunk_shapes(frame, item, terminals):
         if len(ends) < 2:
             raise frame.error(item, "a Metal2 jumper has two ends")
         (x0, y0), (x1, y1) = (x(ends[0][0]), ends[0][1]), (x(ends[-1][0]), ends[-1][1])
-        half, landing = rule["M2_a"] // 2, rule["V1_a"] // 2 + rule["M2_c1"]
-        along, across = (landing, half) if y0 == y1 else (half, landing)
-        return [(M2, Shape(Rect(min(x0, x1) - along, min(y0, y1) - across, max(x0, x1) + along, max(y0, y1) + across),
-                           item.net))]
+        return [channel.jumper(x0, y0, x1, y1, item.net)]
     if item.kind == "via":
         slot, y, _, form = point(frame, item, 0, FORMS)
         return channel.via(x(slot), y, item.net, upright=form == "upright")
