@@ -7,7 +7,7 @@ CONFIG = signoff/iffy.toml
 # pyenv's shims need a pyenv home, so its 3.12 is taken from the folder that the pyenv command lives in
 PYENV_VERSIONS = $(abspath $(dir $(realpath $(shell command -v pyenv)))/../versions)
 PYTHON312 ?= $(firstword $(wildcard $(PYENV_VERSIONS)/3.12*/bin/python3.12) $(shell command -v python3.12))
-PACKAGES = 'gdsfactory==9.51.0' 'klayout==0.30.12' 'gplugins[sax]==2.1.5' 'pdk-schema==0.3.0' 'scikit-rf==1.13.0' 'pytest==9.2.0'
+PACKAGES = 'gdsfactory==9.51.0' 'klayout==0.30.12' 'gplugins[sax]==2.1.5' 'pdk-schema==0.3.0' 'scikit-rf==1.13.0' 'pytest==9.2.0' 'pytest-xdist==3.9.0'
 
 .PHONY: all setup cells views block block-reports signoff test clean
 
@@ -45,8 +45,9 @@ block-reports:
 signoff:
 	signoff run $(CONFIG)
 
+# one pytest process for each core that this process may run on
 test:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n auto --dist worksteal
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 import copy
 import itertools
+import re
 import shutil
 
 import pytest
@@ -367,7 +368,8 @@ def test_small_characterisation_of_maj3_on_its_cdl(tmp_path):
     models = characterise.characterise(["MAJ3_X1"], ["typ"], lambda name: netlist, root=tmp_path / "spice",
                                        slews=(70e-12,), loads=(2e-15, 20e-15), report=said.append)
     model = models["MAJ3_X1", "typ"]
-    assert said[0] == f"MAJ3_X1 typ: {model.runs} ngspice runs" and model.runs == 3 * 2 + 2
+    # each input in two side states, with the light load and the heavy one in decks of their own
+    assert re.fullmatch(r"MAJ3_X1 typ: 14 ngspice runs, \d+\.\d s", said[0]) and model.runs == 3 * 2 * 2 + 2
     for arc in model.arcs:
         for name in tables.TIMING:
             light, heavy = arc.tables[name][0]

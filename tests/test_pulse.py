@@ -256,7 +256,8 @@ def test_small_characterisation_of_syncgen_on_its_cdl(tmp_path):
     models = characterise.characterise(["SYNCGEN_X1"], ["typ"], lambda name: netlist, root=tmp_path / "spice",
                                        loads=(2e-15, 20e-15), pulse_slews=(70e-12,), report=said.append)
     model = models["SYNCGEN_X1", "typ"]
-    assert said[0] == "SYNCGEN_X1 typ: 3 ngspice runs" and model.runs == 3
+    # the light load and the heavy one in decks of their own, the capacitance and the leakage
+    assert re.fullmatch(r"SYNCGEN_X1 typ: 4 ngspice runs, \d+\.\d s", said[0]) and model.runs == 4
     for arc in model.arcs:
         (fall_light, fall_heavy), (rise_light, rise_heavy) = arc.tables["cell_fall"][0], arc.tables["cell_rise"][0]
         assert 0 < fall_light < fall_heavy < rise_light < rise_heavy < 2e-9, arc.output

@@ -315,8 +315,9 @@ def test_the_pool_runs_the_searches_to_their_end_beside_the_fixed_decks(monkeypa
     job.search = sequential.constraint_runs(netlist, circuit, corner, [RACES["setup_D_rise"], RACES["width_CLK_high_Q1"]],
                                             (20e-12, 200e-12), 1e-15)
     plain = spice.Deck("BSFF_X1", corner, "plain", "", ("value",))
-    results, runs = characterise.run_rounds([job], [plain], tmp_path / "runs", 2)
+    results, runs, seconds = characterise.run_rounds([job], [plain], tmp_path / "runs", 2)
     assert results == [{"value": 1.0}] and runs == 1 + job.search_runs == len(order)
+    assert list(seconds) == [("BSFF_X1", "typ")] and seconds["BSFF_X1", "typ"] >= 0
     # the first round goes ahead of the fixed deck
     assert order[0].startswith("race") and "plain" in order
     wanted = limit_of(RACES["setup_D_rise"], 20e-12, 20e-12)
@@ -499,6 +500,48 @@ def test_delay_deck_results_out_of_bounds_raise(change, message):
     times = sequential.transfer_times(transfer, 70e-12, loads)
     with pytest.raises(decks.MeasureError, match=message):
         sequential.read_transfer(transfer_results(transfer, loads, **change), transfer, times, loads, VDD)
+
+
+def test_a_load_just_past_the_shared_limit_gets_a_deck_of_its_own():
+    limit = decks.SHARED_LOAD
+    assert decks.load_groups((1e-15, limit, limit * 1.001, 100e-15)) == [(0, 1), (2,), (3,)]
+    assert decks.load_groups((100e-15, 1e-15)) == [(1,), (0,)]
+    assert decks.load_groups((100e-15,)) == [(0,)]
+    with pytest.raises(ValueError, match="no loads"):
+        decks.load_groups(())
+
+
+def tran_end(deck):
+    line = next(line for line in deck.body.splitlines() if line.startswith("tran "))
+    return float(line.split()[2])
+
+
+def test_heavy_load_deck_waits_longer_and_the_light_deck_runs_short(tmp_path):
+    circuit, loads = circuits.get("BSFF_X1"), (1e-15, 4e-15, 100e-15)
+    job = characterise.plan(circuit, tech.corner("typ"), cdl.write(circuit, tmp_path / "BSFF_X1.cdl"), root=tmp_path,
+                            slews=(20e-12,), loads=loads)
+    transfer = sequential.scan_flop().transfers[0]
+    found = {deck.name: deck for deck in job.decks}
+    light, heavy = found[f"{transfer.name}_slew0_load0"], found[f"{transfer.name}_slew0_load2"]
+    assert "cload2_q" not in light.body and "cload0_q q0 0 1e-13" in heavy.body
+    short, long = (sequential.transfer_times(transfer, 20e-12, chosen).end + decks.TAIL for chosen in (loads[:2], loads[2:]))
+    assert tran_end(light) == pytest.approx(short, rel=1e-5) and tran_end(heavy) == pytest.approx(long, rel=1e-5)
+    # every step waits for the heaviest load of its own deck
+    assert long - short == pytest.approx(len(transfer.steps) * sequential.SETTLE_PER_FARAD * (100e-15 - 4e-15), rel=1e-5)
+
+
+def test_a_heavy_deck_whose_output_has_not_settled_files_nothing(tmp_path):
+    circuit, loads = circuits.get("BSFF_X1"), (1e-15, 100e-15)
+    job = characterise.plan(circuit, tech.corner("typ"), cdl.write(circuit, tmp_path / "BSFF_X1.cdl"), root=tmp_path,
+                            slews=(20e-12,), loads=loads)
+    transfer = sequential.scan_flop().transfers[0]
+    names = [deck.name for deck in job.decks]
+    light, heavy = (job.readers[names.index(name)] for name in (f"{transfer.name}_slew0_load0", f"{transfer.name}_slew0_load1"))
+    light(transfer_results(transfer, (1e-15,)))
+    with pytest.raises(decks.MeasureError, match="from a rail"):
+        heavy(transfer_results(transfer, (100e-15,), settled=VDD * (1 - 1.01 * decks.SETTLED)))
+    rows = job.measured["CLK", "Q"]["sides"][""]["rise"]
+    assert rows[0][0] is not None and rows[0][1] is None
 
 
 def test_a_missing_result_raises():

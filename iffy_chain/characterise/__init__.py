@@ -58,15 +58,18 @@ def plan(circuit, corner, netlist, root=None, slews=SLEWS, loads=LOADS, constrai
                 rows = measured.setdefault((related, output), {}).setdefault(state, {})
                 for at, slew in enumerate(slews):
                     name = f"{related}_{output}_{state.when.replace('&', '_').replace('!', 'n')}_slew{at}"
-                    deck, timeline = decks.timing_deck(prepared, circuit, corner, state, slew, loads, name)
+                    for group in decks.load_groups(loads):
+                        chosen = tuple(loads[k] for k in group)
+                        deck, timeline = decks.timing_deck(prepared, circuit, corner, state, slew, chosen,
+                                                           decks.group_name(name, group, loads), open_load=loads[0])
 
-                    def file(results, state=state, timeline=timeline, rows=rows, at=at):
-                        for row in decks.read_timing(results, state, timeline, loads, corner.vdd):
-                            for key, value in row.items():
-                                rows.setdefault(key, [[] for _ in slews])[at].append(value)
+                        def file(results, state=state, timeline=timeline, rows=rows, at=at, group=group, chosen=chosen):
+                            for k, row in zip(group, decks.read_timing(results, state, timeline, chosen, corner.vdd)):
+                                for key, value in row.items():
+                                    rows.setdefault(key, [[None] * len(loads) for _ in slews])[at][k] = value
 
-                    job.decks.append(deck)
-                    job.readers.append(file)
+                        job.decks.append(deck)
+                        job.readers.append(file)
 
     # pin capacitance at a short edge and the lightest load
     deck, timeline, cases = decks.capacitance_deck(prepared, circuit, corner, loads[0], "capacitance")
@@ -97,19 +100,24 @@ def plan_storage(circuit, corner, netlist, root, slews, loads, constraint_slews)
                          latches=list(storage.latches), clocks=list(storage.clocks), constraint_slews=tuple(constraint_slews))
     job = Job(circuit, corner, model, [], [], {}, races=list(storage.races))
 
-    # delay, slew and energy: one deck for each transfer and slew, one copy for each load
+    # delay, slew and energy: one deck for each transfer, slew and group of loads, one copy for each load
     for transfer in storage.transfers:
         for at, slew in enumerate(slews):
-            deck, times = sequential.transfer_deck(prepared, circuit, corner, transfer, slew, loads, f"{transfer.name}_slew{at}")
+            for group in decks.load_groups(loads):
+                chosen = tuple(loads[k] for k in group)
+                deck, times = sequential.transfer_deck(prepared, circuit, corner, transfer, slew, chosen,
+                                                       decks.group_name(f"{transfer.name}_slew{at}", group, loads))
 
-            def file(results, transfer=transfer, times=times, at=at):
-                for (output, edge), sides in sequential.read_transfer(results, transfer, times, loads, corner.vdd).items():
-                    measured = job.measured.setdefault((transfer.related, output), {"kind": transfer.kind, "sides": {}})
-                    for when, row in sides.items():
-                        measured["sides"].setdefault(when, {}).setdefault(edge, [None] * len(slews))[at] = row
+                def file(results, transfer=transfer, times=times, at=at, group=group, chosen=chosen):
+                    for (output, edge), sides in sequential.read_transfer(results, transfer, times, chosen, corner.vdd).items():
+                        measured = job.measured.setdefault((transfer.related, output), {"kind": transfer.kind, "sides": {}})
+                        for when, row in sides.items():
+                            rows = measured["sides"].setdefault(when, {}).setdefault(edge, [[None] * len(loads) for _ in slews])
+                            for k, entry in zip(group, row):
+                                rows[at][k] = entry
 
-            job.decks.append(deck)
-            job.readers.append(file)
+                job.decks.append(deck)
+                job.readers.append(file)
 
     # pin capacitance, each input moving with the others low
     cases = [(pin, {other: 0 for other in circuit.inputs if other != pin}) for pin in circuit.inputs]
@@ -137,23 +145,28 @@ def plan_pulse(circuit, corner, netlist, root, slews, loads):
     job = Job(circuit, corner, model, [], [], {})
     trigger = circuit.trigger
     for output in circuit.outputs:
-        job.measured[trigger, output] = {name: [None] * len(slews) for name in tables.TIMING}
+        job.measured[trigger, output] = {name: [[None] * len(loads) for _ in slews] for name in tables.TIMING}
     job.measured[trigger, ""] = {name: [None] * len(slews) for name in tables.ENERGY}
 
-    # delay, slew and energy: one deck for each slew, one copy for each load
+    # delay, slew and energy: one deck for each slew and group of loads, one copy for each load; the energy is
+    # that of the copy with the lightest load
     for at, slew in enumerate(slews):
-        deck, timeline = pulse.pulse_deck(prepared, circuit, corner, slew, loads, f"{trigger}_pulse_slew{at}")
+        for group in decks.load_groups(loads):
+            chosen, energy = tuple(loads[k] for k in group), group[0] == 0
+            deck, timeline = pulse.pulse_deck(prepared, circuit, corner, slew, chosen,
+                                              decks.group_name(f"{trigger}_pulse_slew{at}", group, loads), energy)
 
-        def file(results, timeline=timeline, at=at):
-            found, energy = pulse.read_pulse(results, circuit, timeline, loads, corner.vdd)
-            for output, rows in found.items():
-                for name, row in rows.items():
-                    job.measured[trigger, output][name][at] = row
-            for name, value in energy.items():
-                job.measured[trigger, ""][name][at] = value
+            def file(results, timeline=timeline, at=at, group=group, chosen=chosen, energy=energy):
+                found, energies = pulse.read_pulse(results, circuit, timeline, chosen, corner.vdd, energy)
+                for output, rows in found.items():
+                    for name, row in rows.items():
+                        for k, value in zip(group, row):
+                            job.measured[trigger, output][name][at][k] = value
+                for name, value in energies.items():
+                    job.measured[trigger, ""][name][at] = value
 
-        job.decks.append(deck)
-        job.readers.append(file)
+            job.decks.append(deck)
+            job.readers.append(file)
 
     # trigger capacitance, rising and falling edge apart
     deck, timeline, cases = decks.capacitance_deck(prepared, circuit, corner, loads[0], "capacitance", [(trigger, {})])
@@ -176,7 +189,7 @@ def finish_pulse(job):
     model, trigger = job.model, job.circuit.trigger
     for (related, output), found in job.measured.items():
         what = f"{trigger} to {output}" if output else f"the energy of {trigger}"
-        if any(row is None for rows in found.values() for row in rows):
+        if any(row is None or (output and None in row) for rows in found.values() for row in rows):
             raise CharacteriseError(f"{model.cell}: {what} lacks a slew")
         for name, rows in found.items():
             if output:
@@ -201,8 +214,8 @@ def finish_storage(job):
                                         f"{', '.join(sorted(edges))} only")
             found = sides[side] = {}
             for edge, rows in edges.items():
-                if any(row is None for row in rows):
-                    raise CharacteriseError(f"{model.cell}: {related} to {output} {edge} lacks a slew")
+                if any(entry is None for row in rows for entry in row):
+                    raise CharacteriseError(f"{model.cell}: {related} to {output} {edge} lacks a slew or a load")
                 found[f"cell_{edge}"] = [[entry["delay"] for entry in row] for row in rows]
                 found[f"{edge}_transition"] = [[entry["transition"] for entry in row] for row in rows]
                 found[f"{edge}_energy"] = [[entry["energy"] for entry in row] for row in rows]
@@ -251,7 +264,7 @@ def characterise(cell_names, corners, netlist_for, root=None, jobs=None, report=
             planned.append(plan(circuit, corner, netlist_for(name), root, slews, loads, constraint_slews, pulse_slews))
     every = [deck for job in planned for deck in job.decks]
     start = time.monotonic()
-    results, runs = run_rounds(planned, every, root, jobs)
+    results, runs, seconds = run_rounds(planned, every, root, jobs)
     elapsed = time.monotonic() - start
     models, at = {}, 0
     for job in planned:
@@ -260,13 +273,14 @@ def characterise(cell_names, corners, netlist_for, root=None, jobs=None, report=
         at += len(job.decks)
         model = finish(job)
         models[model.cell, model.corner.name] = model
-        report(f"{model.cell} {model.corner.name}: {model.runs} ngspice runs")
+        report(f"{model.cell} {model.corner.name}: {model.runs} ngspice runs, {seconds[model.cell, model.corner.name]:.1f} s")
     report(f"characterised {len(planned)} cell corners in {runs} runs, {elapsed:.1f} s on {jobs or spice.workers()} workers")
     return models
 
 
 def run_rounds(planned, every, root, jobs):
-    """Results of the fixed decks, and the end of every constraint search in its job. Returns (results, count of runs).
+    """Results of the fixed decks, and the end of every constraint search in its job. Returns (results, count of
+    runs, {(cell, corner name): seconds of ngspice}), the seconds summed over the runs.
 
     One pool runs both. The next decks of a search go ahead of the fixed decks still waiting, so that the workers
     stay busy while a search waits for the last deck of its round."""
@@ -276,6 +290,12 @@ def run_rounds(planned, every, root, jobs):
     waiting, urgent, results, runs = deque(enumerate(every)), deque(), [None] * len(every), len(every)
     rounds = {}  # job id -> [job, folders, count done]
     workers = jobs or spice.workers()
+    seconds = {(job.circuit.name, job.corner.name): 0.0 for job in planned}
+
+    def timed(deck):
+        begin = time.monotonic()
+        found = spice.run(deck, root)
+        return found, deck, time.monotonic() - begin
 
     def ask(job, sent):
         try:
@@ -300,14 +320,15 @@ def run_rounds(planned, every, root, jobs):
                 while len(running) < workers and (urgent or waiting):
                     if urgent:
                         key, deck = urgent.popleft()
-                        running[pool.submit(spice.run, deck, root)] = ("search", key)
+                        running[pool.submit(timed, deck)] = ("search", key)
                     else:
                         at, deck = waiting.popleft()
-                        running[pool.submit(spice.run, deck, root)] = ("fixed", at)
+                        running[pool.submit(timed, deck)] = ("fixed", at)
                 done, _ = wait(running, return_when=FIRST_COMPLETED)
                 for future in done:
                     kind, key = running.pop(future)
-                    found = future.result()
+                    found, deck, spent = future.result()
+                    seconds[deck.cell, deck.corner.name] = seconds.get((deck.cell, deck.corner.name), 0.0) + spent
                     if kind == "fixed":
                         results[key] = found
                         continue
@@ -320,7 +341,7 @@ def run_rounds(planned, every, root, jobs):
             for future in running:
                 future.cancel()
             raise
-    return results, runs
+    return results, runs, seconds
 
 
 def build(cell_names, corners=("typ", "slow"), netlist_for=None, area_for=None, root=None, jobs=None,

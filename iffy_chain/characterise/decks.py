@@ -141,8 +141,29 @@ def settle_for(loads):
     return SETTLE + SETTLE_PER_FARAD * max(loads)
 
 
-def timing_deck(netlist, circuit, corner, state, slew, loads, name, settle=None):
-    """Copies of the cell, one for each load, whose related input rises and then falls with the given slew.
+# Loads up to this share one deck, and each heavier load gets a deck of its own, so that the light copies do not
+# wait for the heavy ones to settle and no copy steps at the times of another's edges. At typ, BSFF_X1's CLK deck
+# with five copies ran 16.9 s at a 1.5 ns slew, and the three light copies and the two heavy ones apart 12.6 s;
+# SYNCGEN_X1's deck at 130 ps ran 15.9 s, and apart 10.6 s.
+SHARED_LOAD = 12e-15
+
+
+def load_groups(loads):
+    """Indices of the loads that share a deck: the light ones together, then each heavier one alone."""
+    if not loads:
+        raise ValueError("no loads were given")
+    light = tuple(k for k, load in enumerate(loads) if load <= SHARED_LOAD)
+    return [light] * bool(light) + [(k,) for k, load in enumerate(loads) if load > SHARED_LOAD]
+
+
+def group_name(name, group, loads):
+    """A deck's name with its loads, where the loads take more than one deck."""
+    return name if len(group) == len(loads) else f"{name}_load{group[0]}"
+
+
+def timing_deck(netlist, circuit, corner, state, slew, loads, name, settle=None, open_load=None):
+    """Copies of the cell, one for each load, whose related input rises and then falls with the given slew. The
+    other outputs carry open_load (by default the lightest of loads).
 
     Side inputs at 1 hang on a source of their own, so that the charge coupled into their gates stays out of the
     supply's energy, as it does when signoff simulates the cell again."""
@@ -155,7 +176,7 @@ def timing_deck(netlist, circuit, corner, state, slew, loads, name, settle=None)
         nodes |= {pin: f"out{k}" if pin == state.output else f"open{k}_{pin}" for pin in circuit.outputs}
         lines += [f"vdd{k} vdd{k} 0 {{vdd}}", f"vin{k} in{k} 0 {timeline.source(vdd)}", instance(netlist, k, nodes),
                   f"cload{k} out{k} 0 {number(load)}"]
-        lines += [f"cload{k}_{pin} open{k}_{pin} 0 {number(loads[0])}" for pin in circuit.outputs if pin != state.output]
+        lines += [f"cload{k}_{pin} open{k}_{pin} 0 {number(open_load or min(loads))}" for pin in circuit.outputs if pin != state.output]
     step = min(timeline.length / 50, 2e-12 + timeline.length / 200)
     limit = max(step, MAX_STEP)
     control = [".control", f"tran {number(step)} {number(timeline.end)} 0 {number(limit)}"]

@@ -19,9 +19,10 @@ def check(circuit):
                          f"{', '.join(circuit.inputs)}")
 
 
-def pulse_deck(netlist, circuit, corner, slew, loads, name):
+def pulse_deck(netlist, circuit, corner, slew, loads, name, energy=True):
     """A copy of the cell for each load, on its own supply, with that load on every output. The trigger rises
-    with the given slew and falls again once the outputs have settled."""
+    with the given slew and falls again once the outputs have settled. With energy, the supply of the first copy
+    is measured too."""
     check(circuit)
     vdd, timeline = corner.vdd, decks.Timeline(slew, decks.settle_for(loads))
     lines = [f'.include "{netlist.path}"', *decks.SIMULATOR.splitlines()]
@@ -53,8 +54,8 @@ def pulse_deck(netlist, circuit, corner, slew, loads, name):
             results += [f"{kind}_{word}" for kind in ("cell_fall", "cell_rise", "fall_transition", "rise_transition", "before", "after",
                                                       "bottom", "quiet")]
 
-    # energy of the lightest copy
-    for edge, (start, stop) in zip(("rise", "fall"), ((rise_start, rise_stop), (fall_start, fall_stop))):
+    # energy of the first copy
+    for edge, (start, stop) in zip(("rise", "fall"), ((rise_start, rise_stop), (fall_start, fall_stop)) if energy else ()):
         control += [f"meas tran {edge}_charge integ i(vdd0) from={start} to={stop}", f"meas tran {edge}_standing find i(vdd0) at={stop}"]
         results += [f"{edge}_charge", f"{edge}_standing"]
 
@@ -62,8 +63,9 @@ def pulse_deck(netlist, circuit, corner, slew, loads, name):
     return deck, timeline
 
 
-def read_pulse(results, circuit, timeline, loads, vdd):
-    """({output: {table: [value for each load]}}, {rise_energy, fall_energy}) in seconds and joules.
+def read_pulse(results, circuit, timeline, loads, vdd, energy=True):
+    """({output: {table: [value for each load]}}, {rise_energy, fall_energy}, or {} without energy) in seconds
+    and joules.
 
     cell_fall is the trigger's rise to the output's fall and cell_rise the trigger's rise to the end of the pulse.
     Energy is that of the copy with the lightest load, less its standing current. On the rising trigger the CV2 of
@@ -97,12 +99,12 @@ def read_pulse(results, circuit, timeline, loads, vdd):
             for name, value in values.items():
                 rows.setdefault(name, []).append(value)
 
-    energy = {}
-    for edge, (start, stop) in zip(("rise", "fall"), timeline.windows()):
+    energies = {}
+    for edge, (start, stop) in zip(("rise", "fall"), timeline.windows() if energy else ()):
         charge = results[f"{edge}_charge"] - results[f"{edge}_standing"] * (stop - start)
         load_energy = len(circuit.outputs) * loads[0] * vdd ** 2 if edge == "rise" else 0.0
-        energy[f"{edge}_energy"] = -vdd * charge - load_energy
-    return found, energy
+        energies[f"{edge}_energy"] = -vdd * charge - load_energy
+    return found, energies
 
 
 def capacitance(values):

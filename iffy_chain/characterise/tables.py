@@ -69,6 +69,8 @@ class Model:
 def check_shape(rows, slews, loads, what):
     if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
         raise SelectionError(f"{what} is not {len(slews)} by {len(loads)}")
+    if any(value is None for row in rows for value in row):
+        raise SelectionError(f"{what} lacks a value")
 
 
 def elementwise(tables, pick):

@@ -191,7 +191,8 @@ def solve(board, options, limit=NODES):
         boxes[key] = _bound([box for box, _ in layered[key].values()])
         for cell in board.keys(boxes[key]):
             bins.setdefault(cell, []).append(key)
-    against = [set() for _ in every]
+    # pairs of parts of two nets that clash
+    clashing = {key: [] for key in holders}
     for key, box in boxes.items():
         near = {other for cell in board.keys(box, board.reach) for other in bins.get(cell, ())}
         for other in near:
@@ -199,16 +200,40 @@ def solve(board, options, limit=NODES):
                 continue
             if _apart(board.space, layered[key], layered[other]):
                 continue
-            for number in holders[key]:
-                against[number].update(holders[other])
-            for number in holders[other]:
-                against[number].update(holders[key])
+            clashing[key].append(other)
+            clashing[other].append(key)
 
-    start = {net: [] for net in nets}
-    for number, option in enumerate(every):
-        start[option.net].append(number)
+    def masks(numbers):
+        """Each option's clashing options as a bit set, an option of number n at bit numbers[n]."""
+        held = {key: sum(1 << numbers[number] for number in set(found)) for key, found in holders.items()}
+        of_part = {}
+        for key, others in clashing.items():
+            mask = 0
+            for other in others:
+                mask |= held[other]
+            of_part[key] = mask
+        found = [0] * len(every)
+        for number, option in enumerate(every):
+            mask = 0
+            for key, _ in option.parts:
+                mask |= of_part[key]
+            found[numbers[number]] = mask
+        return found
+
+    # each net's options, fewest clashes first; renumbered so that a net's options lie in that order in the bits
+    against = masks(range(len(every)))
+    order = []
     for net in nets:
-        start[net].sort(key=lambda number: (len(against[number]), every[number].y or 0))
+        order += sorted((number for number, option in enumerate(every) if option.net == net),
+                        key=lambda number: (against[number].bit_count(), every[number].y or 0))
+    numbers = [0] * len(every)
+    for bit, number in enumerate(order):
+        numbers[number] = bit
+    against = masks(numbers)
+    every = [every[number] for number in order]
+    start = {net: 0 for net in nets}
+    for bit, option in enumerate(every):
+        start[option.net] |= 1 << bit
     steps, deepest = 0, (-1, None, ())
 
     # forward checking with conflict-directed backjumping: a net whose options all run out hands back the
@@ -217,18 +242,22 @@ def solve(board, options, limit=NODES):
         nonlocal steps, deepest
         if len(chosen) == len(nets):
             return chosen, set()
-        net = min((net for net in nets if net not in chosen), key=lambda net: (len(domains[net]), nets.index(net)))
+        net = min((net for net in nets if net not in chosen), key=lambda net: (domains[net].bit_count(), nets.index(net)))
         blame = set(takers[net])
-        for number in domains[net]:
+        left = domains[net]
+        while left:
+            lowest = left & -left
+            left ^= lowest
+            number = lowest.bit_length() - 1
             steps += 1
             if steps > limit:
                 return None, set()
-            narrowed, took = {}, {}
+            narrowed, took, clear = {}, {}, ~against[number]
             for other in nets:
                 if other in chosen or other == net:
                     continue
-                narrowed[other] = [value for value in domains[other] if value not in against[number]]
-                took[other] = takers[other] | {net} if len(narrowed[other]) < len(domains[other]) else takers[other]
+                narrowed[other] = domains[other] & clear
+                took[other] = takers[other] | {net} if narrowed[other] != domains[other] else takers[other]
                 if not narrowed[other]:
                     if len(chosen) >= deepest[0]:
                         deepest = (len(chosen), other, (*chosen, net))
