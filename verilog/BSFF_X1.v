@@ -27,8 +27,8 @@ module BSFF_X1 (Q, SO, D, SI, CLK, SCA, SCB, CAPTURE, UPDATE);
   assign SO = ILB;
 
   specify
-    (posedge CLK => (Q : IPH1)) = (0.280, 0.285);
-    (posedge UPDATE => (Q : IPH1)) = (0.176, 0.287);
+    (posedge CLK => (Q : IPH1)) = (0.279, 0.285);
+    (posedge UPDATE => (Q : IPH1)) = (0.176, 0.286);
     (posedge SCB => (Q : IPH1)) = (0.274, 0.434);
     (posedge SCA => (Q : IPH1)) = (0.416, 0.540);
     (SI +=> Q) = (0.378, 0.517);
