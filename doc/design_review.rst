@@ -8,7 +8,7 @@ generator after the first landing had one more review of the same kind, which
 gave DR-12, and the grid router that draws the flops had another, which gave
 DR-13. The change to wiring plans and the CI budget had one more, which gave
 DR-14 to DR-18; the table carries DR-15, DR-17 and DR-18, which the wiring
-plans answer, and DR-14 and DR-16 come with the CI budget and the pin
+plans answer, and DR-14, which the CI budget answers; DR-16 comes with the pin
 targets. A second review, made by
 reading the plan and the specification only, gave R2-1 to R2-4. All four
 cases hold for the plan, and each fix is a rule that goes into the
@@ -229,6 +229,41 @@ row in signoff/pending.
        column further out.
        signoff's drc, lvs and abutment of BSFF_X1, and its routed check of
        the chain block with BSFF_X1 and MAJ3_X1.
+   * - DR-14
+     - high
+     - The CI table summed to 57 minutes on 2 cores with levers that were
+       spent: each delay deck carried five loads and waited 1.5 ns plus
+       25 ps/fF for its 100 fF copy, and start-up is 0.25 s of a 10 to 21 s
+       deck, so batching saves little. Three flops at three corners would put
+       characterisation near 40 minutes and signoff's own logic and arcs near
+       33, about 98 minutes in all.
+     - Every step takes all the cores it is given: the characteriser's pool
+       and ORFS follow the process's cores and pytest runs a process for each
+       (pytest-xdist). Loads up to 12 fF share a deck and each heavier load
+       has a deck of its own, whose steps wait for that load alone; the
+       characteriser prints the ngspice seconds of each cell and corner. The
+       channel router's drafting cases find the same answer with bit sets in
+       place of its clash sets. The uv and pip caches lie outside the tree
+       that signoff copies for each fault. Bisection keeps its step counts:
+       in BSFF_X1's committed typ Liberty the plane seed of the last grid
+       point missed by up to 30.6 ps and a neighbour differed from the first
+       point by up to 85 ps, against half-brackets of 70 and 130 ps. One
+       step fewer at the same resolution needs half-brackets of 35 and 65 ps:
+       85 ps passes the second, and the first would clear the worst plane
+       seed by 4.4 ps only, where a miss costs a move and all its steps again.
+     - the README's step table: clean clones of revision 564dc70 took 1889 s
+       on 2 cores and 1011 s on 8. On BSFF_X1 at typ, run one deck at a
+       time on one core, the delay decks of the 6 transfers at 5 slews took
+       239 s against 296 s with five loads in each deck; SYNCGEN_X1's took
+       38 s against 54 s and MAJ3_X1's 43 s against 50 s. The channel
+       router's three listed misses (tgff, scanflop, scanjam), run side by
+       side on two cores with the router of revision 2858abb, took 20, 79
+       and 39 s against 50, 207 and 90 s and ended with the same errors.
+       `iffy-chain cells route --router channel` printed the same proposal
+       for MAJ3_X1 and the same errors for SYNCGEN_X1 and BSFF_X1 with both
+       routers. tests/test_sequential.py holds the load groups just past 12 fF,
+       the heavy deck's longer steps, and a heavy deck whose output stops
+       short of its rail filing nothing.
    * - DR-15
      - high
      - syncgen_short removes two delta1 stages: eight devices, four of 32

@@ -63,6 +63,14 @@ def grid(base, slews, loads, step=1.0):
     return [[base * (1 + i * 0.5 + j * step) for j in range(len(loads))] for i in range(len(slews))]
 
 
+@pytest.fixture(scope="session")
+def maj3():
+    """MAJ3_X1 drawn from its plan once in each pytest process; a test that edits a drawing draws its own."""
+    from iffy_chain.circuits import get
+    from iffy_chain.layout import rowcell
+    return rowcell.draw(get("MAJ3_X1"))
+
+
 @pytest.fixture
 def model():
     """A characterised MAJ3_X1 at typ made of invented figures, for the writers."""

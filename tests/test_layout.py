@@ -13,11 +13,6 @@ from iffy_chain.layout.rules import row
 from iffy_chain.tech import KitError
 
 
-@pytest.fixture(scope="module")
-def maj3():
-    return rowcell.draw(get("MAJ3_X1"))
-
-
 def test_cell_is_whole_sites(maj3):
     rules = row()
     assert maj3.width % rules.site == 0 and maj3.height == rules.height

@@ -7,19 +7,19 @@ from iffy_chain.layout import rowcell
 from iffy_chain.views import lef
 
 
-def test_only_the_rails_abut(tmp_path):
+def test_only_the_rails_abut(maj3, tmp_path):
     circuit = circuits.get("MAJ3_X1")
-    text = lef.write(circuit, rowcell.draw(circuit), tmp_path / "MAJ3_X1.lef").read_text()
+    text = lef.write(circuit, maj3, tmp_path / "MAJ3_X1.lef").read_text()
     pins = dict(re.findall(r"(?s)PIN (\w+)\n(.*?)END \1", text))
     assert sorted(pins) == sorted(circuit.ports)
     assert {name for name, body in pins.items() if "SHAPE ABUTMENT" in body} == {"VDD", "VSS"}
 
 
-def test_antenna_areas_of_one_input_and_the_output_match_a_hand_calculation(tmp_path):
+def test_antenna_areas_of_one_input_and_the_output_match_a_hand_calculation(maj3, tmp_path):
     from iffy_chain.layout.rules import row
     rules = row()
     circuit = circuits.get("MAJ3_X1")
-    text = lef.write(circuit, rowcell.draw(circuit), tmp_path / "MAJ3_X1.lef").read_text()
+    text = lef.write(circuit, maj3, tmp_path / "MAJ3_X1.lef").read_text()
     gate = float(re.search(r"PIN A\n.*?ANTENNAGATEAREA (\S+)", text, re.S)[1])
     diffusion = float(re.search(r"PIN Y\n.*?ANTENNADIFFAREA (\S+)", text, re.S)[1])
     length = rules.rule["Gat_a"] / 1000
@@ -30,11 +30,11 @@ def test_antenna_areas_of_one_input_and_the_output_match_a_hand_calculation(tmp_
     assert diffusion == pytest.approx((1.12 + 0.74) * reach, abs=1e-4)
 
 
-def test_written_rectangles_are_no_thinner_than_the_metal(tmp_path):
+def test_written_rectangles_are_no_thinner_than_the_metal(maj3, tmp_path):
     from iffy_chain.layout.rules import row
     least = row().rule["M1_a"] / 1000
     circuit = circuits.get("MAJ3_X1")
-    text = lef.write(circuit, rowcell.draw(circuit), tmp_path / "MAJ3_X1.lef").read_text()
+    text = lef.write(circuit, maj3, tmp_path / "MAJ3_X1.lef").read_text()
     for box in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+)", text):
         x0, y0, x1, y1 = map(float, box)
         assert min(x1 - x0, y1 - y0) >= least - 1e-9, box

@@ -32,7 +32,7 @@ A cell's wiring plan is source. To draft one, a router prints a proposal, which 
 
     .venv/bin/iffy-chain cells route BSFF_X1 --router grid --seed 3 --rounds 800
 
-`make setup` makes a Python 3.12 venv with uv and installs the pinned packages of the Makefile (gdsfactory 9.51.0, klayout 0.30.12, gplugins[sax] 2.1.5, pdk-schema 0.3.0, scikit-rf 1.13.0, pytest 9.2.0), then ihp-gdsfactory 2.0.1 and this package with `--no-deps`, because ihp-gdsfactory names gdsfactoryplus, which we do not use. pyproject.toml lists the same versions. gdsfactory 9.51 and ihp-gdsfactory 2.0.1 are served and used as named. klayout-pex is not installed yet: the row cells' parasitics come from Magic through `signoff extract`, and klayout-pex joins with the pad blocks. The layer map is the plugin's LAYER, imported when a GDS is written (the import takes about 40 s); the kit's own sg13g2_* cells are never used.
+`make setup` makes a Python 3.12 venv with uv and installs the pinned packages of the Makefile (gdsfactory 9.51.0, klayout 0.30.12, gplugins[sax] 2.1.5, pdk-schema 0.3.0, scikit-rf 1.13.0, pytest 9.2.0, pytest-xdist 3.9.0), then ihp-gdsfactory 2.0.1 and this package with `--no-deps`, because ihp-gdsfactory names gdsfactoryplus, which we do not use. pyproject.toml lists the same versions. gdsfactory 9.51 and ihp-gdsfactory 2.0.1 are served and used as named. klayout-pex is not installed yet: the row cells' parasitics come from Magic through `signoff extract`, and klayout-pex joins with the pad blocks. The layer map is the plugin's LAYER, imported when a GDS is written (the import takes about 40 s); the kit's own sg13g2_* cells are never used.
 
 Other targets: `make cells` writes fresh views and the generated chain bench under `build/` only, together with the report that sets BSFF_X1 beside the kit's sg13g2_sdfrbpq_1 (both simulated by the benches of `iffy_chain/compare.py`). `make views` rebuilds and updates the committed views (`cells/`, `lef/`, `lib/`, `verilog/`, `benches/bsff_chain.sp`) and `reports/cells.md`. `make block` places and routes the chain block from the views under `build/`, with its reports under `build/reports/`. `make block-reports` routes it from the committed `lef/` and `lib/` and writes `reports/block_sta.md` and `reports/syncgen_leaf.md`, once the views are committed. Both `make views` and `make block-reports` refuse a tree with uncommitted changes, so that every committed report names a committed revision. `make signoff` runs `signoff run signoff/iffy.toml`. The command line is `iffy-chain cells build CELL...`; the studies (`upset`, `window`, `pads`, `die`) exit with an error until they are built.
 
@@ -53,16 +53,29 @@ Other targets: `make cells` writes fresh views and the generated chain bench und
 
 ## CI
 
-`.ci/run` installs the apt packages and the venv, runs `make cells`, `make block` and `signoff run signoff/iffy.toml`, prints the pending list and the time of each step, and ends with the tests. It must finish within 60 minutes on a 2-core machine.
+`.ci/run` installs the apt packages and the venv, runs `make cells`, `make block`, `signoff run signoff/iffy.toml`, prints the pending list, runs the tests, and prints the time of each step with the number of cores it was given. Every step takes all the cores: the characteriser's pool and ORFS follow the cores that the process may run on, signoff takes them all, and `make test` runs one pytest process for each core (pytest-xdist). The uv and pip caches lie outside the tree, because signoff copies the tree for each fault. It must finish within 60 minutes on a 2-core machine and within 40 minutes on 8 cores; with three cells built, the budget on 2 cores is 35 minutes.
 
-Step times of a green run: `.ci/run` on a clean clone of revision 4d93a7a, held to 2 cores with `taskset -c 0,1` and run with an empty HOME, on an 8-core machine whose other cores ran no flow at the time. signoff ended `SIGNOFF OPEN` with goals as the only open check (the area of BSFF_X1, a pending row), and pytest reported 594 passed and 4 expected failures (the listed generator misses). The run took 30 minutes. The cells are now drawn from their wiring plans with no routing, and each fault redraws its cell from its patched plan; the run at dbebf1b, when the build and the faults still routed, took 41 minutes.
+Step times of two green runs of `.ci/run` on clean clones of revision 564dc70 with an empty HOME, on an 8-core machine: one held to 2 cores with `taskset -c 0,1`, while a signoff run of the same revision ran on the other six cores for its first 6 minutes, and one on all 8 cores with nothing else running. Both ended `SIGNOFF OPEN` with goals as the only open check (the area of BSFF_X1, a pending row), and pytest reported 597 passed and 4 expected failures (the listed generator misses) in both.
 
-| Step | Time (s) |
-|---|---|
-| install-system | 3 |
-| install-python | 26 |
-| cells (drawing from plans, extraction, 213 characterisation runs, 68 comparison runs, 2 pulse bench runs) | 602 |
-| block (ORFS) | 264 |
-| signoff (faults 199 s of it) | 516 |
-| tests | 394 |
-| total | 1809 |
+| Step | 2 cores (s) | 8 cores (s) |
+|---|---|---|
+| install-system | 7 | 4 |
+| install-python | 31 | 23 |
+| cells (drawing from plans, extraction, 473 characterisation runs, 68 comparison runs, 2 pulse bench runs) | 690 | 231 |
+| block (ORFS) | 288 | 258 |
+| signoff (faults 224 s and 131 s of it) | 649 | 339 |
+| tests | 224 | 156 |
+| total | 1889 | 1011 |
+
+ngspice runs and the seconds of ngspice that they took, summed over the runs, for each cell and corner, as the characteriser printed them in the same two runs:
+
+| Cell | Corner | Runs | 2 cores (s) | 8 cores (s) |
+|---|---|---|---|---|
+| BSFF_X1 | typ | 127 | 480.7 | 486.6 |
+| BSFF_X1 | slow | 128 | 445.8 | 494.3 |
+| MAJ3_X1 | typ | 92 | 65.6 | 60.5 |
+| MAJ3_X1 | slow | 92 | 54.0 | 58.1 |
+| SYNCGEN_X1 | typ | 17 | 38.5 | 55.2 |
+| SYNCGEN_X1 | slow | 17 | 36.9 | 48.5 |
+
+The characterisation took 562 s on 2 workers and 153 s on 8, and the comparison with sg13g2_sdfrbpq_1 66 s and 27 s. Each delay deck carries the loads up to 12 fF in one deck and each heavier load in a deck of its own (`iffy_chain/characterise/decks.py`), which tripled the deck count; the run at 2858abb, with all five loads in each deck, took 213 characterisation runs, and its cells step took 735 s on 2 cores.
