@@ -45,9 +45,9 @@ block-reports:
 signoff:
 	signoff run $(CONFIG)
 
-# one pytest process for each core that this process may run on
+# one pytest process for each core that this process may run on; the tests that import the plugin share one
 test:
-	$(PYTHON) -m pytest -q -n auto --dist worksteal
+	$(PYTHON) -m pytest -q -n auto --dist loadgroup
 
 clean:
 	rm -rf build

@@ -19,6 +19,12 @@ CASES = Path(__file__).parent / "cases"
 def pytest_configure(config):
     config.addinivalue_line("markers", "ngspice: runs ngspice with the kit's models (a few seconds each)")
     config.addinivalue_line("markers", "tools: runs OpenSTA, Yosys or Icarus Verilog")
+    config.addinivalue_line("markers", "long: takes half a minute or more, and starts first")
+
+
+def pytest_collection_modifyitems(items):
+    """Long tests first, so that each parallel process takes one of them at the start."""
+    items.sort(key=lambda item: item.get_closest_marker("long") is None)
 
 
 def close(value, rel=1e-6):

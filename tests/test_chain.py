@@ -167,6 +167,7 @@ def run_schematic_chain(folder, deck):
     return waves, chain.count(waves, chain.plan().samples, tech.corner("typ").vdd)[0]
 
 
+@pytest.mark.long
 @pytest.mark.ngspice
 def test_schematic_chain_counts_no_wrong_bit_and_a_swapped_stage_the_bits_it_spoils(tmp_path):
     """With D and SI of the third stage exchanged, its D hangs on SO1 and its SI on Q1. The plan opens no LB before

@@ -114,6 +114,7 @@ def case(name):
     return importlib.import_module(name).circuit().check()
 
 
+@pytest.mark.long
 @pytest.mark.xfail(strict=True, raises=RouteError,
                    reason="listed miss in signoff/pending (iffy-chain:generator:tg_flop)")
 def test_transmission_gate_flop_routes():
@@ -121,6 +122,7 @@ def test_transmission_gate_flop_routes():
     assert drawing.width % row().site == 0
 
 
+@pytest.mark.long
 @pytest.mark.xfail(strict=True, raises=RouteError,
                    reason="listed miss in signoff/pending (iffy-chain:generator:scan_flop)")
 def test_scan_flop_routes_in_its_budget():
@@ -130,6 +132,7 @@ def test_scan_flop_routes_in_its_budget():
     assert drawing.width <= 44 * row().site
 
 
+@pytest.mark.long
 @pytest.mark.xfail(strict=True, raises=RouteError,
                    reason="listed miss in signoff/pending (iffy-chain:generator:scan_jam)")
 def test_scan_flop_of_pass_gate_latches_routes_in_its_budget():

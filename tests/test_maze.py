@@ -166,6 +166,7 @@ def test_maj3_needs_some_rounds_and_fails_with_one_fewer():
         propose.draft(circuit, "grid", rounds=needed - 1)
 
 
+@pytest.mark.long
 @pytest.mark.xfail(strict=True, raises=RouteError,
                    reason="listed miss in signoff/pending (iffy-chain:generator:tg_flop)")
 def test_transmission_gate_flop_routes_on_the_grid():

@@ -142,6 +142,7 @@ def test_column_outside_the_cell_fails(twoinv):
     fails(twoinv, edited(grid_plan(), "spot MP1+1 n0", "spot MP1+3 n0"), r"column MP1\+3 lies outside the cell")
 
 
+@pytest.mark.xdist_group("plugin")
 def test_plan_compiled_twice_gives_the_same_gds(tmp_path):
     from iffy_chain.circuits import get
     from iffy_chain.views import gds

@@ -45,10 +45,12 @@ def test_corners():
         tech.corner("fast")
 
 
+@pytest.mark.xdist_group("plugin")
 def test_layer_map_agrees_with_our_table():
     assert tech.layer_map() == tech.LAYERS
 
 
+@pytest.mark.xdist_group("plugin")
 def test_plugin_layer_map_is_read():
     table = tech.plugin_layers()
     assert all(name in table for name in tech.IHP_LAYER_NAMES.values()), sorted(set(tech.IHP_LAYER_NAMES.values()) - set(table))

@@ -58,10 +58,9 @@ def plan(circuit, corner, netlist, root=None, slews=SLEWS, loads=LOADS, constrai
                 rows = measured.setdefault((related, output), {}).setdefault(state, {})
                 for at, slew in enumerate(slews):
                     name = f"{related}_{output}_{state.when.replace('&', '_').replace('!', 'n')}_slew{at}"
-                    for group in decks.load_groups(loads):
-                        chosen = tuple(loads[k] for k in group)
-                        deck, timeline = decks.timing_deck(prepared, circuit, corner, state, slew, chosen,
-                                                           decks.group_name(name, group, loads), open_load=loads[0])
+                    for group, chosen, deck_name in decks.by_group(loads, name):
+                        deck, timeline = decks.timing_deck(prepared, circuit, corner, state, slew, chosen, deck_name,
+                                                           open_load=loads[0])
 
                         def file(results, state=state, timeline=timeline, rows=rows, at=at, group=group, chosen=chosen):
                             for k, row in zip(group, decks.read_timing(results, state, timeline, chosen, corner.vdd)):
@@ -103,10 +102,8 @@ def plan_storage(circuit, corner, netlist, root, slews, loads, constraint_slews)
     # delay, slew and energy: one deck for each transfer, slew and group of loads, one copy for each load
     for transfer in storage.transfers:
         for at, slew in enumerate(slews):
-            for group in decks.load_groups(loads):
-                chosen = tuple(loads[k] for k in group)
-                deck, times = sequential.transfer_deck(prepared, circuit, corner, transfer, slew, chosen,
-                                                       decks.group_name(f"{transfer.name}_slew{at}", group, loads))
+            for group, chosen, deck_name in decks.by_group(loads, f"{transfer.name}_slew{at}"):
+                deck, times = sequential.transfer_deck(prepared, circuit, corner, transfer, slew, chosen, deck_name)
 
                 def file(results, transfer=transfer, times=times, at=at, group=group, chosen=chosen):
                     for (output, edge), sides in sequential.read_transfer(results, transfer, times, chosen, corner.vdd).items():
@@ -151,10 +148,9 @@ def plan_pulse(circuit, corner, netlist, root, slews, loads):
     # delay, slew and energy: one deck for each slew and group of loads, one copy for each load; the energy is
     # that of the copy with the lightest load
     for at, slew in enumerate(slews):
-        for group in decks.load_groups(loads):
-            chosen, energy = tuple(loads[k] for k in group), group[0] == 0
-            deck, timeline = pulse.pulse_deck(prepared, circuit, corner, slew, chosen,
-                                              decks.group_name(f"{trigger}_pulse_slew{at}", group, loads), energy)
+        for group, chosen, deck_name in decks.by_group(loads, f"{trigger}_pulse_slew{at}"):
+            energy = group[0] == 0
+            deck, timeline = pulse.pulse_deck(prepared, circuit, corner, slew, chosen, deck_name, energy)
 
             def file(results, timeline=timeline, at=at, group=group, chosen=chosen, energy=energy):
                 found, energies = pulse.read_pulse(results, circuit, timeline, chosen, corner.vdd, energy)

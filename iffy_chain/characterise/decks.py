@@ -156,9 +156,11 @@ def load_groups(loads):
     return [light] * bool(light) + [(k,) for k, load in enumerate(loads) if load > SHARED_LOAD]
 
 
-def group_name(name, group, loads):
-    """A deck's name with its loads, where the loads take more than one deck."""
-    return name if len(group) == len(loads) else f"{name}_load{group[0]}"
+def by_group(loads, name):
+    """(indices, loads, deck name) of each deck that the loads take; the name gains the first index where the loads
+    take more than one deck."""
+    for group in load_groups(loads):
+        yield group, tuple(loads[k] for k in group), name if len(group) == len(loads) else f"{name}_load{group[0]}"
 
 
 def timing_deck(netlist, circuit, corner, state, slew, loads, name, settle=None, open_load=None):
