@@ -252,7 +252,10 @@ row in signoff/pending.
        85 ps passes the second, and the first would clear the worst plane
        seed by 4.4 ps only, where a miss costs a move and all its steps again.
      - the README's step table: clean clones of revision 564dc70 took 1889 s
-       on 2 cores and 1011 s on 8. On BSFF_X1 at typ, run one deck at a
+       on 2 cores and 1011 s on 8, and of 7e7aed7, which builds the same way,
+       2437 s and 1040 s; in the slower 2-core run every step took longer,
+       the block's unchanged ORFS run by 47%, and the 35 minutes on 2 cores
+       stay a pending row. On BSFF_X1 at typ, run one deck at a
        time on one core, the delay decks of the 6 transfers at 5 slews took
        239 s against 296 s with five loads in each deck; SYNCGEN_X1's took
        38 s against 54 s and MAJ3_X1's 43 s against 50 s. The channel

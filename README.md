@@ -53,29 +53,29 @@ Other targets: `make cells` writes fresh views and the generated chain bench und
 
 ## CI
 
-`.ci/run` installs the apt packages and the venv, runs `make cells`, `make block`, `signoff run signoff/iffy.toml`, prints the pending list, runs the tests, and prints the time of each step with the number of cores it was given. Every step takes all the cores: the characteriser's pool and ORFS follow the cores that the process may run on, signoff takes them all, and `make test` runs one pytest process for each core (pytest-xdist). The uv and pip caches lie outside the tree, because signoff copies the tree for each fault. It must finish within 60 minutes on a 2-core machine and within 40 minutes on 8 cores; with three cells built, the budget on 2 cores is 35 minutes.
+`.ci/run` installs the apt packages and the venv, runs `make cells`, `make block`, `signoff run signoff/iffy.toml`, prints the pending list, runs the tests, and prints the time of each step with the number of cores it was given. Every step takes all the cores: the characteriser's pool and ORFS follow the cores that the process may run on, signoff takes them all, and `make test` runs one pytest process for each core (pytest-xdist). The uv and pip caches lie outside the tree, because signoff copies the tree for each fault. It must finish within 60 minutes on a 2-core machine and within 40 minutes on 8 cores; with three cells built, the budget on 2 cores is 35 minutes, which one of the two 2-core runs below missed (a pending row).
 
-Step times of two green runs of `.ci/run` on clean clones of revision 564dc70 with an empty HOME, on an 8-core machine: one held to 2 cores with `taskset -c 0,1`, while a signoff run of the same revision ran on the other six cores for its first 6 minutes, and one on all 8 cores with nothing else running. Both ended `SIGNOFF OPEN` with goals as the only open check (the area of BSFF_X1, a pending row), and pytest reported 597 passed and 4 expected failures (the listed generator misses) in both.
+Step times of four green runs of `.ci/run` on clean clones with an empty HOME, on an 8-core machine: at revisions 564dc70 and 7e7aed7, each once held to 2 cores with `taskset -c 0,1` and once on all 8 cores. The two revisions build, characterise and sign off the same way: 7e7aed7 changes the order and grouping of the tests, names the decks of a load group in one function and rewords a pending row. During the 2-core run at 564dc70 a signoff run of the same revision used the other six cores for its first 6 minutes; the other runs had the machine to themselves. The 2-core run at 7e7aed7 was slower in every step, the block's ORFS run (unchanged code) by 47% and signoff's own checks by 24%, and one BSFF_X1 deck run alone on one core just after it took 18.8 s, as it had in the afternoon, so the machine's speed varies by that much from run to run. All four ended `SIGNOFF OPEN` with goals as the only open check (the area of BSFF_X1, a pending row), and pytest reported 597 passed and 4 expected failures (the listed generator misses) in each.
 
-| Step | 2 cores (s) | 8 cores (s) |
-|---|---|---|
-| install-system | 7 | 4 |
-| install-python | 31 | 23 |
-| cells (drawing from plans, extraction, 473 characterisation runs, 68 comparison runs, 2 pulse bench runs) | 690 | 231 |
-| block (ORFS) | 288 | 258 |
-| signoff (faults 224 s and 131 s of it) | 649 | 339 |
-| tests | 224 | 156 |
-| total | 1889 | 1011 |
+| Step | 564dc70, 2 cores (s) | 7e7aed7, 2 cores (s) | 564dc70, 8 cores (s) | 7e7aed7, 8 cores (s) |
+|---|---|---|---|---|
+| install-system | 7 | 7 | 4 | 5 |
+| install-python | 31 | 33 | 23 | 26 |
+| cells (drawing from plans, extraction, 473 characterisation runs, 68 comparison runs, 2 pulse bench runs) | 690 | 880 | 231 | 249 |
+| block (ORFS) | 288 | 424 | 258 | 283 |
+| signoff (faults 224, 269, 131 and 155 s of it) | 649 | 807 | 339 | 378 |
+| tests | 224 | 286 | 156 | 99 |
+| total | 1889 | 2437 | 1011 | 1040 |
 
-ngspice runs and the seconds of ngspice that they took, summed over the runs, for each cell and corner, as the characteriser printed them in the same two runs:
+ngspice runs and the seconds of ngspice that they took, summed over the runs, for each cell and corner, as the characteriser printed them in the runs at 7e7aed7:
 
 | Cell | Corner | Runs | 2 cores (s) | 8 cores (s) |
 |---|---|---|---|---|
-| BSFF_X1 | typ | 127 | 480.7 | 486.6 |
-| BSFF_X1 | slow | 128 | 445.8 | 494.3 |
-| MAJ3_X1 | typ | 92 | 65.6 | 60.5 |
-| MAJ3_X1 | slow | 92 | 54.0 | 58.1 |
-| SYNCGEN_X1 | typ | 17 | 38.5 | 55.2 |
-| SYNCGEN_X1 | slow | 17 | 36.9 | 48.5 |
+| BSFF_X1 | typ | 127 | 538.1 | 514.4 |
+| BSFF_X1 | slow | 128 | 555.5 | 516.8 |
+| MAJ3_X1 | typ | 92 | 70.4 | 73.0 |
+| MAJ3_X1 | slow | 92 | 73.8 | 68.3 |
+| SYNCGEN_X1 | typ | 17 | 72.5 | 56.4 |
+| SYNCGEN_X1 | slow | 17 | 70.4 | 55.3 |
 
-The characterisation took 562 s on 2 workers and 153 s on 8, and the comparison with sg13g2_sdfrbpq_1 66 s and 27 s. Each delay deck carries the loads up to 12 fF in one deck and each heavier load in a deck of its own (`iffy_chain/characterise/decks.py`), which tripled the deck count; the run at 2858abb, with all five loads in each deck, took 213 characterisation runs, and its cells step took 735 s on 2 cores.
+The characterisation took 692 s on 2 workers and 163 s on 8 at 7e7aed7 (562 s and 153 s at 564dc70), and the comparison with sg13g2_sdfrbpq_1 121 s and 30 s (66 s and 27 s). Each delay deck carries the loads up to 12 fF in one deck and each heavier load in a deck of its own (`iffy_chain/characterise/decks.py`), which tripled the deck count; the run at 2858abb, with all five loads in each deck, took 213 characterisation runs, and its cells step took 735 s on 2 cores.
