@@ -55,7 +55,7 @@ Other targets: `make cells` writes fresh views and the generated chain bench und
 
 `.ci/run` installs the apt packages and the venv, runs `make cells`, `make block`, `signoff run signoff/iffy.toml`, prints the pending list, runs the tests, and prints the time of each step with the number of cores it was given. Every step takes all the cores: the characteriser's pool and ORFS follow the cores that the process may run on, signoff takes them all, and `make test` runs one pytest process for each core (pytest-xdist). The uv and pip caches lie outside the tree, because signoff copies the tree for each fault. It must finish within 60 minutes on a 2-core machine and within 40 minutes on 8 cores; with three cells built, the budget on 2 cores is 35 minutes, which one of the two 2-core runs below missed (a pending row).
 
-Step times of four green runs of `.ci/run` on clean clones with an empty HOME, on an 8-core machine: at revisions 564dc70 and 7e7aed7, each once held to 2 cores with `taskset -c 0,1` and once on all 8 cores. The two revisions build, characterise and sign off the same way: 7e7aed7 changes the order and grouping of the tests, names the decks of a load group in one function and rewords a pending row. During the 2-core run at 564dc70 a signoff run of the same revision used the other six cores for its first 6 minutes; the other runs had the machine to themselves. The 2-core run at 7e7aed7 was slower in every step, the block's ORFS run (unchanged code) by 47% and signoff's own checks by 24%, and one BSFF_X1 deck run alone on one core just after it took 18.8 s, as it had in the afternoon, so the machine's speed varies by that much from run to run. All four ended `SIGNOFF OPEN` with goals as the only open check (the area of BSFF_X1, a pending row), and pytest reported 597 passed and 4 expected failures (the listed generator misses) in each.
+Step times of four green runs of `.ci/run` on clean clones with an empty HOME, on an 8-core machine: at revisions 564dc70 and 7e7aed7, each once held to 2 cores with `taskset -c 0,1` and once on all 8 cores. The two revisions build, characterise and sign off the same way: 7e7aed7 changes the order and grouping of the tests, draws MAJ3_X1 once in each test process, names the decks of a load group in one function and rewords a pending row. During the 2-core run at 564dc70 a signoff run of the same revision used the other six cores for its first 6 minutes; the other runs had the machine to themselves. The 2-core run at 7e7aed7 was slower in every step, the block's ORFS run (unchanged code) by 47% and signoff's own checks by 24%, and one BSFF_X1 deck run alone on one core just after it took 18.8 s, as it had in the afternoon, so the machine's speed varies by that much from run to run. All four ended `SIGNOFF OPEN` with goals as the only open check (the area of BSFF_X1, a pending row), and pytest reported 597 passed and 4 expected failures (the listed generator misses) in each.
 
 | Step | 564dc70, 2 cores (s) | 7e7aed7, 2 cores (s) | 564dc70, 8 cores (s) | 7e7aed7, 8 cores (s) |
 |---|---|---|---|---|
