@@ -34,6 +34,12 @@ PENDING = ROOT / "signoff" / "pending"
 COMMITTED = ROOT / "reports"
 EXTRACTED = ROOT / "build" / "extracted" / f"{GENERATOR}.spice"
 
+# The leaf is driven twice: by a ramp on the driver's output, and by the driver cell, from the kit's netlist, with
+# that ramp on its input
+DRIVES = ("ramp", "cell")
+KIT_NETLIST = tech.stdcell("spice", "sg13g2_stdcell.spice")
+SUPPLIES = {"VDD": "vdd", "VSS": "0"}
+
 # Pending keys of this check: KEY_PREFIX t1_CORNER names T1 - T0 at that corner, t2_CORNER names T2 - T1
 KEY_PREFIX = "iffy-chain:block:syncgen_"
 QUANTITIES = ("t1", "t2")
@@ -393,11 +399,12 @@ def read_sdc(path):
 @dataclass(frozen=True)
 class Plan:
     deck: spice.Deck
-    start: float  # the second clock edge leaves 0 V at the driver
-    middle: float  # and crosses half VDD there
+    start: float  # the second clock edge leaves 0 V at its source
+    reference: str  # result name of the driver output's half-VDD crossing after start
     flops: dict  # result name -> flop pin
     synca: dict  # result name -> sink
     syncb: dict
+    drive: str = "ramp"
 
 
 def pin_capacitance(libraries, cell, pin):
@@ -410,8 +417,41 @@ def pin_capacitance(libraries, cell, pin):
     raise LeafError(f"the Liberty gives no capacitance of {cell}/{pin}")
 
 
-def plan(layout, nets, netlist, cell_netlist, libraries, constraints, corner):
-    """The deck of one generator at one corner: the routed RC of its clock leaf and SYNC nets around the extracted cell."""
+def kit_ports(cell, path=KIT_NETLIST):
+    """Ports of a kit cell in the order of its subcircuit in the kit's netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise LeafError(f"no kit netlist {path}")
+    found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", path.read_text())
+    if found is None:
+        raise LeafError(f"{path} has no subcircuit {cell}")
+    return found[1].split()
+
+
+def driver_lines(driver, netlist, spice_node, source, kit=KIT_NETLIST):
+    """The leaf driver's kit cell on its own output node, with the clock source on its one input."""
+    if ":" not in driver:
+        raise LeafError(f"the clock leaf is driven by port {driver}, not by a cell")
+    name, pin = driver.rsplit(":", 1)
+    if name not in netlist.instances:
+        raise LeafError(f"the SPEF names the leaf driver {name}, which is not in the routed netlist")
+    cell = netlist.instances[name].cell
+    ports = kit_ports(cell, kit)
+    if pin not in ports:
+        raise LeafError(f"{cell} has no port {pin}")
+    inputs = [port for port in ports if port != pin and port not in SUPPLIES]
+    if len(inputs) != 1:
+        raise LeafError(f"the leaf driver {name} ({cell}) has the inputs {', '.join(inputs) or 'none'}; one is needed")
+    nodes = {pin: spice_node(driver), inputs[0]: "driver_input", **SUPPLIES}
+    return [f'.include "{kit}"', f"vclk driver_input 0 {source}",
+            f"xdriver {' '.join(nodes[port] for port in ports)} {cell}"]
+
+
+def plan(layout, nets, netlist, cell_netlist, libraries, constraints, corner, drive="ramp", kit=KIT_NETLIST):
+    """The deck of one generator at one corner: the routed RC of its clock leaf and SYNC nets around the extracted
+    cell, the leaf driven by a ramp on the driver's output or by the driver cell."""
+    if drive not in DRIVES:
+        raise LeafError(f"unknown drive {drive}; known: {', '.join(DRIVES)}")
     nodes, merged = {}, {}
 
     def root(name):
@@ -491,14 +531,18 @@ def plan(layout, nets, netlist, cell_netlist, libraries, constraints, corner):
     start = LEAD + constraints.period
     points = [(0, 0), (LEAD, 0), (LEAD + length, corner.vdd), (LEAD + high, corner.vdd),
               (LEAD + high + length, 0), (start, 0), (start + length, corner.vdd)]
-    lines.append(f"vclk {spice_node(drivers[0])} 0 {decks.pwl(points)}")
+    if drive == "ramp":
+        lines.append(f"vclk {spice_node(drivers[0])} 0 {decks.pwl(points)}")
+    else:
+        lines += driver_lines(drivers[0], netlist, spice_node, decks.pwl(points), kit)
     lines.append(decks.instance(cell_netlist, "generator", pins))
 
     # half-VDD crossings after the second edge, and the fall before each SYNC rise
     half = decks.number(corner.vdd * decks.DELAY_THRESHOLD)
     after = f"td={decks.number(start)}"
-    control = [".control", f"tran {decks.number(STEP)} {decks.number(start + high)} 0 {decks.number(STEP)}"]
-    names, results = {"flops": {}, "synca": {}, "syncb": {}}, []
+    control = [".control", f"tran {decks.number(STEP)} {decks.number(start + high)} 0 {decks.number(STEP)}",
+               f"meas tran driver when v({spice_node(drivers[0])})={half} rise=1 {after}"]
+    names, results = {"flops": {}, "synca": {}, "syncb": {}}, ["driver"]
     for group, sinks in (("flops", layout.flops), ("synca", layout.sinks["SYNCA"]), ("syncb", layout.sinks["SYNCB"])):
         for index, name in enumerate(sinks):
             result = f"{group}_{index}"
@@ -509,21 +553,22 @@ def plan(layout, nets, netlist, cell_netlist, libraries, constraints, corner):
                 control.append(f"meas tran {result}_fall when v({spice_node(name)})={half} fall=1 {after}")
                 results.append(f"{result}_fall")
     control += ["quit", ".endc"]
-    deck = spice.Deck(GENERATOR, corner, f"leaf_{re.sub(r'[^A-Za-z0-9]+', '_', layout.generator)}",
+    deck = spice.Deck(GENERATOR, corner, f"leaf_{re.sub(r'[^A-Za-z0-9]+', '_', layout.generator)}_{drive}",
                       "\n".join([*lines, *control]), tuple(results))
-    return Plan(deck, start, start + length * decks.DELAY_THRESHOLD, names["flops"], names["synca"], names["syncb"])
+    return Plan(deck, start, "driver", names["flops"], names["synca"], names["syncb"], drive)
 
 
 # Edges and judgement
 
 @dataclass(frozen=True)
 class Edges:
-    """Half-VDD crossings after the measured clock edge, in seconds from the edge at the leaf driver."""
+    """Half-VDD crossings after the measured clock edge, in seconds from the edge at the leaf driver's output."""
 
     corner: str
     flops: dict  # flop pin -> T0
     synca: dict  # sink -> T1
     syncb: dict  # sink -> T2
+    drive: str = "ramp"
 
 
 def edges(plan_, results, corner):
@@ -532,8 +577,11 @@ def edges(plan_, results, corner):
             fall, rise = results[f"{result}_fall"], results[result]
             if not plan_.start < fall < rise:
                 raise LeafError(f"{name} at {corner} does not fall and then rise after the clock edge")
-    return Edges(corner, *({name: results[result] - plan_.middle for result, name in group.items()}
-                           for group in (plan_.flops, plan_.synca, plan_.syncb)))
+    middle = results[plan_.reference]
+    if not plan_.start < middle:
+        raise LeafError(f"the leaf driver's output at {corner} does not rise after the clock edge")
+    return Edges(corner, *({name: results[result] - middle for result, name in group.items()}
+                           for group in (plan_.flops, plan_.synca, plan_.syncb)), plan_.drive)
 
 
 def earliest_and_latest(times):
@@ -578,6 +626,7 @@ class Result:
     far_a: tuple  # (sink, T1)
     far_b: tuple  # (sink, T2)
     figures: list
+    drive: str = "ramp"
 
 
 def judge(found, design=None):
@@ -588,7 +637,7 @@ def judge(found, design=None):
     figures = [Figure(found.corner, "t1", "T1 - T0, latest flop", far_a[1] - latest[1], first, share),
                Figure(found.corner, "t1", "T1 - T0, earliest flop", far_a[1] - earliest[1], first, share),
                Figure(found.corner, "t2", "T2 - T1", far_b[1] - far_a[1], second, share)]
-    return Result(found.corner, earliest, latest, far_a, far_b, figures)
+    return Result(found.corner, earliest, latest, far_a, far_b, figures, found.drive)
 
 
 @dataclass(frozen=True)
@@ -659,15 +708,16 @@ def markdown(found_layouts, results, constraints, keys, made):
     lines += [
         "",
         "ngspice runs the extracted cell with the SPEF networks of the leaf and both SYNC nets, Liberty",
-        "capacitances at the flop pins and the SDC load at the ports. The leaf driver is a ramp with the SDC clock",
-        f"transition ({ps(constraints.transition)} ps). Times are taken at half VDD from the driver's own crossing,",
-        "and T1 and T2 are read at the sink whose crossing is latest.",
+        "capacitances at the flop pins and the SDC load at the ports. The leaf is driven in two runs: by a ramp with",
+        f"the SDC clock transition ({ps(constraints.transition)} ps) on the driver's output (ramp), and by the driver",
+        "cell from the kit's netlist with that ramp on its input (cell). Times are taken at half VDD from the crossing",
+        "of the driver's output, and T1 and T2 are read at the sink whose crossing is latest.",
         "",
-        "| Corner | Generator | Earliest T0 (ps) | Latest T0 (ps) | Spread (ps) | Far SYNCA sink | Far SYNCB sink |",
-        "|---|---|---|---|---|---|---|",
+        "| Corner | Drive | Generator | Earliest T0 (ps) | Latest T0 (ps) | Spread (ps) | Far SYNCA sink | Far SYNCB sink |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for generator, result in results:
-        lines.append(f"| {result.corner} | {generator} | {ps(result.earliest[1])} ({result.earliest[0]}) | "
+        lines.append(f"| {result.corner} | {result.drive} | {generator} | {ps(result.earliest[1])} ({result.earliest[0]}) | "
                      f"{ps(result.latest[1])} ({result.latest[0]}) | {ps(result.latest[1] - result.earliest[1])} | "
                      f"{result.far_a[0]} | {result.far_b[0]} |")
     share = results[0][1].figures[0].share
@@ -677,13 +727,13 @@ def markdown(found_layouts, results, constraints, keys, made):
         f"than {share:.0%} from it is a miss. A miss fails the check unless a row of the pending list names it",
         f"({KEY_PREFIX}t1_CORNER for T1 - T0, {KEY_PREFIX}t2_CORNER for T2 - T1).",
         "",
-        "| Corner | Generator | Figure | Routed (ps) | Design value (ps) | Difference | Result |",
-        "|---|---|---|---|---|---|---|",
+        "| Corner | Drive | Generator | Figure | Routed (ps) | Design value (ps) | Difference | Result |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for generator, result in results:
         for figure in result.figures:
-            lines.append(f"| {figure.corner} | {generator} | {figure.edge} | {ps(figure.value)} | {ps(figure.design)} | "
-                         f"{figure.difference:+.1%} | {result_cell(figure, keys)} |")
+            lines.append(f"| {figure.corner} | {result.drive} | {generator} | {figure.edge} | {ps(figure.value)} | "
+                         f"{ps(figure.design)} | {figure.difference:+.1%} | {result_cell(figure, keys)} |")
     judged = verdict(results, keys)
     figures = [figure for _, result in results for figure in result.figures]
     misses = sum(figure.miss for figure in figures)
@@ -729,7 +779,7 @@ def simulate(found, work):
                         f"ngspice finds no {sense} ({error})") from None
 
 
-def measure(block, lib_dir, extracted, corners=CORNERS, jobs=None, design=None):
+def measure(block, lib_dir, extracted, corners=CORNERS, jobs=None, design=None, drives=DRIVES, kit=KIT_NETLIST):
     netlist = read_netlist(block / "6_final.v")
     found_layouts = layouts(netlist)
     nets = read_spef(block / "6_final.spef")
@@ -742,7 +792,9 @@ def measure(block, lib_dir, extracted, corners=CORNERS, jobs=None, design=None):
         corner = tech.corner(name)
         libraries = [liberty.read(lib_dir / f"iffy_{name}.lib")]
         for layout in found_layouts:
-            plans.append((layout.generator, plan(layout, nets, netlist, cell_netlist, libraries, constraints, corner)))
+            for drive in drives:
+                plans.append((layout.generator, plan(layout, nets, netlist, cell_netlist, libraries, constraints, corner,
+                                                     drive, kit)))
     with ThreadPoolExecutor(max_workers=jobs or spice.workers()) as pool:
         outputs = list(pool.map(lambda item: simulate(item[1], work), plans))
     results = [(generator, judge(edges(found, output, found.deck.corner.name), design))
@@ -788,9 +840,9 @@ def main(argv=None):
     args.report.write_text(text)
     for generator, result in results:
         for figure in result.figures:
-            print(f"{figure.corner:5} {generator} {figure.edge:24} {ps(figure.value):>7} ps  "
+            print(f"{figure.corner:5} {result.drive:5} {generator} {figure.edge:24} {ps(figure.value):>7} ps  "
                   f"design {ps(figure.design):>6} ps  {figure.difference:+.1%}  {result_cell(figure, keys)}")
-        print(f"{result.corner:5} {generator} T0 spread {ps(result.latest[1] - result.earliest[1])} ps "
+        print(f"{result.corner:5} {result.drive:5} {generator} T0 spread {ps(result.latest[1] - result.earliest[1])} ps "
               f"({result.earliest[0]} to {result.latest[0]})")
     failures = verdict(results, keys).failures
     for failure in failures:

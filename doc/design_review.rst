@@ -395,6 +395,12 @@ row in signoff/pending.
        T2 - T1 at slow misses its design value by 16.7%
        (iffy-chain:block:syncgen_t2_slow). Pending: the same check at every
        XSEUFF2_X1 and on the die.
+   * - CK-1
+     - high
+     - With sg13g2_buf_4 driving CLK and eight flops, SYNCB stopped at
+       0.26 VDD: TX2 drew M's charge through CLK.
+     - CLK buffered in the cell; TX2 passes CLKN.
+     - syncgen_pulse leaf case; leaf check's cell drive.
 
 One finding left the plan unchanged. We expect the measured WMTT to come out
 near half of Eq. (2) of "Efficient Flip-Flop Designs for SET/SEU Mitigation

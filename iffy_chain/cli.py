@@ -69,7 +69,8 @@ def build_cells(names, keep_committed=False, jobs=None):
     if missing:
         raise BuildError(f"the Liberty holds every cell; build these too: {', '.join(missing)}")
     comparing = compare.OURS in library
-    extract([*library, compare.KIT] if comparing else library)
+    neighbours = [name for cell in library for name in benches.NEIGHBOURS.get(cell, ()) if name not in library]
+    extract(list(dict.fromkeys([*library, *([compare.KIT] if comparing else []), *neighbours])))
     characterise.build(
         library, ("typ", "slow"),
         netlist_for=lambda name: build / "extracted" / f"{name}.spice",
@@ -83,7 +84,7 @@ def build_cells(names, keep_committed=False, jobs=None):
         comparison = compare.write(build / "reports" / "compare.json", compare.compare(build, run, jobs=jobs))
 
     # pulse cells at the load of their signoff bench
-    pulses = {name: benches.pulse_figures(name, build / "extracted" / f"{name}.spice", jobs=jobs)
+    pulses = {name: benches.pulse_figures(name, build / "extracted", jobs=jobs)
               for name in library if circuits.get(name).trigger}
     report.write(build / "lib", library, build / "reports" / "cells.md", run, comparison, pulses)
 

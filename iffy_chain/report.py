@@ -12,6 +12,8 @@ from .views import liberty
 
 SLEW, LOAD = 70e-12, 4e-15  # the point every figure is read at
 FLOPS_PER_PULSE_CELL = 8
+# clock of each case of a pulse bench, as the report names it
+BENCH_CLOCKS = {"ramp": "150 ps ramp", "leaf": "sg13g2_buf_4 leaf"}
 
 
 class ReportError(RuntimeError):
@@ -280,19 +282,23 @@ def pulse_figures(library, name, trigger):
 
 
 def bench_lines(pulses, areas):
-    """Figures of each pulse cell at the load of its signoff bench, with the share of its area that each of the eight
-    flops that it drives carries."""
-    lines = ["", "| Cell | Corner | T1 - T0 (ps) | T2 - T1 (ps) | Cycle energy with loads (fJ) | Area per flop (um2) |",
-             "|---|---|---|---|---|---|"]
+    """Figures of each pulse cell at the load of its signoff bench, for each clock of the bench, with the share of
+    its area that each of the eight flops that it drives carries."""
+    lines = ["", "| Cell | Corner | Clock | T1 - T0 (ps) | T2 - T1 (ps) | Cycle energy with loads (fJ) | Area per flop (um2) |",
+             "|---|---|---|---|---|---|---|"]
     for name, area in areas.items():
         if name not in pulses:
             raise ReportError(f"no bench figures of {name}")
         for corner in tech.CORNERS:
-            found = pulses[name].get(corner)
-            if found is None:
+            cases = pulses[name].get(corner)
+            if cases is None:
                 raise ReportError(f"no bench figures of {name} at {corner}")
-            lines.append(f"| {name} | {corner} | {found['t1_t0'] * 1e12:.1f} | {found['t2_t1'] * 1e12:.1f} | {found['energy'] * 1e15:.1f} "
-                         f"| {area / FLOPS_PER_PULSE_CELL:.2f} |")
+            for case, clock in BENCH_CLOCKS.items():
+                found = cases.get(case)
+                if found is None:
+                    raise ReportError(f"no bench figures of {name} at {corner} with the {case} clock")
+                lines.append(f"| {name} | {corner} | {clock} | {found['t1_t0'] * 1e12:.1f} | {found['t2_t1'] * 1e12:.1f} "
+                             f"| {found['energy'] * 1e15:.1f} | {area / FLOPS_PER_PULSE_CELL:.2f} |")
     return lines
 
 
@@ -348,7 +354,8 @@ def text(lib_folder, names, run, comparison=None, pulses=None):
                                  f"| {delays['cell_rise'] * 1e12:.1f} | {figures['energy'] * 1e15:.2f} | {figures['capacitance'] * 1e15:.2f} "
                                  f"| {figures['leakage'] * 1e9:.3f} |")
         lines += ["", "At the load of its signoff bench (doc/benches.md), T1 - T0 runs from CLK rising to SYNCA rising at the far pin, "
-                  "and T2 - T1 on to SYNCB rising, with CLK edges of 150 ps. The cycle energy is what the supply delivers in "
+                  "and T2 - T1 on to SYNCB rising. CLK is a 150 ps ramp, or the output of sg13g2_buf_4 on a clock leaf with the "
+                  "CLK pins of eight BSFF_X1, whose input is that ramp. The cycle energy is what the generator's supply delivers in "
                   "one 4 ns cycle with both loads charged. One SYNCGEN_X1 serves eight flops, so each carries an eighth of its area."]
         areas = {name: float(only_cell(libraries["typ"], name).attributes["area"]) for name in names if triggers[name]}
         lines += bench_lines(pulses or {}, areas)

@@ -37,6 +37,7 @@ class Deck:
     name: str
     body: str
     results: tuple
+    repeats: int = 1  # values that the deck prints under each name
 
     def folder(self, root=None):
         return Path(root or BUILD) / self.cell / self.corner.name / self.name
@@ -57,7 +58,20 @@ def text_of(deck):
 
 
 def parse(text, names):
-    """{name: value} for every wanted name. A failed measure, an error line, a missing or unreadable value raises."""
+    """{name: value} for every wanted name, the last printed where a name repeats. A failed measure, an error line,
+    a missing or unreadable value raises."""
+    return {name: values[-1] for name, values in printed(text, names).items()}
+
+
+def parse_repeated(text, names, repeats):
+    """{name: [value, ...]} in the order printed, with exactly repeats values under every wanted name."""
+    found = printed(text, names)
+    if counted := [f"{name} {len(values)} times" for name, values in found.items() if len(values) != repeats]:
+        raise SpiceError(f"ngspice printed {', '.join(counted)}, where {repeats} values each were wanted")
+    return found
+
+
+def printed(text, names):
     wanted = {name.lower() for name in names}
     found = {}
     for line in text.splitlines():
@@ -71,7 +85,7 @@ def parse(text, names):
         match = RESULT.match(line)
         if not match or not NUMBER.fullmatch(match[2]):
             raise SpiceError(f"cannot read the result line {line.strip()!r}")
-        found[match[1].lower()] = float(match[2])
+        found.setdefault(match[1].lower(), []).append(float(match[2]))
     if missing := sorted(wanted - set(found)):
         raise SpiceError(f"ngspice printed no value for {', '.join(missing)}")
     return {name: found[name.lower()] for name in names}
@@ -95,7 +109,7 @@ def run(deck, root=None):
     if done.returncode != 0:
         raise SpiceError(f"ngspice exited with {done.returncode}; see {log}")
     try:
-        return parse(done.stdout, deck.results)
+        return parse(done.stdout, deck.results) if deck.repeats == 1 else parse_repeated(done.stdout, deck.results, deck.repeats)
     except SpiceError as error:
         raise SpiceError(f"{error}; see {log}") from None
 

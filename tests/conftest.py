@@ -43,12 +43,16 @@ def ngspice(folder, deck="bench.sp", refuse=r"(?im)^error", timeout=300):
     return said
 
 
-def bench_on_schematic(folder, deck, cell, corner="typ", timeout=600):
-    """A signoff bench deck run on a committed schematic, with the header and cells that signoff would add."""
+def bench_on_schematic(folder, deck, cells, corner="typ", timeout=600, kit=False):
+    """A signoff bench deck run on committed schematics (a cell's name or a list of them), with the header and cells
+    that signoff would add; with kit, the kit's cells from its own netlist."""
     folder.mkdir(parents=True)
-    (folder / "cells.spice").write_text(re.sub(r"(?m)^M", "XM", (ROOT / "cells" / f"{cell}.cdl").read_text()))
+    cells = [cells] if isinstance(cells, str) else list(cells)
+    text = "".join(re.sub(r"(?m)^M", "XM", (ROOT / "cells" / f"{cell}.cdl").read_text()) for cell in cells)
+    (folder / "cells.spice").write_text(text)
     lines = deck.splitlines()
-    header = [*spice.header(tech.corner(corner)), ".include cells.spice"]
+    header = [*spice.header(tech.corner(corner)), ".include cells.spice",
+              *([f'.include "{tech.stdcell("spice", "sg13g2_stdcell.spice")}"'] if kit else [])]
     (folder / "run.sp").write_text("\n".join([lines[0], *header, *lines[1:]]) + "\n")
     return ngspice(folder, "run.sp", timeout=timeout)
 

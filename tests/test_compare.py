@@ -343,7 +343,8 @@ def test_summary_of_a_missing_corner_figure_or_area_fails():
 
 # The section of reports/cells.md
 
-PULSES = {"SYNCGEN_X1": {corner: {"t1_t0": 335e-12, "t2_t1": 225e-12, "energy": 380e-15} for corner in compare.CORNERS}}
+PULSES = {"SYNCGEN_X1": {corner: {case: {"t1_t0": 335e-12, "t2_t1": 225e-12, "energy": 380e-15} for case in ("ramp", "leaf")}
+                         for corner in compare.CORNERS}}
 
 def written_summary(tmp_path, run="run", change=None):
     figures = {(name, corner): invented(2.0 if name == compare.OURS else 1.0) for name in (compare.OURS, compare.KIT) for corner in compare.CORNERS}
@@ -426,13 +427,13 @@ def test_build_extracts_the_kit_flop_and_reports_the_comparison(tmp_path, monkey
     monkeypatch.setattr(characterise, "build", lambda *arguments, **options: None)
     monkeypatch.setattr(report, "revision", lambda root, dirty=False: "abc1234")
     monkeypatch.setattr(compare, "compare", lambda build, run, jobs=None: calls.setdefault("compare", (build, run)) and {"run": run})
-    monkeypatch.setattr(benches, "pulse_figures", lambda name, netlist, jobs=None: calls.setdefault("bench", []).append((name, netlist)) or name)
+    monkeypatch.setattr(benches, "pulse_figures", lambda name, folder, jobs=None: calls.setdefault("bench", []).append((name, folder)) or name)
     monkeypatch.setattr(report, "write", lambda *arguments: calls.setdefault("report", arguments))
     cli.build_cells(["BSFF_X1"], keep_committed=True, jobs=2)
     run = "iffy-chain cells build BSFF_X1 at revision abc1234"
-    assert calls["extract"] == [*sorted(circuits.CELLS), compare.KIT]
+    assert calls["extract"] == [*sorted(circuits.CELLS), compare.KIT, "sg13g2_buf_4"]
     assert calls["compare"] == (tmp_path / "build", run)
-    assert calls["bench"] == [("SYNCGEN_X1", tmp_path / "build" / "extracted" / "SYNCGEN_X1.spice")]
+    assert calls["bench"] == [("SYNCGEN_X1", tmp_path / "build" / "extracted")]
     path = tmp_path / "build" / "reports" / "compare.json"
     assert calls["report"][3:] == (run, path, {"SYNCGEN_X1": "SYNCGEN_X1"})
     assert json.loads(path.read_text()) == {"run": run}

@@ -231,10 +231,11 @@ def test_verilog_refuses_a_pulse_arc_on_another_edge(syncgen, tmp_path):
 def test_report_gives_each_output_and_the_cycle_energy(tmp_path):
     for corner in ("typ", "slow"):
         liberty.write([pulse_model(corner)], tech.corner(corner), AREA, tmp_path / f"iffy_{corner}.lib")
-    bench = {corner: {"t1_t0": 335e-12, "t2_t1": 225e-12, "energy": 380e-15} for corner in ("typ", "slow")}
+    bench = {corner: {case: {"t1_t0": 335e-12, "t2_t1": 225e-12, "energy": 380e-15} for case in ("ramp", "leaf")}
+             for corner in ("typ", "slow")}
     text = report.text(tmp_path, ["SYNCGEN_X1"], "test", pulses={"SYNCGEN_X1": bench})
     rows = [line for line in text.splitlines() if line.startswith("| SYNCGEN_X1 |")]
-    assert len(rows) == 6
+    assert len(rows) == 8
     # 70 ps is the third slew and 4 fF a third of the way between the first two loads
     assert rows[0].split(" | ")[4:8] == ["SYNCA", "210.0", "630.0", "152.00"]
 
@@ -263,7 +264,8 @@ def test_small_characterisation_of_syncgen_on_its_cdl(tmp_path):
         assert 0 < fall_light < fall_heavy < rise_light < rise_heavy < 2e-9, arc.output
     synca, syncb = model.arcs
     assert synca.tables["cell_rise"][0][0] < syncb.tables["cell_rise"][0][0]
+    # CLK drives gates alone, so both edges carry about the same charge
     rise, fall = model.edge_capacitance["CLK"]
-    assert rise > 3 * fall > 0 and model.capacitance["CLK"] == rise
+    assert 0 < rise < 1.2 * fall and 0 < fall < 1.2 * rise and model.capacitance["CLK"] == max(rise, fall)
     assert [levels for levels, _ in model.leakage] == [{"CLK": 0}, {"CLK": 1}]
     assert all(value > 0 for name in tables.ENERGY for value in model.power[0].tables[name])

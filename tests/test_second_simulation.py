@@ -193,7 +193,11 @@ LIBERTY_SLEW, LIBERTY_LOAD = 70e-12, 1e-15
 LIBERTY_RISE, LIBERTY_FALL, STOP = 0.4e-9, 1.4e-9, 2.6e-9
 
 EXTRACTED = ROOT / "build" / "extracted" / "SYNCGEN_X1.spice"
-WAVES = ("v(clk)", "v(far)", "v(farb)", "v(clklight)", "v(lighta)", "v(lightb)", "i(vclklight)", "i(vlight)")
+WAVES = ("v(clk)", "v(far)", "v(farb)", "v(leaf)", "v(leaffar)", "v(leaffarb)", "v(clklight)", "v(lighta)",
+         "v(lightb)", "i(vclklight)", "i(vlight)")
+
+# The pulse bench's clock leaf: sg13g2_buf_4 drives the generator and eight BSFF_X1 clock pins
+LEAF_FLOPS = 8
 
 
 def clock_crossings(times, volts, level, rising=True):
@@ -219,32 +223,40 @@ def integral(times, values, start, stop):
     return total
 
 
-def as_subcircuit(text, name):
-    """The netlist with CDL devices made subcircuit calls and .subckt SYNCGEN_X1 renamed; also its ports in order."""
+def as_subcircuit(text, name, cell="SYNCGEN_X1"):
+    """The netlist with CDL devices made subcircuit calls and .subckt cell renamed; also its ports in order."""
     text = re.sub(r"(?im)^m", "XM", re.sub(r"\n\+", " ", text))
-    heading = re.search(r"(?im)^\.subckt\s+SYNCGEN_X1\s+(.*)$", text)
-    assert heading, "no .subckt SYNCGEN_X1"
-    text = re.sub(r"(?im)^(\.subckt\s+)SYNCGEN_X1\b", rf"\g<1>{name}", text)
-    text = re.sub(r"(?im)^(\.ends)\s+SYNCGEN_X1\b", r"\1", text)
+    heading = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", text)
+    assert heading, f"no .subckt {cell}"
+    text = re.sub(rf"(?im)^(\.subckt\s+){cell}\b", rf"\g<1>{name}", text)
+    text = re.sub(rf"(?im)^(\.ends)\s+{cell}\b", r"\1", text)
     return text, [word.upper() for word in heading[1].split() if "=" not in word]
 
 
 def syncgen_bench(folder, extracted):
-    """One deck with two copies of SYNCGEN_X1, each on its own supply and CLK source; the written waves by name.
+    """One deck with three copies of SYNCGEN_X1, each on its own supply; the written waves by name.
 
-    The schematic copy drives the pulse bench's load, with the wire as ngspice's distributed RC line, and sees one
-    CLK edge of 150 ps from rail to rail. The copy of the extracted netlist has 1 fF on both outputs, and its CLK
-    rises and falls once with a 70 ps slew."""
+    Two schematic copies drive the pulse bench's load, with the wire as ngspice's distributed RC line. The first
+    sees one CLK edge of 150 ps from rail to rail, and the second sits on a clock leaf: the kit's sg13g2_buf_4 with
+    that edge on its input drives it and the CLK pins of eight BSFF_X1 schematics. The copy of the extracted netlist
+    has 1 fF on both outputs, and its CLK rises and falls once with a 70 ps slew."""
     models = tech.kit_path("libs.tech", "ngspice", "models")
     schematic, schematic_ports = as_subcircuit((ROOT / "cells" / "SYNCGEN_X1.cdl").read_text(), "SYNCGEN_SCHEMATIC")
     netlist, extracted_ports = as_subcircuit(extracted.read_text(), "SYNCGEN_EXTRACTED")
+    flop, flop_ports = as_subcircuit((ROOT / "cells" / "BSFF_X1.cdl").read_text(), "FLOP", "BSFF_X1")
     (folder / "schematic.spice").write_text(schematic)
     (folder / "extracted.spice").write_text(netlist)
+    (folder / "flop.spice").write_text(flop)
 
     def copy(name, cell, ports, clock, supply, synca, syncb):
         nodes = {"CLK": clock, "SYNCA": synca, "SYNCB": syncb, "VDD": supply, "VSS": "0"}
         assert sorted(ports) == sorted(nodes), ports
         return f"x{name} {' '.join(nodes[port] for port in ports)} {cell}"
+
+    def flops():
+        for index in range(LEAF_FLOPS):
+            nodes = {"CLK": "leaf", "Q": f"q{index}", "SO": f"so{index}", "VDD": "vtree"}
+            yield f"xflop{index} {' '.join(nodes.get(port, '0') for port in flop_ports)} FLOP"
 
     ramp = LIBERTY_SLEW / 0.6
     liberty_clock = (f"pwl(0 0 {LIBERTY_RISE - ramp / 2:.6g} 0 {LIBERTY_RISE + ramp / 2:.6g} {VDD} "
@@ -252,6 +264,7 @@ def syncgen_bench(folder, extracted):
     lines = [
         "* second simulation of SYNCGEN_X1: the far pin of the schematic, and the extracted cell at a Liberty point",
         f".lib {models}/cornerMOSlv.lib mos_tt", ".temp 25", ".include schematic.spice", ".include extracted.spice",
+        ".include flop.spice", f'.include "{tech.stdcell("spice", "sg13g2_stdcell.spice")}"',
         f".model metal2 urc(rperl={WIRE_R / WIRE_LENGTH:.6g} cperl={WIRE_C / WIRE_LENGTH:.6g})",
 
         f"vdd vdd 0 {VDD}",
@@ -259,6 +272,12 @@ def syncgen_bench(folder, extracted):
         copy("gen", "SYNCGEN_SCHEMATIC", schematic_ports, "clk", "vdd", "synca", "syncb"),
         f"uwire synca far 0 metal2 l={WIRE_LENGTH:g}", f"cfar far 0 {INPUTS:.6g}",
         f"uwireb syncb farb 0 metal2 l={WIRE_LENGTH:g}", f"cfarb farb 0 {INPUTS:.6g}",
+
+        f"vleafgen vleafgen 0 {VDD}", f"vtree vtree 0 {VDD}",
+        "xbuffer leaf clk vtree 0 sg13g2_buf_4", *flops(),
+        copy("leafgen", "SYNCGEN_SCHEMATIC", schematic_ports, "leaf", "vleafgen", "leafa", "leafb"),
+        f"uleafwire leafa leaffar 0 metal2 l={WIRE_LENGTH:g}", f"cleaffar leaffar 0 {INPUTS:.6g}",
+        f"uleafwireb leafb leaffarb 0 metal2 l={WIRE_LENGTH:g}", f"cleaffarb leaffarb 0 {INPUTS:.6g}",
 
         f"vlight vddlight 0 {VDD}", f"vclklight clklight 0 {liberty_clock}",
         copy("light", "SYNCGEN_EXTRACTED", extracted_ports, "clklight", "vddlight", "lighta", "lightb"),
@@ -275,18 +294,17 @@ def syncgen_bench(folder, extracted):
     return {"time": columns[0]} | {name: columns[2 * k + 1] for k, name in enumerate(WAVES)}
 
 
-def second_figures(waves):
-    """Figures of the far pin in seconds and shares of VDD, and of the Liberty point in SI units."""
-    times, found = waves["time"], {}
-
-    # far pin
-    edges = clock_crossings(times, waves["v(clk)"], VDD / 2)
+def far_figures(waves, clock, synca, syncb):
+    """T1 - T0 and T2 - T1 in seconds, the lowest level of each output as a share of VDD and its 20-80% fall and
+    rise, from the one rising edge of the clock."""
+    times = waves["time"]
+    edges = clock_crossings(times, waves[clock], VDD / 2)
     assert len(edges) == 1, edges
     t0 = edges[0]
-    t1 = first_after(times, waves["v(far)"], VDD / 2, first_after(times, waves["v(far)"], VDD / 2, t0, False))
-    t2 = first_after(times, waves["v(farb)"], VDD / 2, first_after(times, waves["v(farb)"], VDD / 2, t0, False))
-    found["t1_t0"], found["t2_t1"], found["low"], found["edge"] = t1 - t0, t2 - t1, [], []
-    for name in ("v(far)", "v(farb)"):
+    t1 = first_after(times, waves[synca], VDD / 2, first_after(times, waves[synca], VDD / 2, t0, False))
+    t2 = first_after(times, waves[syncb], VDD / 2, first_after(times, waves[syncb], VDD / 2, t0, False))
+    found = {"t1_t0": t1 - t0, "t2_t1": t2 - t1, "low": [], "edge": []}
+    for name in (synca, syncb):
         volts = waves[name]
         found["low"].append(min(volt for time, volt in zip(times, volts) if time > t0) / VDD)
         fall_start = first_after(times, volts, 0.8 * VDD, t0, False)
@@ -294,6 +312,14 @@ def second_figures(waves):
         rise_start = first_after(times, volts, 0.2 * VDD, fall_end)
         rise_end = first_after(times, volts, 0.8 * VDD, rise_start)
         found["edge"] += [fall_end - fall_start, rise_end - rise_start]
+    return found
+
+
+def second_figures(waves):
+    """Figures of the far pin for each clock case in seconds and shares of VDD, and of the Liberty point in SI units."""
+    times = waves["time"]
+    found = {"ramp": far_figures(waves, "v(clk)", "v(far)", "v(farb)"),
+             "leaf": far_figures(waves, "v(leaf)", "v(leaffar)", "v(leaffarb)")}
 
     # Liberty point: both outputs must pulse and be back at VDD before CLK falls
     for name in ("v(lighta)", "v(lightb)"):
@@ -319,57 +345,65 @@ def syncgen_runs(tmp_path_factory):
     if not EXTRACTED.is_file():
         pytest.fail(f"{EXTRACTED} is missing; make cells extracts it")
     folder = tmp_path_factory.mktemp("syncgen")
-    said = bench_on_schematic(folder / "deck", (ROOT / "benches" / "syncgen_pulse.sp").read_text(), "SYNCGEN_X1")
+    said = bench_on_schematic(folder / "deck", (ROOT / "benches" / "syncgen_pulse.sp").read_text(),
+                              ["SYNCGEN_X1", "BSFF_X1"], kit=True)
     printed = {}
     for name, value in re.findall(r"(?m)^(t1_t0|t2_t1|low|edge) = (\S+)$", said):
         printed.setdefault(name, []).append(float(value))
-    assert {name: len(values) for name, values in printed.items()} == {"t1_t0": 1, "t2_t1": 1, "low": 2, "edge": 4}, said
-    stated = {"t1_t0": printed["t1_t0"][0] * 1e-12, "t2_t1": printed["t2_t1"][0] * 1e-12, "low": printed["low"],
-              "edge": [value * 1e-12 for value in printed["edge"]]}
+    assert {name: len(values) for name, values in printed.items()} == {"t1_t0": 2, "t2_t1": 2, "low": 4, "edge": 8}, said
+    # the deck prints the ramp case and then the leaf case under each name
+    stated = {case: {"t1_t0": printed["t1_t0"][index] * 1e-12, "t2_t1": printed["t2_t1"][index] * 1e-12,
+                     "low": printed["low"][2 * index:2 * index + 2],
+                     "edge": [value * 1e-12 for value in printed["edge"][4 * index:4 * index + 4]]}
+              for index, case in enumerate(("ramp", "leaf"))}
     (folder / "second").mkdir()
     return stated, second_figures(syncgen_bench(folder / "second", EXTRACTED))
 
 
 # The second bench reads the first CLK edge after the operating point, and the signoff bench reads its second cycle.
-# A trial of the second bench with the signoff bench's 4 ns clock gave T1 - T0 of 347.7 ps in the first cycle and
-# 342.2 ps in the second, and SYNCA's lowest level at 0.067 and 0.076 of VDD, so most of the gap between the benches is
-# that choice of cycle. Figures quoted below are from runs on top of revision 237f9ac.
+# Figures quoted below are from runs on the schematic of the clock-buffered cell, on top of revision 39b9388.
 
 @pytest.mark.ngspice
-def test_syncgen_t1_of_the_pulse_bench_matches_a_second_simulation(syncgen_runs):
-    """T1 - T0 was 339.9 ps in the signoff bench and 347.2 ps in the second. 5% catches a factor of 2, and SYNCA's
-    fall at the far pin (175 ps after CLK) taken for its rise."""
+@pytest.mark.parametrize("case", ["ramp", "leaf"])
+def test_syncgen_t1_of_the_pulse_bench_matches_a_second_simulation(syncgen_runs, case):
+    """T1 - T0 was 369.4 ps (ramp) and 357.0 ps (leaf) in the signoff bench, and 371.5 and 360.1 ps in the second. 5%
+    catches a factor of 2, and SYNCA's fall at the far pin taken for its rise."""
     stated, simulated = syncgen_runs
-    assert stated["t1_t0"] == close(simulated["t1_t0"], rel=0.05), (stated, simulated)
-
-
-@pytest.mark.ngspice
-def test_syncgen_t2_of_the_pulse_bench_matches_a_second_simulation(syncgen_runs):
-    """T2 - T1 was 218.2 ps in the signoff bench and 222.5 ps in the second. 5% catches a factor of 2, SYNCB's fall
-    at the far pin (33 ps after T1) taken for its rise, and T2 read from T0 (570 ps)."""
-    stated, simulated = syncgen_runs
-    assert stated["t2_t1"] == close(simulated["t2_t1"], rel=0.05), (stated, simulated)
+    assert stated[case]["t1_t0"] == close(simulated[case]["t1_t0"], rel=0.05), (stated[case], simulated[case])
 
 
 @pytest.mark.ngspice
-def test_syncgen_edges_of_the_pulse_bench_match_a_second_simulation(syncgen_runs):
-    """20-80% fall and rise of SYNCA and then SYNCB at the far pin: 82.5, 92.3, 80.8 and 96.2 ps in the signoff
-    bench, 83.1, 92.4, 81.1 and 96.2 ps in the second. 5% catches a factor of 2, a 10-90% edge (a third longer at
-    least), and the fall and rise of one output exchanged, which lie 11% (SYNCA) and 19% (SYNCB) apart."""
+@pytest.mark.parametrize("case", ["ramp", "leaf"])
+def test_syncgen_t2_of_the_pulse_bench_matches_a_second_simulation(syncgen_runs, case):
+    """T2 - T1 was 225.2 ps (ramp) and 224.7 ps (leaf) in the signoff bench, and 226.4 and 226.5 ps in the second.
+    5% catches a factor of 2, SYNCB's fall at the far pin taken for its rise, and T2 read from T0."""
     stated, simulated = syncgen_runs
-    for edge, (said, found) in enumerate(zip(stated["edge"], simulated["edge"])):
-        assert said == close(found, rel=0.05), (edge, stated["edge"], simulated["edge"])
+    assert stated[case]["t2_t1"] == close(simulated[case]["t2_t1"], rel=0.05), (stated[case], simulated[case])
 
 
 @pytest.mark.ngspice
-def test_syncgen_lows_of_the_pulse_bench_match_a_second_simulation(syncgen_runs):
-    """Lowest SYNCA and SYNCB level at the far pin during the pulse: 0.0744 and 0.0791 of VDD in the signoff bench,
-    0.0682 and 0.0661 in the second. Near VSS a relative tolerance means nothing, so the two are held within 2% of
-    VDD (24 mV), the share in which the characteriser takes an output to be at its rail. That catches a pulse that
-    stops 24 mV or more short of where the other bench takes it, and so a factor of 2 on either level."""
+@pytest.mark.parametrize("case", ["ramp", "leaf"])
+def test_syncgen_edges_of_the_pulse_bench_match_a_second_simulation(syncgen_runs, case):
+    """20-80% fall and rise of SYNCA and then SYNCB at the far pin: 75.3, 91.3, 81.0 and 94.7 ps (ramp) and 75.2,
+    91.3, 81.0 and 94.8 ps (leaf) in the signoff bench, 75.1, 91.4, 81.3 and 95.4 ps and 75.2, 91.5, 81.4 and 95.3 ps
+    in the second. 5% catches a factor of 2, a 10-90% edge (a third longer at least), and the fall and rise of one
+    output exchanged, which lie 21% (SYNCA) and 17% (SYNCB) apart."""
     stated, simulated = syncgen_runs
-    for output, said, found in zip(("SYNCA", "SYNCB"), stated["low"], simulated["low"]):
-        assert abs(said - found) <= 0.02, (output, stated["low"], simulated["low"])
+    for edge, (said, found) in enumerate(zip(stated[case]["edge"], simulated[case]["edge"])):
+        assert said == close(found, rel=0.05), (edge, stated[case]["edge"], simulated[case]["edge"])
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("case", ["ramp", "leaf"])
+def test_syncgen_lows_of_the_pulse_bench_match_a_second_simulation(syncgen_runs, case):
+    """Lowest SYNCA and SYNCB level at the far pin during the pulse: 0.0504 and 0.0438 of VDD (ramp) and 0.0527 and
+    0.0467 (leaf) in the signoff bench, 0.0521 and 0.0442 and 0.0532 and 0.0448 in the second. Near VSS a relative tolerance means
+    nothing, so the two are held within 2% of VDD (24 mV), the share in which the characteriser takes an output to be
+    at its rail. That catches a pulse that stops 24 mV or more short of where the other bench takes it, and so a
+    factor of 2 on either level."""
+    stated, simulated = syncgen_runs
+    for output, said, found in zip(("SYNCA", "SYNCB"), stated[case]["low"], simulated[case]["low"]):
+        assert abs(said - found) <= 0.02, (output, stated[case]["low"], simulated[case]["low"])
 
 
 def syncgen_cell():
@@ -463,7 +497,7 @@ def test_syncgen_bench_energy_with_loads_matches_a_hand_calculation():
     columns = [word.strip() for word in headings[0].strip("|").split("|")]
     table = itertools.takewhile(lambda line: line.startswith("|"), lines[lines.index(headings[0]) + 2:])
     rows = [[word.strip() for word in line.strip("|").split("|")] for line in table]
-    typical = [row for row in rows if row[:2] == ["SYNCGEN_X1", "typ"]]
+    typical = [row for row in rows if row[:3] == ["SYNCGEN_X1", "typ", "150 ps ramp"]]
     assert len(typical) == 1
     stated = float(typical[0][columns.index("Cycle energy with loads (fJ)")]) * 1e-15
 

@@ -42,6 +42,21 @@ def test_error_line_raises():
         spice.parse((CASES / "ngspice_error.out").read_text(), ["cell_rise0", "leakage0"])
 
 
+def test_repeated_name_keeps_the_last_value_in_parse():
+    assert spice.parse("wanted = 1\nwanted = 2\n", ["wanted"]) == {"wanted": 2.0}
+
+
+def test_repeated_values_come_in_the_order_printed():
+    found = spice.parse_repeated("first = 3\nsecond = 1\nfirst = 2\nsecond = 4\n", ["first", "second"], 2)
+    assert found == {"first": [3.0, 2.0], "second": [1.0, 4.0]}
+
+
+@pytest.mark.parametrize("text", ["first = 3\n", "first = 3\nfirst = 2\nfirst = 1\n"])
+def test_one_value_short_or_over_the_repeat_count_raises(text):
+    with pytest.raises(spice.SpiceError, match="first 1 times|first 3 times"):
+        spice.parse_repeated(text, ["first"], 2)
+
+
 def test_missing_value_raises():
     with pytest.raises(spice.SpiceError, match="no value for leakage1"):
         spice.parse((CASES / "ngspice_good.out").read_text(), ["leakage0", "leakage1"])

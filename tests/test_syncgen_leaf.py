@@ -175,8 +175,8 @@ def test_port_sink_without_a_load_fails(tmp_path):
 
 def test_design_values_come_from_the_pulse_rows():
     values, share = leaf.design_values()
-    assert values["typ"] == (pytest.approx(335e-12), pytest.approx(225e-12))
-    assert values["slow"] == (pytest.approx(500e-12), pytest.approx(380e-12)) and share == pytest.approx(0.15)
+    assert values["typ"] == (pytest.approx(360e-12), pytest.approx(220e-12))
+    assert values["slow"] == (pytest.approx(545e-12), pytest.approx(370e-12)) and share == pytest.approx(0.15)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -207,9 +207,19 @@ def test_pulse_rows_of_unequal_shares_fail(tmp_path):
 
 # pending rows
 
-# Routed figures of the chain block in ps (T1 - T0 at the latest and earliest flop, T2 - T1), from the report of
-# the run at revision f67a028 with uncommitted changes
-ROUTED = {"typ": (319.1, 319.1, 193.7), "slow": (474.1, 474.1, 316.5)}
+# Routed figures in ps (T1 - T0 at the latest and earliest flop, T2 - T1), invented around the design values: each
+# lies 5% to 10% short of its design value but slow T2 - T1, which is 16.7% short as in the block's report at
+# revision 39f5f6c.
+SHORT = {"typ": (0.95, 0.95, 0.90), "slow": (0.95, 0.95, 0.833)}
+
+
+def routed_figures():
+    values, _ = leaf.design_values()
+    return {corner: tuple(round(share * values[corner][0 if index < 2 else 1] * 1e12, 1) for index, share in enumerate(shares))
+            for corner, shares in SHORT.items()}
+
+
+ROUTED = routed_figures()
 
 
 def routed(**changed):
@@ -255,7 +265,7 @@ def test_t1_row_covers_a_miss_at_either_flop(index):
 
 
 def test_stale_row_is_reported_and_fails():
-    results = routed(slow=(474.1, 474.1, 380.0))
+    results = routed(slow=(*ROUTED["slow"][:2], 370.0))
     keys = leaf.pending_keys(CASES / "leaf_pending")
     judged = leaf.verdict(results, keys)
     assert judged.unlisted == [] and judged.stale == ["iffy-chain:block:syncgen_t2_slow"]
@@ -268,9 +278,9 @@ def test_stale_row_is_reported_and_fails():
 
 
 @pytest.mark.parametrize("slow, pending, code, cell", [
-    ((474.1, 474.1, 316.5), "leaf_pending", 0, "miss, listed (iffy-chain:block:syncgen_t2_slow)"),
-    ((474.1, 474.1, 316.5), "empty", 1, "miss, not listed"),
-    ((474.1, 474.1, 380.0), "leaf_pending", 1, "within"),
+    ((*ROUTED["slow"][:2], ROUTED["slow"][2]), "leaf_pending", 0, "miss, listed (iffy-chain:block:syncgen_t2_slow)"),
+    ((*ROUTED["slow"][:2], ROUTED["slow"][2]), "empty", 1, "miss, not listed"),
+    ((*ROUTED["slow"][:2], 370.0), "leaf_pending", 1, "within"),
 ])
 def test_main_fails_on_an_unlisted_miss_or_a_stale_row(monkeypatch, tmp_path, slow, pending, code, cell):
     layout = leaf.Layout("syncgen", "leaf", ("a:CLK",), {"SYNCA": "synca", "SYNCB": "syncb"},
@@ -282,8 +292,8 @@ def test_main_fails_on_an_unlisted_miss_or_a_stale_row(monkeypatch, tmp_path, sl
     result, text = run_main(tmp_path, tmp_path, pending=path,
                             extra=["--command", "make block", "--lef-dir", str(ROOT / "build" / "lef")])
     assert result == code
-    row = next(line for line in text.splitlines() if line.startswith("| slow | syncgen | T2 - T1 |"))
-    assert f"| {slow[2]:.1f} | 380.0 |" in row and row.endswith(f"| {cell} |")
+    row = next(line for line in text.splitlines() if line.startswith("| slow | ramp | syncgen | T2 - T1 |"))
+    assert f"| {slow[2]:.1f} | 370.0 |" in row and row.endswith(f"| {cell} |")
     assert ("- iffy-chain:block:syncgen_t2_slow" in text) is (cell == "within")
     assert "Made by `make block` at revision" in text and "routed with the LEF in build/lef/" in text
 
@@ -393,8 +403,9 @@ def test_transition_just_inside_half_the_period_is_read(tmp_path):
 
 @pytest.mark.parametrize("fall, rise", [(4.3e-9, 4.25e-9), (4.1e-9, 4.5e-9), (4.3e-9, 4.3e-9)])
 def test_sync_sink_that_does_not_fall_and_then_rise_fails(fall, rise):
-    found = leaf.Plan(None, 4.2e-9, 4.25e-9, {"flops_0": "a:CLK"}, {"synca_0": "hard:SYNCA"}, {"syncb_0": "syncb"})
-    results = {"flops_0": 4.26e-9, "synca_0": 4.5e-9, "synca_0_fall": 4.3e-9, "syncb_0": rise, "syncb_0_fall": fall}
+    found = leaf.Plan(None, 4.2e-9, "driver", {"flops_0": "a:CLK"}, {"synca_0": "hard:SYNCA"}, {"syncb_0": "syncb"})
+    results = {"driver": 4.25e-9, "flops_0": 4.26e-9, "synca_0": 4.5e-9, "synca_0_fall": 4.3e-9, "syncb_0": rise,
+               "syncb_0_fall": fall}
     with pytest.raises(leaf.LeafError, match="syncb at typ does not fall and then rise after the clock edge"):
         leaf.edges(found, results, "typ")
 
@@ -405,6 +416,62 @@ def test_sync_sink_that_never_falls_is_named(monkeypatch, tmp_path):
     with pytest.raises(leaf.LeafError, match="hard:SYNCA at typ does not fall and then rise after the clock edge, "
                                              "ngspice finds no rise"):
         leaf.measure(block(tmp_path), CASES / "syncgen_lib", CASES / "syncgen_standin.spice", corners=("typ",), jobs=1)
+
+
+# the leaf driver cell
+
+def test_cell_drive_puts_the_kit_driver_on_the_leaf_with_the_ramp_on_its_input(tmp_path):
+    netlist = leaf.read_netlist(CASES / "syncgen_block.v")
+    (layout,) = leaf.layouts(netlist)
+    nets = leaf.read_spef(CASES / "syncgen_block.spef")
+    constraints = leaf.read_sdc(CASES / "syncgen_block.sdc")
+    cell = leaf.decks.prepare(CASES / "syncgen_standin.spice", leaf.get("SYNCGEN_X1"), tmp_path)
+    libraries = [leaf.liberty.read(CASES / "syncgen_lib" / "iffy_typ.lib")]
+    corner = leaf.tech.corner("typ")
+    ramp = leaf.plan(layout, nets, netlist, cell, libraries, constraints, corner, "ramp")
+    driven = leaf.plan(layout, nets, netlist, cell, libraries, constraints, corner, "cell")
+    lines = driven.deck.body.splitlines()
+    assert leaf.kit_ports("sg13g2_buf_4") == ["X", "A", "VDD", "VSS"]
+    (instance,) = [line for line in lines if line.startswith("xdriver ")]
+    output = re.search(r"(?m)^meas tran driver when v\((\w+)\)", driven.deck.body)[1]
+    assert instance == f"xdriver {output} driver_input vdd 0 sg13g2_buf_4"
+    assert f'.include "{leaf.KIT_NETLIST}"' in lines
+    (source,) = [line for line in lines if line.startswith("vclk ")]
+    (ramped,) = [line for line in ramp.deck.body.splitlines() if line.startswith("vclk ")]
+    assert source.split()[1] == "driver_input" and source.split()[3:] == ramped.split()[3:]
+    assert ramped.split()[1] == output and driven.deck.name.endswith("_cell") and ramp.deck.name.endswith("_ramp")
+
+
+@pytest.mark.parametrize("netlist_edit, spef_edit, message", [
+    (None, ("*I *5:X O *D sg13g2_buf_4", "*P leafclock I"), "driven by port leafclock"),
+    ((" sg13g2_buf_4 clkbuf (.X(leaf),", " sg13g2_nand2_1 clkbuf (.Y(leaf),"), ("*5:X O", "*5:Y O"),
+     "the inputs A, B; one is needed"),
+    ((" sg13g2_buf_4 clkbuf ", " sg13g2_nocell_1 clkbuf "), None, "has no subcircuit sg13g2_nocell_1"),
+])
+def test_leaf_driver_that_the_deck_cannot_take_fails(tmp_path, netlist_edit, spef_edit, message):
+    folder = block(tmp_path, netlist=None if netlist_edit else "syncgen_block.v", spef=None if spef_edit else "syncgen_block.spef")
+    if netlist_edit:
+        shutil.copy(edited(tmp_path, "syncgen_block.v", *netlist_edit), folder / "6_final.v")
+    if spef_edit:
+        shutil.copy(edited(tmp_path, "syncgen_block.spef", *spef_edit), folder / "6_final.spef")
+    with pytest.raises(leaf.LeafError, match=message):
+        leaf.measure(folder, CASES / "syncgen_lib", CASES / "syncgen_standin.spice", corners=("typ",), jobs=1,
+                     drives=("cell",))
+
+
+def test_missing_kit_netlist_fails(tmp_path):
+    with pytest.raises(leaf.LeafError, match="no kit netlist"):
+        leaf.kit_ports("sg13g2_buf_4", tmp_path / "none.spice")
+
+
+def test_driver_output_that_does_not_rise_after_the_edge_fails():
+    found = leaf.Plan(None, 4.2e-9, "driver", {"flops_0": "a:CLK"}, {"synca_0": "hard:SYNCA"}, {"syncb_0": "syncb"}, "cell")
+    results = {"driver": 4.2e-9, "flops_0": 4.26e-9, "synca_0": 4.5e-9, "synca_0_fall": 4.3e-9, "syncb_0": 4.7e-9,
+               "syncb_0_fall": 4.4e-9}
+    with pytest.raises(leaf.LeafError, match="driver's output at typ does not rise"):
+        leaf.edges(found, results, "typ")
+    results["driver"] = 4.21e-9
+    assert leaf.edges(found, results, "typ").flops == {"a:CLK": pytest.approx(50e-12, rel=1e-9, abs=0)}
 
 
 # routed figures against a hand calculation
@@ -453,8 +520,14 @@ def test_small_block_against_a_hand_calculation(tmp_path):
     assert code == 0
     rows = [[cell.strip() for cell in line.split("|")[1:-1]] for line in report.splitlines() if line.startswith("| ")]
     for corner in ("typ", "slow"):
-        (edges,) = [row for row in rows if row[:2] == [corner, "syncgen"] and "(lane" in row[2]]
-        assert "(lane[0].flop:CLK)" in edges[2] and "(lane[1].flop:CLK)" in edges[3] and float(edges[4]) > 20
-        assert edges[5:7] == ["hard:SYNCA", "syncb"]
-        figures = {row[2]: float(row[3]) * 1e-12 for row in rows if row[:2] == [corner, "syncgen"] and "T" in row[2]}
+        (edges,) = [row for row in rows if row[:3] == [corner, "ramp", "syncgen"] and "(lane" in row[3]]
+        assert "(lane[0].flop:CLK)" in edges[3] and "(lane[1].flop:CLK)" in edges[4] and float(edges[5]) > 20
+        assert edges[6:8] == ["hard:SYNCA", "syncb"]
+        figures = {row[3]: float(row[4]) * 1e-12 for row in rows if row[:3] == [corner, "ramp", "syncgen"] and "T" in row[3]}
         assert figures == pytest.approx(expected, rel=0.10, abs=0)
+
+        # Driven by sg13g2_buf_4, the leaf sees a sharper edge than the 167 ps ramp, so the far flop lags the
+        # driver's output by 0.69 of the Elmore RC for a step (29.1 ps) up to the RC itself for a slow ramp.
+        (edges,) = [row for row in rows if row[:3] == [corner, "cell", "syncgen"] and "(lane" in row[3]]
+        assert "(lane[0].flop:CLK)" in edges[3] and "(lane[1].flop:CLK)" in edges[4]
+        assert math.log(2) * leaf_rc * 1e12 - 1 < float(edges[5]) < leaf_rc * 1e12 + 1

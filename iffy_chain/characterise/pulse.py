@@ -3,9 +3,7 @@
 from .. import spice
 from . import decks
 
-# CLK slews of the pulse tables. The pulse narrows as the CLK edge slows, and the delta0 buffer then passes only part
-# of it. On the extracted SYNCGEN_X1 at typ with 100 fF on each output, SYNCB reached VSS at a 200 ps slew, stopped
-# 43 mV short at 250 ps and stayed above 0.65 V at 300 ps, so the tables and CLK's max_transition end at 200 ps.
+# CLK slews of the pulse tables; the last is CLK's max_transition
 SLEWS = (20e-12, 45e-12, 70e-12, 130e-12, 200e-12)
 
 
@@ -109,7 +107,7 @@ def read_pulse(results, circuit, timeline, loads, vdd, energy=True):
 
 def capacitance(values):
     """(greater, (rise, fall)) from the charge over swing of one rising and one falling edge. Liberty's capacitance
-    takes the greater, because in SYNCGEN_X1 the rising edge also charges the mux node through TX2."""
+    takes the greater."""
     if len(values) != 2:
         raise PulseError(f"a rising and a falling edge give the trigger's capacitance, and {len(values)} values were read")
     rise, fall = values

@@ -1,31 +1,37 @@
 """SYNCGEN_X1: the SYNCA and SYNCB pulse generator of XSEUFF2_X1.
 
 We read Fig. 8 of "Efficient Flip-Flop Designs for SET/SEU Mitigation with Tolerance to Crosstalk Induced Signal
-Delays" (Section III-B) as a mux on the delayed clock CLKD. TX2 passes CLK onto the mux node M while CLKD is low
-and TX1 passes VSS once CLKD has risen, so M is high only from the rising CLK to the rising CLKD and the falling
-CLK gives no pulse. SYNCA is M inverted by one driver, with a keeper on M, and SYNCB is SYNCA delayed through a
-static buffer (delta0).
+Delays" (Section III-B) as a mux on the delayed clock CLKD. CLK is buffered inside the cell to CLKN, and the mux
+node M is its complement: TX2 passes CLKN onto M while CLKD is low, and TX1 pulls M to VDD once CLKD has risen, so
+M is low only from the rising CLK to the rising CLKD and the falling CLK gives no pulse. SYNCA follows M through a
+predriver and the driver, with a keeper on M, and SYNCB is SYNCA delayed through a static buffer (delta0).
 
 | Devices | Role |
 |---|---|
-| MP1A to MN4B | delta1 chain, four equal stages from CLK to CLKD |
-| MP5, MN5 | TX2 PMOS (M to CLK) and TX1 NMOS (M to VSS), both on CLKD |
-| MN6 | TX2 NMOS on D3 |
-| MP7, MN7 | SYNCA driver |
-| MP8, MN8 | keeper of M |
-| MP9 to MN12 | delta0 buffer and SYNCB driver |
+| MP1 to MN4 | delta1 chain, four equal inverters from CLK to CLKD |
+| MP5, MN5 | CLKDN, the complement of CLKD |
+| MP6_0 to MN6_3 | clock buffer, CLK to CLKN |
+| MP7, MN7_0, MN7_1 | TX2: PMOS on CLKD, NMOS on CLKDN |
+| MP8_0, MP8_1 | TX1 on CLKDN, M to VDD |
+| MP9, MN9 | keeper of M |
+| MP10_0 to MN10_4 | SYNCA predriver, M to MA |
+| MP11_0 to MN11_6 | SYNCA driver |
+| MP12 to MN15_6 | delta0 buffer and SYNCB driver |
 """
 
 from . import Circuit, Device
 
-# Each delta1 stage is two parallel PMOS over two stacked NMOS: slow enough that two stages are over a quarter
-# of T1 - T0, while the last stage still drives the mux with a sharp CLKD. The NMOS stays under 0.96 um because
-# the kit's NWell edge in a neighbouring cell must keep NW.d to it.
+# M and the drivers take their charge from the cell's own supply through the clock buffer, never through the CLK
+# pin, so that the pulse does not hang on the strength of the clock tree's buffer. The buffer's PMOS is weak, which
+# sets its threshold low, so that CLKN falls early on the rising CLK; its rising edge comes while TX2 is off.
 STAGES = 4
-STAGE_P, STAGE_N = 0.56, 0.95
-MAIN_P, MAIN_N, MAIN_COLUMNS = 0.63, 0.68, 4
-SIDE_N = 0.74
+STAGE_P, STAGE_N = 0.84, 0.55
+INVERT_P, INVERT_N = 0.84, 0.55
+BUFFER_P, BUFFER_N, BUFFER_COLUMNS = 0.63, 0.95, 4
+PASS_P, PASS_N, PASS_COLUMNS = 1.12, 0.95, 2
+PULL_P = 1.12
 HOLD = 0.30
+PREDRIVE_P, PREDRIVE_N, PREDRIVE_COLUMNS = 1.12, 0.55, 5
 DRIVE_P, DRIVE_N, DRIVE_COLUMNS = 1.12, 0.74, 7
 PRE_P, PRE_N, PRE_COLUMNS = 1.12, 0.74, 2
 
@@ -46,49 +52,40 @@ def inverter(name, gate, output, p, n, columns=1):
     return devices
 
 
-def delay_stage(index, gate, output):
-    stack = f"S{index}"
-    return [Device(f"MP{index}A", "pmos", output, gate, "VDD", STAGE_P),
-            Device(f"MP{index}B", "pmos", output, gate, "VDD", STAGE_P),
-            Device(f"MN{index}A", "nmos", stack, gate, "VSS", STAGE_N),
-            Device(f"MN{index}B", "nmos", output, gate, stack, STAGE_N)]
-
-
 def circuit():
     chain = ["CLK", *[f"D{index}" for index in range(1, STAGES)], "CLKD"]
     devices = []
     for index in range(STAGES):
-        devices += delay_stage(index + 1, chain[index], chain[index + 1])
+        devices += inverter(index + 1, chain[index], chain[index + 1], STAGE_P, STAGE_N)
+    devices += inverter(5, "CLKD", "CLKDN", INVERT_P, INVERT_N)
+    devices += inverter(6, "CLK", "CLKN", BUFFER_P, BUFFER_N, BUFFER_COLUMNS)
 
     # mux
-    for column in range(MAIN_COLUMNS):
-        devices += [Device(f"MP5_{column}", "pmos", "M", "CLKD", "CLK", MAIN_P),
-                    Device(f"MN5_{column}", "nmos", "M", "CLKD", "VSS", MAIN_N)]
-    # TX2's NMOS takes the last stage's input, so that it is off before TX1 pulls M down. TX1 has no PMOS,
-    # because a PMOS passing VSS only brings M to a threshold above it and its VSS diffusion would need a strap
-    # across the whole row.
-    devices += [Device("MN6", "nmos", "M", chain[-2], "CLK", SIDE_N)]
+    devices += [Device("MP7", "pmos", "M", "CLKD", "CLKN", PASS_P)]
+    devices += [Device(f"MN7_{column}", "nmos", "M", "CLKDN", "CLKN", PASS_N) for column in range(PASS_COLUMNS)]
+    devices += [Device(f"MP8_{column}", "pmos", "M", "CLKDN", "VDD", PULL_P) for column in range(PASS_COLUMNS)]
 
-    # drivers and keeper
-    devices += inverter(7, "M", "SYNCA", DRIVE_P, DRIVE_N, DRIVE_COLUMNS)
-    devices += inverter(8, "SYNCA", "M", HOLD, HOLD)
-    devices += inverter(9, "SYNCA", "E1", *SKEW[0])
-    devices += inverter(10, "E1", "E2", *SKEW[1])
-    devices += inverter(11, "E2", "SB", PRE_P, PRE_N, PRE_COLUMNS)
-    devices += inverter(12, "SB", "SYNCB", DRIVE_P, DRIVE_N, DRIVE_COLUMNS)
+    # keeper and drivers
+    devices += inverter(9, "MA", "M", HOLD, HOLD)
+    devices += inverter(10, "M", "MA", PREDRIVE_P, PREDRIVE_N, PREDRIVE_COLUMNS)
+    devices += inverter(11, "MA", "SYNCA", DRIVE_P, DRIVE_N, DRIVE_COLUMNS)
+    devices += inverter(12, "SYNCA", "E1", *SKEW[0])
+    devices += inverter(13, "E1", "E2", *SKEW[1])
+    devices += inverter(14, "E2", "SB", PRE_P, PRE_N, PRE_COLUMNS)
+    devices += inverter(15, "SB", "SYNCB", DRIVE_P, DRIVE_N, DRIVE_COLUMNS)
 
-    # Neighbouring delay stages are mirrored so that they share VSS in pairs. The keeper comes before the
-    # four mux columns, so that both strips run unbroken from the last stage to MN6.
-    plan = []
-    for index in range(1, STAGES + 1):
-        plan += [(f"MP{index}{half}", f"MN{index}{half}") for half in ("AB" if index % 2 else "BA")]
-    plan += [("MP8", "MN8")]
-    plan += [(f"MP5_{column}", f"MN5_{column}") for column in range(MAIN_COLUMNS)]
-    plan += [(None, "MN6")]
-    plan += [(f"MP7_{column}", f"MN7_{column}") for column in range(DRIVE_COLUMNS)]
-    plan += [("MP9", "MN9"), ("MP10", "MN10")]
-    plan += [(f"MP11_{column}", f"MN11_{column}") for column in range(PRE_COLUMNS)]
-    plan += [(f"MP12_{column}", f"MN12_{column}") for column in range(DRIVE_COLUMNS)]
+    # The clock buffer sits at the CLK end beside the first chain stage. TX1's PMOS and TX2's NMOS share their
+    # columns on CLKDN.
+    plan = [(f"MP6_{column}", f"MN6_{column}") for column in range(BUFFER_COLUMNS)]
+    plan += [(f"MP{index}", f"MN{index}") for index in range(1, STAGES + 1)]
+    plan += [("MP5", "MN5"), ("MP7", None)]
+    plan += [(f"MP8_{column}", f"MN7_{column}") for column in range(PASS_COLUMNS)]
+    plan += [("MP9", "MN9")]
+    plan += [(f"MP10_{column}", f"MN10_{column}") for column in range(PREDRIVE_COLUMNS)]
+    plan += [(f"MP11_{column}", f"MN11_{column}") for column in range(DRIVE_COLUMNS)]
+    plan += [("MP12", "MN12"), ("MP13", "MN13")]
+    plan += [(f"MP14_{column}", f"MN14_{column}") for column in range(PRE_COLUMNS)]
+    plan += [(f"MP15_{column}", f"MN15_{column}") for column in range(DRIVE_COLUMNS)]
     return Circuit(
         name="SYNCGEN_X1",
         inputs=["CLK"],

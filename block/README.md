@@ -63,17 +63,17 @@ sta.py can be rerun alone on an existing build:
 
 syncgen_leaf.py runs after sta.py and writes build/reports/syncgen_leaf.md, beside the timing report. It reads the routed netlist, SPEF and SDC of the block, and fails unless the CLK net of every SYNCGEN_X1 also drives BSFF_X1 clock pins and each SYNC net goes from the generator straight to its sinks. A sink is a block output port or a SYNCA or SYNCB pin of XSEUFF2_X1, and any other cell on the net fails the check.
 
-It then measures the pulse edges in ngspice at typ and slow, one run each. The deck holds the extracted cell (build/extracted/SYNCGEN_X1.spice) and the SPEF networks of the clock leaf and both SYNC nets. Coupling capacitance is put to ground. The leaf is driven at its driver pin by a ramp with the SDC clock transition, the flop clock pins are loaded with their Liberty capacitance and the ports with their SDC load. The clock rises twice and the second edge is measured. All times are half-VDD crossings:
+It then measures the pulse edges in ngspice at typ and slow, two runs at each. The deck holds the extracted cell (build/extracted/SYNCGEN_X1.spice) and the SPEF networks of the clock leaf and both SYNC nets. Coupling capacitance is put to ground. The flop clock pins are loaded with their Liberty capacitance and the ports with their SDC load. In the first run (drive `ramp`) a ramp with the SDC clock transition sits on the leaf's driver pin. In the second (drive `cell`) the driver cell itself drives the leaf, from the kit's netlist (libs.ref/sg13g2_stdcell/spice), with that ramp on its one input, so that the leaf sees the buffer's own strength. A driver with other than one input, a cell that the kit's netlist lacks and a leaf driven straight from a port fail the check. The clock rises twice and the second edge is measured. All times are half-VDD crossings, counted from the crossing of the driver's output:
 
 - T0 is the clock at a flop CLK pin of the leaf. The report gives the earliest and the latest flop and the spread between them.
 - T1 and T2 are SYNCA and SYNCB rising again at the far sink of their net, the sink whose crossing is latest.
 
-T1 - T0 is given for both the latest and the earliest T0, and T2 - T1 once. Each figure is compared with the design value of its corner, the middle of its pulse row (syncgen_t1_CORNER or syncgen_t2_CORNER in signoff/iffy.limits.toml), and one further away than the row allows (15%) is a miss. A miss fails the run unless signoff/pending has a row that names it:
+T1 - T0 is given for both the latest and the earliest T0, and T2 - T1 once, for each drive. Each figure is compared with the design value of its corner, the middle of its pulse row (syncgen_t1_CORNER or syncgen_t2_CORNER in signoff/iffy.limits.toml), and one further away than the row allows (15%) is a miss. A miss fails the run unless signoff/pending has a row that names it:
 
 | Pending key | Figures it names |
 |---|---|
-| iffy-chain:block:syncgen_t1_CORNER | T1 - T0 at that corner, at the latest and at the earliest flop |
-| iffy-chain:block:syncgen_t2_CORNER | T2 - T1 at that corner |
+| iffy-chain:block:syncgen_t1_CORNER | T1 - T0 at that corner, at the latest and at the earliest flop, with either drive |
+| iffy-chain:block:syncgen_t2_CORNER | T2 - T1 at that corner, with either drive |
 
 The report's Result column says for every miss whether it is listed. A row under which no figure misses is stale, and the run fails until it is removed, because signoff's rule is that a pending row under which nothing fails must go. A pending list that is missing or has a line that is not a key followed by its reason also fails the run, as does a row of this check whose key names no figure (syncgen_t3_typ, say).
 

@@ -30,11 +30,17 @@ test works out from the plan.
 ## SYNCGEN_X1 pulse
 
 SYNCGEN_X1 has no static function, so signoff judges it by the bench `syncgen_pulse` (benches/syncgen_pulse.sp)
-in place of its logic and arcs checks. CLK has 150 ps edges and a 4 ns period, and the figures are read in the
-second cycle. Each output drives the load that one SYNCGEN_X1 will see in a block: eight XSEUFF2_X1 inputs at the far
-end of 300 um of Metal2. XSEUFF2_X1 is not drawn yet, so an input is taken as BSFF_X1's SCA pin (4.04 fF at typ),
-which strobes the same kind of LA latch. The wire has the ORFS platform's Metal2 resistance and capacitance, in four
-sections. In total each output sees 83 fF, inside the 65 to 108 fF that the design review worked with.
+in place of its logic and arcs checks. The figures are read in the second cycle of a 4 ns clock. Each output drives
+the load that one SYNCGEN_X1 will see in a block: eight XSEUFF2_X1 inputs at the far end of 300 um of Metal2.
+XSEUFF2_X1 is not drawn yet, so an input is taken as BSFF_X1's SCA pin (4.04 fF at typ), which strobes the same kind
+of LA latch. The wire has the ORFS platform's Metal2 resistance and capacitance, in four sections. In total each
+output sees 83 fF, inside the 65 to 108 fF that the design review worked with.
+
+The deck holds two generators with that load. The first takes CLK from a ramp with 150 ps edges. The second sits on
+a clock leaf as clock tree synthesis builds it in the chain block: the kit's sg13g2_buf_4, whose input is that ramp,
+drives its CLK and the CLK pins of eight extracted BSFF_X1, which stand in for the flops that it serves. T0 of the
+leaf case is taken at the buffer's output. Every figure is printed for both generators, and every row holds each
+value.
 
 | Row | Figure | Limit |
 |---|---|---|
@@ -45,15 +51,16 @@ sections. In total each output sees 83 fF, inside the 65 to 108 fF that the desi
 | syncgen_edge | 20-80% fall and rise of SYNCA and SYNCB at the far pin | at most 180 ps |
 
 The design values of each corner, and the reason they differ from the 250 ps of the plan, are given once beside the
-pulse rows in signoff/iffy.limits.toml. The bench also prints the energy that the supply delivers in one cycle, the charging of both loads included.
+pulse rows in signoff/iffy.limits.toml. The bench also prints the energy that each generator's supply delivers in one
+cycle, the charging of both loads included.
 
-The planted fault syncgen_short takes two of the four delta1 stages out of the circuit source, so the CDL and the
-layout lose them together. The pulse at the far pin then no longer reaches half VDD, T1 is not found, and
-syncgen_t1_typ fails.
+The planted fault syncgen_short takes two of the four delta1 inverters out of the circuit source, so the CDL and the
+layout lose them together. T1 then moves far below its row at typ, and the pulse at the far pin no longer comes near
+VSS.
 
-tests/test_second_simulation.py runs the deck on the committed schematic at typ and compares its T1 - T0, T2 - T1,
-20-80% edges and lowest levels with a bench written apart from it, which has a single PWL clock edge, the wire as
-ngspice's distributed RC line and crossings read from the written waves. The same bench holds the committed typ
-Liberty's CLK to SYNCA delay and slew, CLK capacitance, cycle energy and leakage to the extracted cell at 70 ps and
-1 fF, and the bench's cycle energy with its loads is held to a hand calculation of the load charge plus the
+tests/test_second_simulation.py runs the deck on the committed schematics at typ and compares T1 - T0, T2 - T1, the
+20-80% edges and the lowest levels of both generators with a bench written apart from it, which has a single PWL clock
+edge, the wire as ngspice's distributed RC line and crossings read from the written waves. The same bench holds the
+committed typ Liberty's CLK to SYNCA delay and slew, CLK capacitance, cycle energy and leakage to the extracted cell at
+70 ps and 1 fF, and the bench's cycle energy with its loads is held to a hand calculation of the load charge plus the
 Liberty's internal energy.
