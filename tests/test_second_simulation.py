@@ -283,7 +283,7 @@ def syncgen_bench(folder, extracted):
         copy("light", "SYNCGEN_EXTRACTED", extracted_ports, "clklight", "vddlight", "lighta", "lightb"),
         f"clighta lighta 0 {LIBERTY_LOAD:g}", f"clightb lightb 0 {LIBERTY_LOAD:g}",
 
-        ".option method=gear reltol=1e-4", ".control", f"tran 1p {STOP:.6g} 0 10p",
+        ".option method=gear reltol=1e-4", ".control", f"tran 1p {STOP:.6g} 0 2p",
         f"wrdata waves.txt {' '.join(WAVES)}", "quit", ".endc", ".end",
     ]
     (folder / "bench.sp").write_text("\n".join(lines) + "\n")
@@ -366,7 +366,7 @@ def syncgen_runs(tmp_path_factory):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("case", ["ramp", "leaf"])
 def test_syncgen_t1_of_the_pulse_bench_matches_a_second_simulation(syncgen_runs, case):
-    """T1 - T0 was 369.4 ps (ramp) and 357.0 ps (leaf) in the signoff bench, and 371.5 and 360.1 ps in the second. 5%
+    """T1 - T0 was 369.4 ps (ramp) and 357.0 ps (leaf) in the signoff bench, and 369.0 and 356.5 ps in the second. 5%
     catches a factor of 2, and SYNCA's fall at the far pin taken for its rise."""
     stated, simulated = syncgen_runs
     assert stated[case]["t1_t0"] == close(simulated[case]["t1_t0"], rel=0.05), (stated[case], simulated[case])
@@ -375,7 +375,7 @@ def test_syncgen_t1_of_the_pulse_bench_matches_a_second_simulation(syncgen_runs,
 @pytest.mark.ngspice
 @pytest.mark.parametrize("case", ["ramp", "leaf"])
 def test_syncgen_t2_of_the_pulse_bench_matches_a_second_simulation(syncgen_runs, case):
-    """T2 - T1 was 225.2 ps (ramp) and 224.7 ps (leaf) in the signoff bench, and 226.4 and 226.5 ps in the second.
+    """T2 - T1 was 225.2 ps (ramp) and 224.7 ps (leaf) in the signoff bench, and 225.0 and 224.5 ps in the second.
     5% catches a factor of 2, SYNCB's fall at the far pin taken for its rise, and T2 read from T0."""
     stated, simulated = syncgen_runs
     assert stated[case]["t2_t1"] == close(simulated[case]["t2_t1"], rel=0.05), (stated[case], simulated[case])
@@ -385,7 +385,7 @@ def test_syncgen_t2_of_the_pulse_bench_matches_a_second_simulation(syncgen_runs,
 @pytest.mark.parametrize("case", ["ramp", "leaf"])
 def test_syncgen_edges_of_the_pulse_bench_match_a_second_simulation(syncgen_runs, case):
     """20-80% fall and rise of SYNCA and then SYNCB at the far pin: 75.3, 91.3, 81.0 and 94.7 ps (ramp) and 75.2,
-    91.3, 81.0 and 94.8 ps (leaf) in the signoff bench, 75.1, 91.4, 81.3 and 95.4 ps and 75.2, 91.5, 81.4 and 95.3 ps
+    91.3, 81.0 and 94.8 ps (leaf) in the signoff bench, 74.8, 91.0, 80.7 and 94.5 ps and 74.8, 91.1, 80.6 and 94.6 ps
     in the second. 5% catches a factor of 2, a 10-90% edge (a third longer at least), and the fall and rise of one
     output exchanged, which lie 21% (SYNCA) and 17% (SYNCB) apart."""
     stated, simulated = syncgen_runs
@@ -397,7 +397,7 @@ def test_syncgen_edges_of_the_pulse_bench_match_a_second_simulation(syncgen_runs
 @pytest.mark.parametrize("case", ["ramp", "leaf"])
 def test_syncgen_lows_of_the_pulse_bench_match_a_second_simulation(syncgen_runs, case):
     """Lowest SYNCA and SYNCB level at the far pin during the pulse: 0.0504 and 0.0438 of VDD (ramp) and 0.0527 and
-    0.0467 (leaf) in the signoff bench, 0.0521 and 0.0442 and 0.0532 and 0.0448 in the second. Near VSS a relative tolerance means
+    0.0467 (leaf) in the signoff bench, 0.0487 and 0.0428 and 0.0512 and 0.0456 in the second. Near VSS a relative tolerance means
     nothing, so the two are held within 2% of VDD (24 mV), the share in which the characteriser takes an output to be
     at its rail. That catches a pulse that stops 24 mV or more short of where the other bench takes it, and so a
     factor of 2 on either level."""
@@ -433,18 +433,17 @@ def cycle_energy(slew):
 @pytest.mark.ngspice
 def test_syncgen_clock_to_synca_fall_of_the_typ_liberty_matches_a_second_simulation(syncgen_runs):
     """CLK to SYNCA falling at 70 ps and 1 fF, a grid point of the committed typ Liberty, against the extracted netlist
-    that the characteriser read: 90.5 ps in the Liberty and 90.2 ps in the second bench. 5% catches a factor of 2,
-    cell_rise in its place (274.2 ps), and the table read with slew and load exchanged (77.1 ps)."""
+    that the characteriser read: 111.3 ps in the Liberty and 111.3 ps in the second bench. 5% catches a factor of 2,
+    cell_rise in its place (295.9 ps), and the table read one slew point further (127.0 ps at 130 ps)."""
     _, simulated = syncgen_runs
     assert synca_table("cell_fall") == close(simulated["cell_fall"], rel=0.05), simulated["cell_fall"]
 
 
 @pytest.mark.ngspice
 def test_syncgen_synca_fall_slew_of_the_typ_liberty_matches_a_second_simulation(syncgen_runs):
-    """SYNCA's 20-80% fall at the same point: 22.5 ps in the Liberty and 23.9 ps in the second bench, whose 10 ps
-    time step draws this short edge with few points (a trial with a 2 ps step gave 22.5 ps). 10% catches a factor of
-    2, a 10-90% slew (a third longer at least), the 16.3 ps of the rise in its place, and the table read with slew
-    and load exchanged (27.7 ps)."""
+    """SYNCA's 20-80% fall at the same point: 12.3 ps in the Liberty and 12.4 ps in the second bench, which takes
+    steps of 2 ps at most to draw this short edge. 10% catches a factor of 2, a 10-90% slew (a third longer at least)
+    and the 14.7 ps of the rise in its place."""
     _, simulated = syncgen_runs
     assert synca_table("fall_transition") == close(simulated["fall_transition"], rel=0.10), simulated["fall_transition"]
 
@@ -452,12 +451,13 @@ def test_syncgen_synca_fall_slew_of_the_typ_liberty_matches_a_second_simulation(
 @pytest.mark.ngspice
 def test_syncgen_clock_capacitance_of_the_typ_liberty_matches_a_second_simulation(syncgen_runs):
     """Charge that the 70 ps CLK source delivers over its rise and takes back over its fall, over VDD, with 1 fF on
-    both outputs: 43.71 and 7.17 fF in the Liberty, 43.67 and 7.17 fF in the second bench. The rise is the greater
-    and is also the pin's capacitance. 5% catches a factor of 2 and the edges exchanged, which lie six times apart."""
+    both outputs: 13.35 and 13.35 fF in the Liberty, 13.36 and 13.36 fF in the second bench, since CLK meets gates
+    alone. The pin's capacitance is the greater of the two. 5% catches a factor of 2."""
     _, simulated = syncgen_runs
     clock = syncgen_pin("CLK").attributes
     stated = {kind: float(clock[kind]) * liberty.CAPACITANCE for kind in ("capacitance", "rise_capacitance", "fall_capacitance")}
-    assert stated["capacitance"] == close(simulated["rise_capacitance"], rel=0.05), (stated, simulated)
+    greater = max(simulated["rise_capacitance"], simulated["fall_capacitance"])
+    assert stated["capacitance"] == close(greater, rel=0.05), (stated, simulated)
     assert stated["rise_capacitance"] == close(simulated["rise_capacitance"], rel=0.05), (stated, simulated)
     assert stated["fall_capacitance"] == close(simulated["fall_capacitance"], rel=0.05), (stated, simulated)
 
@@ -465,16 +465,16 @@ def test_syncgen_clock_capacitance_of_the_typ_liberty_matches_a_second_simulatio
 @pytest.mark.ngspice
 def test_syncgen_cycle_energy_of_the_typ_liberty_matches_a_second_simulation(syncgen_runs):
     """rise_power plus fall_power of CLK at 70 ps against the supply's energy over the light copy's whole cycle, less
-    the 2.9 fJ that charges its two 1 fF loads: 154.74 fJ in the Liberty and 155.10 fJ in the second bench. Leakage
-    over the cycle is about 3 aJ and is left in. 5% catches a factor of 2 and fall_power (30.7 fJ) left out."""
+    the 2.9 fJ that charges its two 1 fF loads: 228.43 fJ in the Liberty and 228.38 fJ in the second bench. Leakage
+    over the cycle is about 4 aJ and is left in. 5% catches a factor of 2 and fall_power (33.4 fJ) left out."""
     _, simulated = syncgen_runs
     assert cycle_energy(LIBERTY_SLEW) == close(simulated["energy"], rel=0.05), simulated["energy"]
 
 
 @pytest.mark.ngspice
 def test_syncgen_leakage_of_the_typ_liberty_matches_a_second_simulation(syncgen_runs):
-    """Supply current of the light copy at the operating point, CLK low, times VDD: 1071.7 pW in the Liberty's !CLK
-    state and 1071.7 pW in the second bench. 5% catches a factor of 2 and the CLK state (1289.9 pW) in its place."""
+    """Supply current of the light copy at the operating point, CLK low, times VDD: 1449.8 pW in the Liberty's !CLK
+    state and 1449.8 pW in the second bench. 5% catches a factor of 2 and the CLK state (1732.7 pW) in its place."""
     _, simulated = syncgen_runs
     groups = {group.attributes["when"]: group for group in syncgen_cell().all("leakage_power")}
     stated = float(groups["!CLK"].attributes["value"]) * liberty.LEAKAGE
@@ -482,15 +482,12 @@ def test_syncgen_leakage_of_the_typ_liberty_matches_a_second_simulation(syncgen_
 
 
 def test_syncgen_bench_energy_with_loads_matches_a_hand_calculation():
-    """The cycle energy with loads in reports/cells.md at typ, which the signoff bench gave on the extracted cell in
-    the run at revision f67a028, against a hand calculation from the committed typ Liberty. Each output swings down
-    and up once a cycle, so the supply delivers C VDD^2 for each: 2 x 83.0 fF x 1.44 V^2 = 239.1 fJ. With the
-    Liberty's 154.7 fJ at the bench's 90 ps CLK slew that makes 393.8 fJ, against 378.6 fJ in the report.
-
-    The internal part is smaller with the bench's load than with the Liberty's 1 fF. A trial on the extracted cell
-    (on top of revision 237f9ac, the bench's second cycle) drew 379.3 fJ with the bench's load and 157.5 fJ with 1 fF,
-    which leaves 140.2 and 154.6 fJ once the loads' charge is taken out. 10% covers that and catches the load counted
-    at half (30% low), the loads left out and a factor of 2."""
+    """The cycle energy with loads of the ramp case in reports/cells.md at typ, which the signoff bench gave on the
+    extracted cell in the run at revision baee187, against a hand calculation from the committed typ Liberty. Each
+    output swings down and up once a cycle, so the supply delivers C VDD^2 for each: 2 x 83.0 fF x 1.44 V^2 =
+    239.1 fJ. With the Liberty's 228.8 fJ at the bench's 90 ps CLK slew that makes 467.9 fJ, against 461.0 fJ in the
+    report. The internal part is a little smaller with the bench's load than with the Liberty's 1 fF. 10% catches the
+    load counted at half (24% low), the loads left out and a factor of 2."""
     lines = (ROOT / "reports" / "cells.md").read_text().splitlines()
     headings = [line for line in lines if "Cycle energy with loads (fJ)" in line]
     assert len(headings) == 1, "reports/cells.md has no single table of bench figures"

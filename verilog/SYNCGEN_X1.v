@@ -11,14 +11,14 @@ module SYNCGEN_X1 (SYNCA, SYNCB, CLK);
   reg SYNCB = 1'b1;
 
   always @(posedge CLK) begin
-    SYNCA <= #0.093 1'b0;
-    SYNCA <= #0.276 1'b1;
-    SYNCB <= #0.259 1'b0;
-    SYNCB <= #0.461 1'b1;
+    SYNCA <= #0.113 1'b0;
+    SYNCA <= #0.298 1'b1;
+    SYNCB <= #0.268 1'b0;
+    SYNCB <= #0.476 1'b1;
   end
 
   specify
-    (posedge CLK => (SYNCA : 1'b0)) = (0.276, 0.093);
-    (posedge CLK => (SYNCB : 1'b0)) = (0.461, 0.259);
+    (posedge CLK => (SYNCA : 1'b0)) = (0.298, 0.113);
+    (posedge CLK => (SYNCB : 1'b0)) = (0.476, 0.268);
   endspecify
 endmodule
