@@ -6,7 +6,7 @@
 * sg13g2_buf_4 drives its CLK and the CLK pins of eight BSFF_X1, which stand in for the flops that it serves.
 * Every figure is printed for the ramp first and then for the leaf.
 .param inputs={8*4.04f} rsection={2.535*75} csection={0.169f*75}
-.param period=4n edge=150p
+.param period=3n edge=150p
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -45,7 +45,7 @@ xleafwirea leafa leafa_far wire
 xleafwireb leafb leafb_far wire
 
 .control
-tran 2p 9n 0 5p
+tran 2p 7n 0 10p
 let supply = v(vdd)
 let half = 0.5*supply[0]
 let low = 0.2*supply[0]
@@ -72,10 +72,10 @@ echo "interval = $&leaf_first"
 echo "interval = $&leaf_second"
 
 * lowest level during the pulse, as a share of VDD
-meas tran bottom_a min v(synca_far) from=5n to=9n
-meas tran bottom_b min v(syncb_far) from=5n to=9n
-meas tran leaf_bottom_a min v(leafa_far) from=5n to=9n
-meas tran leaf_bottom_b min v(leafb_far) from=5n to=9n
+meas tran bottom_a min v(synca_far) from=4n to=7n
+meas tran bottom_b min v(syncb_far) from=4n to=7n
+meas tran leaf_bottom_a min v(leafa_far) from=4n to=7n
+meas tran leaf_bottom_b min v(leafb_far) from=4n to=7n
 let share_a = bottom_a/supply[0]
 let share_b = bottom_b/supply[0]
 let leaf_share_a = leaf_bottom_a/supply[0]
@@ -120,8 +120,8 @@ echo "edge = $&leaf_b_fall"
 echo "edge = $&leaf_b_rise"
 
 * energy that the generator's supply delivers over the second cycle, the loads' charge included, in fJ
-meas tran charge integ i(vdd) from=5n to=9n
-meas tran leaf_charge integ i(vleafgen) from=5n to=9n
+meas tran charge integ i(vdd) from=4n to=7n
+meas tran leaf_charge integ i(vleafgen) from=4n to=7n
 let energy = -charge*supply[0]*1e15
 let leaf_energy = -leaf_charge*supply[0]*1e15
 echo "energy = $&energy"

@@ -356,7 +356,7 @@ def text(lib_folder, names, run, comparison=None, pulses=None):
         lines += ["", "At the load of its signoff bench (doc/benches.md), T1 - T0 runs from CLK rising to SYNCA rising at the far pin, "
                   "and T2 - T1 on to SYNCB rising. CLK is a 150 ps ramp, or the output of sg13g2_buf_4 on a clock leaf with the "
                   "CLK pins of eight BSFF_X1, whose input is that ramp. The cycle energy is what the generator's supply delivers in "
-                  "one 4 ns cycle with both loads charged. One SYNCGEN_X1 serves eight flops, so each carries an eighth of its area."]
+                  "one 3 ns cycle with both loads charged. One SYNCGEN_X1 serves eight flops, so each carries an eighth of its area."]
         areas = {name: float(only_cell(libraries["typ"], name).attributes["area"]) for name in names if triggers[name]}
         lines += bench_lines(pulses or {}, areas)
     if comparison is not None:

@@ -30,7 +30,7 @@ test works out from the plan.
 ## SYNCGEN_X1 pulse
 
 SYNCGEN_X1 has no static function, so signoff judges it by the bench `syncgen_pulse` (benches/syncgen_pulse.sp)
-in place of its logic and arcs checks. The figures are read in the second cycle of a 4 ns clock. Each output drives
+in place of its logic and arcs checks. The figures are read in the second cycle of a 3 ns clock. Each output drives
 the load that one SYNCGEN_X1 will see in a block: eight XSEUFF2_X1 inputs at the far end of 300 um of Metal2.
 XSEUFF2_X1 is not drawn yet, so an input is taken as BSFF_X1's SCA pin (4.04 fF at typ), which strobes the same kind
 of LA latch. The wire has the ORFS platform's Metal2 resistance and capacitance, in four sections. In total each
