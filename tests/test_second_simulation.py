@@ -361,12 +361,12 @@ def syncgen_runs(tmp_path_factory):
 
 
 # The second bench reads the first CLK edge after the operating point, and the signoff bench reads its second cycle.
-# Figures quoted below are from runs on the schematic of the clock-buffered cell, on top of revision 39b9388.
+# Figures quoted below are from runs on the schematic of the clock-buffered cell, on top of revision 446d9fe.
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("case", ["ramp", "leaf"])
 def test_syncgen_t1_of_the_pulse_bench_matches_a_second_simulation(syncgen_runs, case):
-    """T1 - T0 was 369.4 ps (ramp) and 357.0 ps (leaf) in the signoff bench, and 369.0 and 356.5 ps in the second. 5%
+    """T1 - T0 was 370.4 ps (ramp) and 358.1 ps (leaf) in the signoff bench, and 369.0 and 356.5 ps in the second. 5%
     catches a factor of 2, and SYNCA's fall at the far pin taken for its rise."""
     stated, simulated = syncgen_runs
     assert stated[case]["t1_t0"] == close(simulated[case]["t1_t0"], rel=0.05), (stated[case], simulated[case])
@@ -375,7 +375,7 @@ def test_syncgen_t1_of_the_pulse_bench_matches_a_second_simulation(syncgen_runs,
 @pytest.mark.ngspice
 @pytest.mark.parametrize("case", ["ramp", "leaf"])
 def test_syncgen_t2_of_the_pulse_bench_matches_a_second_simulation(syncgen_runs, case):
-    """T2 - T1 was 225.2 ps (ramp) and 224.7 ps (leaf) in the signoff bench, and 225.0 and 224.5 ps in the second.
+    """T2 - T1 was 225.7 ps (ramp) and 225.2 ps (leaf) in the signoff bench, and 225.0 and 224.5 ps in the second.
     5% catches a factor of 2, SYNCB's fall at the far pin taken for its rise, and T2 read from T0."""
     stated, simulated = syncgen_runs
     assert stated[case]["t2_t1"] == close(simulated[case]["t2_t1"], rel=0.05), (stated[case], simulated[case])
@@ -384,8 +384,8 @@ def test_syncgen_t2_of_the_pulse_bench_matches_a_second_simulation(syncgen_runs,
 @pytest.mark.ngspice
 @pytest.mark.parametrize("case", ["ramp", "leaf"])
 def test_syncgen_edges_of_the_pulse_bench_match_a_second_simulation(syncgen_runs, case):
-    """20-80% fall and rise of SYNCA and then SYNCB at the far pin: 75.3, 91.3, 81.0 and 94.7 ps (ramp) and 75.2,
-    91.3, 81.0 and 94.8 ps (leaf) in the signoff bench, 74.8, 91.0, 80.7 and 94.5 ps and 74.8, 91.1, 80.6 and 94.6 ps
+    """20-80% fall and rise of SYNCA and then SYNCB at the far pin: 75.4, 91.5, 81.4 and 95.0 ps (ramp) and 75.4,
+    91.6, 81.3 and 95.0 ps (leaf) in the signoff bench, 74.8, 91.0, 80.7 and 94.5 ps and 74.8, 91.1, 80.6 and 94.6 ps
     in the second. 5% catches a factor of 2, a 10-90% edge (a third longer at least), and the fall and rise of one
     output exchanged, which lie 21% (SYNCA) and 17% (SYNCB) apart."""
     stated, simulated = syncgen_runs
@@ -396,8 +396,8 @@ def test_syncgen_edges_of_the_pulse_bench_match_a_second_simulation(syncgen_runs
 @pytest.mark.ngspice
 @pytest.mark.parametrize("case", ["ramp", "leaf"])
 def test_syncgen_lows_of_the_pulse_bench_match_a_second_simulation(syncgen_runs, case):
-    """Lowest SYNCA and SYNCB level at the far pin during the pulse: 0.0504 and 0.0438 of VDD (ramp) and 0.0527 and
-    0.0467 (leaf) in the signoff bench, 0.0487 and 0.0428 and 0.0512 and 0.0456 in the second. Near VSS a relative tolerance means
+    """Lowest SYNCA and SYNCB level at the far pin during the pulse: 0.0513 and 0.0446 of VDD (ramp) and 0.0537 and
+    0.0466 (leaf) in the signoff bench, 0.0487 and 0.0428 and 0.0512 and 0.0456 in the second. Near VSS a relative tolerance means
     nothing, so the two are held within 2% of VDD (24 mV), the share in which the characteriser takes an output to be
     at its rail. That catches a pulse that stops 24 mV or more short of where the other bench takes it, and so a
     factor of 2 on either level."""
@@ -483,9 +483,9 @@ def test_syncgen_leakage_of_the_typ_liberty_matches_a_second_simulation(syncgen_
 
 def test_syncgen_bench_energy_with_loads_matches_a_hand_calculation():
     """The cycle energy with loads of the ramp case in reports/cells.md at typ, which the signoff bench gave on the
-    extracted cell in the run at revision baee187, against a hand calculation from the committed typ Liberty. Each
+    extracted cell in the run at revision 446d9fe, against a hand calculation from the committed typ Liberty. Each
     output swings down and up once a cycle, so the supply delivers C VDD^2 for each: 2 x 83.0 fF x 1.44 V^2 =
-    239.1 fJ. With the Liberty's 228.8 fJ at the bench's 90 ps CLK slew that makes 467.9 fJ, against 461.0 fJ in the
+    239.1 fJ. With the Liberty's 228.8 fJ at the bench's 90 ps CLK slew that makes 467.9 fJ, against 461.4 fJ in the
     report. The internal part is a little smaller with the bench's load than with the Liberty's 1 fF. 10% catches the
     load counted at half (24% low), the loads left out and a factor of 2."""
     lines = (ROOT / "reports" / "cells.md").read_text().splitlines()
