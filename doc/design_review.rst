@@ -159,7 +159,7 @@ row in signoff/pending.
      - signoff's routed check of the chain block, which holds 4 BSFF_X1,
        1 MAJ3_X1 and 1 SYNCGEN_X1. Every route of a pin that the generator's search may
        choose carries one Via1 spot with its Metal2 landing free of in-cell
-       Metal2, so a cell without one fails. BSFF_X1 is 57 sites wide against
+       Metal2, so a cell without one fails. BSFF_X1 is 61 sites wide against
        a budget of 43 (iffy:goals:BSFF_X1.area_um2). pending: the hardened
        flops in the block.
    * - DR-11
@@ -403,6 +403,12 @@ row in signoff/pending.
        0.26 VDD: TX2 drew M's charge through CLK.
      - CLK buffered in the cell; TX2 passes CLKN.
      - syncgen_pulse leaf case; leaf check's cell drive.
+   * - KP-1
+     - high
+     - At 0.1 pF on Q and SO, BSFF_X1 needed CLK, UPDATE and SCB pulses two
+       to three times its Liberty's widths: keepers fed from the outputs.
+     - Keepers fed by own inverters; outputs allowed 35 fF, widths taken there.
+     - tests/test_bsff_widths.py
 
 One finding left the plan unchanged. We expect the measured WMTT to come out
 near half of Eq. (2) of "Efficient Flip-Flop Designs for SET/SEU Mitigation

@@ -47,6 +47,13 @@ def test_cell_figures_in_library_units(model, tmp_path):
     assert float(pins["Y"].attributes["max_capacitance"]) == close(0.05)
 
 
+def test_an_allowed_load_lighter_than_the_last_is_the_outputs_max_capacitance(model, tmp_path):
+    model.max_capacitance = 10e-15
+    cell = liberty.read(written(model, tmp_path)).all("cell")[0]
+    pins = {pin.names[0]: pin for pin in cell.all("pin")}
+    assert float(pins["Y"].attributes["max_capacitance"]) == close(0.01)
+
+
 def test_tables_read_back_as_written(model, tmp_path):
     pin = [pin for pin in liberty.read(written(model, tmp_path)).all("cell")[0].all("pin") if pin.names == ["Y"]][0]
     arc = pin.all("timing")[0]

@@ -605,12 +605,30 @@ def test_a_storage_cell_without_a_description_or_with_other_latches_raises(tmp_p
 def test_scan_flop_plan_has_a_deck_for_each_transfer_and_slew(tmp_path):
     circuit = circuits.get("BSFF_X1")
     job = characterise.plan(circuit, tech.corner("typ"), cdl.write(circuit, tmp_path / "BSFF_X1.cdl"), root=tmp_path,
-                            slews=(20e-12, 200e-12), loads=(1e-15, 10e-15))
+                            slews=(20e-12, 200e-12), loads=(1e-15, 35e-15))
     storage = sequential.scan_flop()
-    assert len(job.decks) == len(storage.transfers) * 2 + 2
+    assert len(job.decks) == len(storage.transfers) * 2 * len(decks.load_groups((1e-15, 35e-15))) + 2
     assert sorted(latch.name for latch in job.model.latches) == sorted(circuit.storage)
+    assert job.model.max_capacitance == storage.max_load == 35e-15
+    # the widths' trials at the load that the Liberty allows, the others at the lightest
     first = job.search.send(None)
-    assert len(first) == -(-2 * len([race for race in storage.races]) // sequential.TRIALS_PER_DECK)
+    widths = len([race for race in storage.races if race.kind == "width"])
+    others = len(storage.races) - widths
+    assert len(first) == -(-2 * others // sequential.TRIALS_PER_DECK) + -(-2 * widths // sequential.TRIALS_PER_DECK)
+    loads = [re.findall(r"(?m)^cload0_q q0 0 (\S+)$", deck.body) for deck in first]
+    assert sorted(load for found in loads for load in found) == sorted(["1e-15"] * -(-2 * others // sequential.TRIALS_PER_DECK)
+                                                                    + ["3.5e-14"] * -(-2 * widths // sequential.TRIALS_PER_DECK))
+
+
+@pytest.mark.parametrize("heaviest, fails", [(35e-15, False), (34.99e-15, True)])
+def test_an_allowed_load_past_the_tables_fails(tmp_path, heaviest, fails):
+    circuit = circuits.get("BSFF_X1")
+    netlist = cdl.write(circuit, tmp_path / "BSFF_X1.cdl")
+    if fails:
+        with pytest.raises(characterise.CharacteriseError, match="allows 35 fF on its outputs, outside the tables' loads"):
+            characterise.plan(circuit, tech.corner("typ"), netlist, root=tmp_path, slews=(20e-12, 200e-12), loads=(1e-15, heaviest))
+    else:
+        characterise.plan(circuit, tech.corner("typ"), netlist, root=tmp_path, slews=(20e-12, 200e-12), loads=(1e-15, heaviest))
 
 
 def test_constraint_groups_hold_one_table_for_each_edge():
@@ -759,7 +777,7 @@ def write_both(tmp_path, model_typ, model_slow):
 def test_report_has_clock_to_output_setup_and_hold_of_a_storage_cell(tmp_path):
     write_both(tmp_path, storage_model(), storage_model("slow", 1.5))
     text = report.text(tmp_path, ["BSFF_X1"], "test")
-    assert "| BSFF_X1 | typ | 30.00 | 52 | CLK to Q |" in text and "| BSFF_X1 | slow | 30.00 | 52 | CLK to Q |" in text
+    assert "| BSFF_X1 | typ | 30.00 | 56 | CLK to Q |" in text and "| BSFF_X1 | slow | 30.00 | 56 | CLK to Q |" in text
     typical = report.storage_figures(liberty.read(tmp_path / "iffy_typ.lib"), "BSFF_X1")
     slow = report.storage_figures(liberty.read(tmp_path / "iffy_slow.lib"), "BSFF_X1")
     assert typical["arc"] == "CLK to Q" and slow["rise"] == close(1.5 * typical["rise"], rel=1e-4)

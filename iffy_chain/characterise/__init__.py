@@ -95,8 +95,12 @@ def plan_storage(circuit, corner, netlist, root, slews, loads, constraint_slews)
                                 f"{', '.join(latch.name for latch in storage.latches)}")
     root = Path(root or spice.BUILD)
     prepared = decks.prepare(netlist, circuit, root / circuit.name / corner.name)
+    allowed = loads[-1] if storage.max_load is None else storage.max_load
+    if not loads[0] <= allowed <= loads[-1]:
+        raise CharacteriseError(f"{circuit.name} allows {allowed * 1e15:.4g} fF on its outputs, outside the tables' loads")
     model = tables.Model(circuit.name, corner, list(circuit.inputs), list(circuit.outputs), dict(storage.functions), tuple(slews), tuple(loads),
-                         latches=list(storage.latches), clocks=list(storage.clocks), constraint_slews=tuple(constraint_slews))
+                         latches=list(storage.latches), clocks=list(storage.clocks), constraint_slews=tuple(constraint_slews),
+                         max_capacitance=storage.max_load)
     job = Job(circuit, corner, model, [], [], {}, races=list(storage.races))
 
     # delay, slew and energy: one deck for each transfer, slew and group of loads, one copy for each load
@@ -128,7 +132,8 @@ def plan_storage(circuit, corner, netlist, root, slews, loads, constraint_slews)
     job.decks.append(deck)
     job.readers.append(lambda results: model.leakage.extend(sequential.read_leakage(results, states, corner.vdd)))
 
-    job.search = sequential.constraint_runs(prepared, circuit, corner, job.races, constraint_slews, loads[0], apart=storage.apart)
+    job.search = sequential.constraint_runs(prepared, circuit, corner, job.races, constraint_slews, loads[0], apart=storage.apart,
+                                            width_load=allowed)
     return job
 
 

@@ -147,6 +147,7 @@ class Storage:
     races: list
     leakage: list = field(default_factory=list)
     apart: list = field(default_factory=list)  # pairs of inputs that are never high together
+    max_load: float = None  # the Liberty's max_capacitance on every output, where lighter than the last load
 
 
 # Sequences of input levels
@@ -498,7 +499,8 @@ class Search:
     than its own edges (the floor): where the floor passes, it is the limit, and with floor_first it is tried
     before the bisection."""
 
-    def __init__(self, race, point, pin_slew, related_slew, safe, unsafe, steps, floor=None, floor_first=False, moves=MOVES):
+    def __init__(self, race, point, pin_slew, related_slew, safe, unsafe, steps, floor=None, floor_first=False, moves=MOVES,
+                 load=None):
         if not safe > unsafe:
             raise SequenceError(f"{race.name}: the safe end of the bracket must lie above the unsafe end")
         if floor is not None and unsafe < floor:
@@ -509,6 +511,7 @@ class Search:
         self.safe, self.unsafe, self.steps, self.left, self.width = safe, unsafe, steps, steps, safe - unsafe
         self.floor, self.floor_first = floor, floor_first
         self.moves = moves
+        self.load = load  # on every output, where it differs from the load of the round
         self.tried = {"safe": False, "unsafe": False}
         self.referenced = False
         self.reference = None  # delay of the reference trial, where the output switches
@@ -620,7 +623,8 @@ def slews_at(race, point, slews):
 
 def rounds(netlist, circuit, corner, searches, load, name, apart=()):
     """A generator that runs searches to their end: it yields lists of decks and is sent the run folder of each.
-    Every search puts one trial into each round, and its reference trial into the first."""
+    Every search puts one trial into each round, and its reference trial into the first. A deck holds the trials of
+    one load."""
     turn = 0
     while True:
         asked = []  # (search, offset or None for its reference, trial)
@@ -634,11 +638,16 @@ def rounds(netlist, circuit, corner, searches, load, name, apart=()):
         if not asked:
             return
         made = []
-        for first in range(0, len(asked), TRIALS_PER_DECK):
-            entries = asked[first:first + TRIALS_PER_DECK]
-            deck, segments = probe_deck(netlist, circuit, corner, [trial for _, _, trial in entries], load,
-                                        f"{name}_turn{turn}_{first // TRIALS_PER_DECK}", apart)
-            made.append((deck, list(zip(entries, segments))))
+        groups = {}
+        for entry in asked:
+            groups.setdefault(load if entry[0].load is None else entry[0].load, []).append(entry)
+        for number, (chosen, group) in enumerate(groups.items()):
+            tag = "" if chosen == load else f"_load{number}"
+            for first in range(0, len(group), TRIALS_PER_DECK):
+                entries = group[first:first + TRIALS_PER_DECK]
+                deck, segments = probe_deck(netlist, circuit, corner, [trial for _, _, trial in entries], chosen,
+                                            f"{name}_turn{turn}{tag}_{first // TRIALS_PER_DECK}", apart)
+                made.append((deck, list(zip(entries, segments))))
         folders = yield [deck for deck, _ in made]
         if folders is None or len(folders) != len(made):
             raise SequenceError(f"{len(made)} probe decks were run, and {len(folders or ())} folders came back")
@@ -674,9 +683,10 @@ def reference_key(search):
     return (race.name,)
 
 
-def constraint_runs(netlist, circuit, corner, races, slews, load, name="race", apart=()):
+def constraint_runs(netlist, circuit, corner, races, slews, load, name="race", apart=(), width_load=None):
     """A generator that yields lists of decks, is sent the run folder of each, and returns {race name: rows}, rows
-    over the constrained slew by the related slew (a list over the related slew for a width)."""
+    over the constrained slew by the related slew (a list over the related slew for a width). Pulse widths are
+    found at width_load where one is given, since a width has no load index and must hold up to it."""
     if len(slews) != 2:
         raise SequenceError(f"constraint tables are 2 by 2; {len(slews)} slews were given")
     names = [race.name for race in races]
@@ -685,7 +695,8 @@ def constraint_runs(netlist, circuit, corner, races, slews, load, name="race", a
     found = {race.name: {} for race in races}
     references = {}
     for wave in range(max(len(grid_waves(race)) for race in races)):
-        searches = [Search(race, point, *slews_at(race, point, slews), *bracket(race, point, found[race.name], slews))
+        searches = [Search(race, point, *slews_at(race, point, slews), *bracket(race, point, found[race.name], slews),
+                           load=width_load if race.kind == "width" else None)
                     for race in races if wave < len(grid_waves(race)) for point in grid_waves(race)[wave]]
         for search in searches:
             if (key := reference_key(search)) in references:
@@ -826,8 +837,10 @@ def scan_flop():
     ways = tuple(({"D": q, "SI": 1 - q}, ({"CLK": 1, "SCA": 1, "SCB": 1}, {"CLK": 0, "SCA": 0, "SCB": 0})) for q in (0, 1))
     leakage = [LeakageState({}, ways), LeakageState({"CLK": 1}, ways), LeakageState({"D": 1, "SI": 1}, ways)]
 
+    # Q and SO are allowed 35 fF, and every pulse width is found there, because a width has no load index and grows
+    # with the load on the output. At slow SCB needed 362 ps at 1 fF, 455 ps at 35 fF and 1029 ps at 100 fF.
     return Storage(latches, {"Q": "IPH1", "SO": "ILB"}, ["CLK", "SCA", "SCB", "CAPTURE", "UPDATE"], transfers, races, leakage,
-                   [("CLK", "UPDATE"), ("SCA", "CAPTURE")])
+                   [("CLK", "UPDATE"), ("SCA", "CAPTURE")], 35e-15)
 
 
 STORAGE = {"BSFF_X1": scan_flop}

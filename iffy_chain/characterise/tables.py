@@ -58,6 +58,7 @@ class Model:
     clocks: list = field(default_factory=list)
     constraints: list = field(default_factory=list)
     constraint_slews: tuple = ()
+    max_capacitance: float = None  # on every output, where it is lighter than the last load
 
     @property
     def cell_leakage(self):

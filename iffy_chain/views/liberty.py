@@ -166,7 +166,8 @@ def cell_lines(model, area):
         lines += [f"    pin ({pin}) {{", "      direction : output;"]
         if pin in model.functions:
             lines.append(f'      function : "{model.functions[pin]}";')
-        lines += [f"      max_capacitance : {figure(model.loads[-1] / CAPACITANCE)};", "      related_power_pin : VDD;",
+        allowed = model.loads[-1] if model.max_capacitance is None else model.max_capacitance
+        lines += [f"      max_capacitance : {figure(allowed / CAPACITANCE)};", "      related_power_pin : VDD;",
                   "      related_ground_pin : VSS;"]
         for arc in (arc for arc in model.arcs if arc.output == pin):
             lines += ["      timing () {", f'        related_pin : "{arc.related}";']

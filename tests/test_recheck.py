@@ -1,0 +1,70 @@
+"""The bar, the bracket and the Liberty readings of the constraint recheck."""
+
+import pytest
+from conftest import CASES
+
+from iffy_chain.characterise import recheck, sequential
+
+RACES = {race.name: race for race in sequential.scan_flop().races}
+LIBRARY = CASES / "recheck.lib"
+
+
+@pytest.mark.parametrize("span, resolution, steps", [(0.2e-9, 1e-12, 9), (0.256e-9, 1e-12, 9), (0.257e-9, 1e-12, 10),
+                                                     (1e-12, 1e-12, 1)])
+def test_steps_bring_the_bracket_to_the_resolution(span, resolution, steps):
+    assert recheck.steps_for(span, resolution) == steps
+    assert 2 * span / 2 ** steps <= resolution
+
+
+@pytest.mark.parametrize("span, resolution", [(0, 1e-12), (1e-10, 0), (-1e-10, 1e-12)])
+def test_a_bracket_or_resolution_of_no_width_fails(span, resolution):
+    with pytest.raises(recheck.RecheckError):
+        recheck.steps_for(span, resolution)
+
+
+@pytest.mark.parametrize("table, missed", [(104.99, False), (105.01, True), (95.01, False), (94.99, True)])
+def test_five_percent_either_way_of_a_long_constraint(table, missed):
+    assert recheck.miss(100e-12, table * 1e-12) is missed
+
+
+@pytest.mark.parametrize("bisected, table, missed", [(10.0, 11.99, False), (10.0, 12.01, True), (12.0, 10.01, False),
+                                                     (12.0, 9.99, True), (-10.0, -8.01, False), (-10.0, -7.99, True)])
+def test_two_ps_either_way_of_a_short_or_negative_constraint(bisected, table, missed):
+    assert recheck.miss(bisected * 1e-12, table * 1e-12) is missed
+
+
+def test_width_search_keeps_its_floor_and_a_setup_search_is_centred():
+    width = recheck.search(recheck.Point(RACES["width_CLK_high_Q1"], 20e-12, 20e-12, 50e-12), span=0.2e-9)
+    assert width.floor == pytest.approx(20e-12 / 0.6) and width.unsafe == width.floor and width.floor_first
+    assert width.safe == pytest.approx(250e-12) and width.steps == 9
+    setup = recheck.search(recheck.Point(RACES["setup_D_rise"], 20e-12, 200e-12, -30e-12), span=0.1e-9)
+    assert (setup.safe, setup.unsafe) == (pytest.approx(70e-12), pytest.approx(-130e-12)) and setup.floor is None
+    assert (setup.pin_slew, setup.related_slew) == (20e-12, 200e-12)
+
+
+def test_liberty_values_are_read_at_the_given_slews():
+    setup = recheck.table_value(LIBRARY, "FLOP_X1", "D", "CLK", "setup_rising", "rise_constraint", (20e-12, 200e-12))
+    assert setup == pytest.approx(30e-12)
+    width = recheck.table_value(LIBRARY, "FLOP_X1", "CLK", "CLK", "min_pulse_width", "rise_constraint", (110e-12,))
+    assert width == pytest.approx(250e-12)
+    assert recheck.max_capacitance(LIBRARY, "FLOP_X1", "Q") == pytest.approx(35e-15)
+
+
+@pytest.mark.parametrize("call, message", [
+    (lambda: recheck.table_value(LIBRARY, "FLOP_X1", "D", "CLK", "hold_rising", "rise_constraint", (20e-12, 20e-12)),
+     "no rise_constraint of FLOP_X1/D hold_rising"),
+    (lambda: recheck.table_value(LIBRARY, "OTHER_X1", "D", "CLK", "setup_rising", "rise_constraint", (20e-12, 20e-12)),
+     "0 cells named OTHER_X1"),
+    (lambda: recheck.max_capacitance(LIBRARY, "FLOP_X1", "QN"), "no max_capacitance of FLOP_X1/QN"),
+    (lambda: recheck.max_capacitance(LIBRARY, "FLOP_X1", "D"), "no max_capacitance of FLOP_X1/D"),
+])
+def test_a_missing_table_cell_or_limit_fails(call, message):
+    with pytest.raises(recheck.RecheckError, match=message):
+        call()
+
+
+def test_a_garbled_limit_fails(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text(LIBRARY.read_text().replace("max_capacitance : 0.035;", "max_capacitance : heavy;"))
+    with pytest.raises(recheck.RecheckError, match="no max_capacitance of FLOP_X1/Q"):
+        recheck.max_capacitance(path, "FLOP_X1", "Q")

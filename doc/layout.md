@@ -134,7 +134,7 @@ The three cells are drawn from their committed plans. Every other case was draft
 | Case | Transistors | Placed width | Result |
 |---|---|---|---|
 | MAJ3_X1, trunk plan from the channel router | 12 | 4.32 um (9 sites) | drc, abutment, lvs, lef and routed pass |
-| BSFF_X1, grid plan, every diffusion break two slots wider | 52 | 27.36 um (57 sites) | drafted with seed 3 in under 800 rounds; drc, abutment, lvs, pex, lef, original and routed pass |
+| BSFF_X1, grid plan, every diffusion break two slots wider, with the keeper inverters | 56 | 29.28 um (61 sites) | drafted at revision 9509aa5 with seed 3 in under 800 rounds (seeds 6 and 8 converged too, seed 5 did not); drc, abutment, lvs, pex, lef, original and routed pass |
 | BSFF_X1's plan with its breaks at the normal width, grid router | 52 | 21.12 um (44 sites) | no route in 400 rounds, run before the access rule |
 | BSFF_X1 with keeper stacks that share diffusion with their pass gates, grid router | 52 | 19.20 um (40 sites) | no route in 400 rounds, run before the access rule |
 | the same with its six breaks two slots wider, grid router | 52 | 22.08 um (46 sites) | no route in 400 rounds, run before the access rule |
@@ -155,4 +155,4 @@ The channel router routes none of the three flop cases, and each is an expected 
 
 Doglegs took tgff's search further on revision dee8abb (seven nets placed before MB ran out of room, against four on the same plan without them) but not to a route, and a run there with the step limit raised to 3,000,000 found none either. Two levers are not built yet: gate poly as a routing layer (runs that carry a clock past a branch under the Metal1) and offset PMOS and NMOS gates joined by a poly jog. They are the next step for the flops, because they add a crossing that Metal1 and Metal2 cannot give here.
 
-The grid router routes BSFF_X1 only with wide breaks, which cost 13 sites over its placed width and leave it 30% over its area budget. The congestion is at LA, where SI, SCA, SCAN, CAPTURE and CAPN meet Q on its way to the capture gate and B on its way back to PH1. Poly jogs and routing on poly would help here too, and so would a plan in which LA's keeper stack shares diffusion with its pass gates on both strips.
+The grid router routes BSFF_X1 only with wide breaks, which cost 13 sites over its placed width and leave it 39% over its area budget. The congestion is at LA, where SI, SCA, SCAN, CAPTURE and CAPN meet Q on its way to the capture gate and B on its way back to PH1. Poly jogs and routing on poly would help here too, and so would a plan in which LA's keeper stack shares diffusion with its pass gates on both strips.
