@@ -27,24 +27,24 @@ module BSFF_X1 (Q, SO, D, SI, CLK, SCA, SCB, CAPTURE, UPDATE);
   assign SO = ILB;
 
   specify
-    (posedge CLK => (Q : IPH1)) = (0.279, 0.285);
-    (posedge UPDATE => (Q : IPH1)) = (0.176, 0.286);
-    (posedge SCB => (Q : IPH1)) = (0.274, 0.434);
-    (posedge SCA => (Q : IPH1)) = (0.416, 0.540);
-    (SI +=> Q) = (0.378, 0.517);
-    (posedge CLK => (SO : ILB)) = (0.571, 0.638);
-    (posedge SCB => (SO : ILB)) = (0.159, 0.244);
-    (posedge SCA => (SO : ILB)) = (0.340, 0.415);
-    (SI +=> SO) = (0.302, 0.392);
-    (posedge CAPTURE => (SO : ILB)) = (0.326, 0.350);
-    $setuphold(posedge CLK, D, 0.052, 0.098);
-    $setuphold(negedge SCA, SI, 0.123, -0.055);
-    $setuphold(negedge CAPTURE, posedge CLK, 0.409, -0.334);
-    $width(posedge CLK, 0.221);
-    $width(negedge CLK, 0.214);
-    $width(posedge SCA, 0.179);
-    $width(posedge SCB, 0.244);
-    $width(posedge CAPTURE, 0.192);
-    $width(posedge UPDATE, 0.247);
+    (posedge CLK => (Q : IPH1)) = (0.284, 0.286);
+    (posedge UPDATE => (Q : IPH1)) = (0.178, 0.290);
+    (posedge SCB => (Q : IPH1)) = (0.299, 0.472);
+    (posedge SCA => (Q : IPH1)) = (0.435, 0.568);
+    (SI +=> Q) = (0.392, 0.554);
+    (posedge CLK => (SO : ILB)) = (0.567, 0.638);
+    (posedge SCB => (SO : ILB)) = (0.165, 0.243);
+    (posedge SCA => (SO : ILB)) = (0.340, 0.409);
+    (SI +=> SO) = (0.297, 0.395);
+    (posedge CAPTURE => (SO : ILB)) = (0.317, 0.356);
+    $setuphold(posedge CLK, D, 0.049, 0.087);
+    $setuphold(negedge SCA, SI, 0.128, -0.050);
+    $setuphold(negedge CAPTURE, posedge CLK, 0.405, -0.329);
+    $width(posedge CLK, 0.262);
+    $width(negedge CLK, 0.201);
+    $width(posedge SCA, 0.166);
+    $width(posedge SCB, 0.311);
+    $width(posedge CAPTURE, 0.188);
+    $width(posedge UPDATE, 0.275);
   endspecify
 endmodule
