@@ -51,6 +51,24 @@ def test_sliver_is_widened_inside_the_union_and_a_lone_thin_piece_fails():
         lef.boxes([trunk, Rect(3000, 1900, 3040, 2300), Rect(2900, 2300, 3400, 2500)], 160)
 
 
+@pytest.mark.parametrize("width", [105, 110])
+def test_a_widened_sliver_stays_on_the_grid(width):
+    from iffy_chain.layout.geometry import Rect
+    # a 105 nm sliver falls 55 nm short of 160, which cannot be split evenly on the 5 nm grid; it lies in the union of
+    # two pieces and inside neither
+    left, right = Rect(1300, 1160, 1500, 1500), Rect(1500, 1100, 1700, 1550)
+    sliver = Rect(1450, 1200, 1450 + width, 1450)
+    found = lef.boxes([left, right, sliver], 160)
+    assert len(found) == 3 and all(value % 5 == 0 for box in found for value in box), found
+    assert all(min(x1 - x0, y1 - y0) >= 160 for x0, y0, x1, y1 in found)
+
+
+def test_a_drawn_rectangle_off_the_grid_fails():
+    from iffy_chain.layout.geometry import Rect
+    with pytest.raises(ValueError, match="off the 5 nm grid"):
+        lef.boxes([Rect(1000, 1000, 1163, 1160)], 160)
+
+
 def test_input_of_a_pass_gate_has_diffusion_area_and_no_gate_area(tmp_path):
     import sys
     from pathlib import Path
