@@ -392,8 +392,8 @@ row in signoff/pending.
        ports stand in for the flops' SYNC pins, in every .ci/run
        (reports/syncgen_leaf.md from make block-reports). A figure outside
        its pulse row fails the block step unless a pending row names it.
-       T2 - T1 at slow misses its design value by 17.5%, and T1 - T0 at typ
-       with the leaf's own driver by 16.4%, because the ports load the SYNC
+       T2 - T1 at slow misses its design value by 17.1%, and T1 - T0 at typ
+       with the leaf's own driver by 16.7%, because the ports load the SYNC
        nets lightly (iffy-chain:block:syncgen_t2_slow and
        iffy-chain:block:syncgen_t1_typ). Pending: the same check at every
        XSEUFF2_X1 and on the die.
