@@ -409,6 +409,12 @@ row in signoff/pending.
        to three times its Liberty's widths: keepers fed from the outputs.
      - Keepers fed by own inverters; outputs allowed 35 fF, widths taken there.
      - tests/test_bsff_widths.py
+   * - ST-1
+     - medium
+     - BSFF_X1's D setup and hold tables lay up to 6 ps from a 1 ps
+       bisection, and its Verilog gave CLK with UPDATE a winner.
+     - Bisection to about 1 ps; fought latches unknown in the Verilog.
+     - tests/test_bsff_constraints.py, tests/test_verilog.py
 
 One finding left the plan unchanged. We expect the measured WMTT to come out
 near half of Eq. (2) of "Efficient Flip-Flop Designs for SET/SEU Mitigation

@@ -23,7 +23,7 @@ COPIES = ("low", "high", "changing")
 # Setup and hold: bisection over the characteriser's first bracket, offsets of D's half swing from CLK's. Eight
 # steps bring its 1.28 ns down to 5 ps. The kit flop's setup at slow lies near 0.3 ns, so a narrower bracket misses it.
 BRACKET = sequential.FIRST_BRACKET
-STEPS = sequential.FIRST_STEPS
+STEPS = 8
 GAP = 0.3e-9  # quiet time between the preparing CLK fall and the earliest D edge
 
 KINDS = ("setup", "hold")

@@ -212,12 +212,14 @@ def test_neighbours_are_bracketed_around_the_points_already_found():
     assert unsafe == floor == close(decks.ramp(20e-12)) and not first
 
 
-def test_every_bracket_ends_within_five_picoseconds():
+def test_every_bracket_ends_within_the_liberty_bar_of_two_picoseconds_with_a_step_to_spare():
+    """The safe end lies within a bracket of the limit, and a point of the table must lie within 2 ps of it; a
+    bracket of 1.1 ps leaves 0.9 ps for the trials' own noise."""
     spread = decks.ramp(200e-12) - decks.ramp(20e-12)
-    assert (sequential.FIRST_BRACKET[1] - sequential.FIRST_BRACKET[0]) / 2 ** sequential.FIRST_STEPS <= 5e-12
-    assert sequential.WIDTH_SPAN / 2 ** sequential.WIDTH_STEPS <= 5e-12
-    assert 2 * (sequential.NEIGHBOUR_SHARE * spread + sequential.BRACKET_FLOOR) / 2 ** sequential.NEIGHBOUR_STEPS <= 5e-12
-    assert 2 * (sequential.PLANE_SHARE * spread + sequential.BRACKET_FLOOR) / 2 ** sequential.PLANE_STEPS <= 5e-12
+    assert (sequential.FIRST_BRACKET[1] - sequential.FIRST_BRACKET[0]) / 2 ** sequential.FIRST_STEPS <= 1.1e-12
+    assert sequential.WIDTH_SPAN / 2 ** sequential.WIDTH_STEPS <= 1.1e-12
+    assert 2 * (sequential.NEIGHBOUR_SHARE * spread + sequential.BRACKET_FLOOR) / 2 ** sequential.NEIGHBOUR_STEPS <= 1.1e-12
+    assert 2 * (sequential.PLANE_SHARE * spread + sequential.BRACKET_FLOOR) / 2 ** sequential.PLANE_STEPS <= 1.1e-12
 
 
 # The searches of a whole table, on a cell whose limits are known
@@ -751,7 +753,8 @@ def test_storage_verilog_has_a_latch_for_each_group_and_limits_from_the_tables(t
     path = liberty.write([storage_model()], tech.corner("typ"), {"BSFF_X1": 30.0}, tmp_path / "iffy_typ.lib")
     text = verilog.text(circuits.get("BSFF_X1"), path, slew=110e-12, load=5.5e-15)
     assert "  always @* if (~CLK) IPH2 = D;" in text
-    assert "  always @* if (CLK | UPDATE) IPH1 = (CLK & IPH2) | (~CLK & ILB);" in text
+    assert "  always @* if (CLK & UPDATE) IPH1 = 1'bx; else if (CLK | UPDATE) IPH1 = (CLK & IPH2) | (~CLK & ILB);" in text
+    assert "  always @* if (CLK & UPDATE) ILB = 1'bx; else if (SCB) ILB = ILA;" in text
     assert "  assign Q = IPH1;" in text and "  assign SO = ILB;" in text
     assert "    (posedge CLK => (Q : IPH1)) = (0.135, 0.145);" in text
     assert "    (SI +=> SO) = (0.135, 0.145);" in text
@@ -759,6 +762,13 @@ def test_storage_verilog_has_a_latch_for_each_group_and_limits_from_the_tables(t
     assert "    $setuphold(posedge CLK, D, 0.100, 0.020);" in text
     assert "    $setuphold(negedge SCA, SI, 0.100, 0.020);" in text
     assert "    $width(posedge CLK, 0.215);" in text
+
+
+def test_liberty_names_the_states_that_fight_its_latches(tmp_path):
+    text = liberty.write([storage_model()], tech.corner("typ"), {"BSFF_X1": 30.0}, tmp_path / "iffy_typ.lib").read_text()
+    assert "    /* forbidden: SCA & CAPTURE, under which the transistors leave ILA unknown */" in text
+    assert "    /* forbidden: CLK & UPDATE, under which the transistors leave ILB and IPH1 unknown */" in text
+    assert len(liberty.read(tmp_path / "iffy_typ.lib").all("cell")[0].all("latch")) == 4
 
 
 def test_storage_verilog_without_a_hold_raises(tmp_path):

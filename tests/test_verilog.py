@@ -70,3 +70,38 @@ def test_missing_arc_or_cell_raises(model, tmp_path):
     path = liberty.write([model], tech.corner("typ"), {"OTHER_X1": 1.0}, tmp_path / "o.lib")
     with pytest.raises(verilog.VerilogError, match="no cell MAJ3_X1"):
         verilog.text(circuits.get("MAJ3_X1"), path)
+
+
+FORBIDDEN_BENCH = """`timescale 1ns/1ps
+module bench;
+  reg D = 1, SI = 0, CLK = 0, SCA = 0, SCB = 0, CAPTURE = 0, UPDATE = 0;
+  wire Q, SO;
+  BSFF_X1 dut (.Q(Q), .SO(SO), .D(D), .SI(SI), .CLK(CLK), .SCA(SCA), .SCB(SCB), .CAPTURE(CAPTURE), .UPDATE(UPDATE));
+  initial begin
+    #1 SCA = 1; #1 SCA = 0; #1 SCB = 1; #1 SCB = 0;
+    #1 CLK = 1; #1 $display("clk %b %b", Q, SO);
+    #1 UPDATE = 1; #1 $display("clk_update %b %b", Q, SO);
+    #1 UPDATE = 0; #1 $display("clk_again %b %b", Q, SO);
+    #1 CLK = 0; SI = 1; #1 SCA = 1; #1 $display("sca %b", dut.ILA);
+    #1 CAPTURE = 1; #1 $display("sca_capture %b", dut.ILA);
+    #1 CAPTURE = 0; #1 $display("sca_again %b", dut.ILA);
+    #1 SCA = 0; #1 SCB = 1; #1 SCB = 0; #1 UPDATE = 1; #1 $display("update %b %b", Q, SO);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.tools
+def test_forbidden_pairs_leave_the_fought_latches_unknown_and_legal_inputs_mend_them(tmp_path):
+    """With LB at 0 and PH2 at 1, CLK and then UPDATE high: PH1 and LB unknown, PH1 known again once UPDATE falls and
+    LB once SCB loads it. SCA and then CAPTURE high: LA unknown until CAPTURE falls."""
+    import subprocess
+    from conftest import ROOT
+    model = verilog.write(circuits.get("BSFF_X1"), ROOT / "lib" / "iffy_typ.lib", tmp_path / "BSFF_X1.v")
+    (tmp_path / "bench.v").write_text(FORBIDDEN_BENCH)
+    subprocess.run(["iverilog", "-o", str(tmp_path / "bench"), str(model), str(tmp_path / "bench.v")], check=True)
+    said = subprocess.run(["vvp", "-n", str(tmp_path / "bench")], capture_output=True, text=True, check=True).stdout
+    found = dict(re.findall(r"(?m)^(\w+) ([01x][01x ]*)$", said))
+    assert found == {"clk": "1 0", "clk_update": "x x", "clk_again": "1 x", "sca": "1", "sca_capture": "x",
+                     "sca_again": "1", "update": "1 1"}, said

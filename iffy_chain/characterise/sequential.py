@@ -14,14 +14,15 @@ PUSH_OUT = 0.10
 WRONG = 0.10
 
 # Bisection: the first grid point of a table from a wide bracket, the others from the points already found.
-# The step counts bring every bracket down to 3 to 5 ps at the library's constraint slews, well inside the 30%
-# (and at least a tenth of a delay) by which signoff disturbs a constraint.
+# The step counts bring every bracket down to about 1 ps at the library's constraint slews (0.6 ps first, 1.0 ps beside
+# it, 1.1 ps across, 0.8 ps for a width), so that the safe end that a table takes lies within the 2 ps to which the
+# Liberty must re-simulate.
 FIRST_BRACKET = (-0.64e-9, 0.64e-9)
-FIRST_STEPS = 8
+FIRST_STEPS = 11
 WIDTH_SPAN = 0.384e-9
-WIDTH_STEPS = 7
-NEIGHBOUR_SHARE, NEIGHBOUR_STEPS = 0.35, 6
-PLANE_SHARE, PLANE_STEPS = 0.15, 5
+WIDTH_STEPS = 9
+NEIGHBOUR_SHARE, NEIGHBOUR_STEPS = 0.35, 8
+PLANE_SHARE, PLANE_STEPS = 0.15, 7
 BRACKET_FLOOR = 25e-12
 
 # The combinational decks' reltol of 1e-4 nearly doubles the run time here. On BSFF_X1's CLK and UPDATE decks at
@@ -75,6 +76,7 @@ class Latch:
     variable: str  # the Liberty state variable (IPH2)
     enable: str
     data_in: str
+    fought: str = ""  # the forbidden inputs under which the transistors leave the latch's value unknown
 
     @property
     def inverted(self):
@@ -763,12 +765,13 @@ def read_leakage(results, cases, vdd):
 
 def scan_flop():
     """BSFF_X1. Its legal inputs never hold CLK and UPDATE high together, nor SCA and CAPTURE, because the two
-    pass gates into PH1 (and into LA) would then fight."""
+    pass gates into PH1 (and into LA) would then fight. With CLK and UPDATE high, MB reaches LB's node too through
+    the UPDATE gate and can overwrite it, so LB is left unknown as well as PH1."""
     latches = [
         Latch("PH2", "IPH2", "!CLK", "D"),
-        Latch("LA", "ILA", "SCA | CAPTURE", "(SCA & SI) | (!SCA & Q)"),
-        Latch("LB", "ILB", "SCB", "ILA"),
-        Latch("PH1", "IPH1", "CLK | UPDATE", "(CLK & IPH2) | (!CLK & ILB)"),
+        Latch("LA", "ILA", "SCA | CAPTURE", "(SCA & SI) | (!SCA & Q)", "SCA & CAPTURE"),
+        Latch("LB", "ILB", "SCB", "ILA", "CLK & UPDATE"),
+        Latch("PH1", "IPH1", "CLK | UPDATE", "(CLK & IPH2) | (!CLK & ILB)", "CLK & UPDATE"),
     ]
 
     # delay decks: each path in functional use and then, where a side input loads it more, with that input high

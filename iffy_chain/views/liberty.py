@@ -187,6 +187,12 @@ def cell_lines(model, area):
         lines.append("    }")
 
     # storage, after the pins because a latch's data may name an output
+    fought = {}
+    for latch in model.latches:
+        if latch.fought:
+            fought.setdefault(latch.fought, []).append(latch.variable)
+    for state, variables in fought.items():
+        lines.append(f"    /* forbidden: {state}, under which the transistors leave {' and '.join(variables)} unknown */")
     for latch in model.latches:
         lines += [f"    latch ({latch.variable}, {latch.inverted}) {{", f'      enable : "{latch.enable}";', f'      data_in : "{latch.data_in}";', "    }"]
     return lines + ["  }"]

@@ -89,14 +89,19 @@ def timing_checks(cell, slew=SLEW):
 
 
 def storage_lines(circuit):
-    """Regs and level-sensitive always blocks of the latches, as the Liberty latch groups state them."""
+    """Regs and level-sensitive always blocks of the latches, as the Liberty latch groups state them. A latch that
+    the forbidden inputs fight is unknown while they hold."""
     if circuit.name not in sequential.STORAGE:
         raise VerilogError(f"{circuit.name} stores state and has no description of its latches")
     storage = sequential.STORAGE[circuit.name]()
     lines = [f"  reg {latch.variable};" for latch in storage.latches] + [""]
     for latch in storage.latches:
         enable, data = (bare(logic.verilog(logic.parse(text))) for text in (latch.enable, latch.data_in))
-        lines.append(f"  always @* if ({enable}) {latch.variable} = {data};")
+        if latch.fought:
+            fought = bare(logic.verilog(logic.parse(latch.fought)))
+            lines.append(f"  always @* if ({fought}) {latch.variable} = 1'bx; else if ({enable}) {latch.variable} = {data};")
+        else:
+            lines.append(f"  always @* if ({enable}) {latch.variable} = {data};")
     return lines, storage.functions
 
 

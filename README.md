@@ -9,7 +9,7 @@ Three cells are built. MAJ3_X1 is the three-input majority gate that the voters 
 | Cell | Function | Pins | Size (um) | State |
 |---|---|---|---|---|
 | MAJ3_X1 | Y = AB + BC + CA | A, B, C, Y, VDD, VSS | 4.32 x 3.78 | built |
-| BSFF_X1 | positive-edge D flip-flop with LA/LB scan latches, CAPTURE and UPDATE | D, SI, CLK, SCA, SCB, CAPTURE, UPDATE, Q, SO, VDD, VSS | 29.28 x 3.78 | built |
+| BSFF_X1 | positive-edge D flip-flop with LA/LB scan latches, CAPTURE and UPDATE; CLK with UPDATE and SCA with CAPTURE must never be high together | D, SI, CLK, SCA, SCB, CAPTURE, UPDATE, Q, SO, VDD, VSS | 29.28 x 3.78 | built |
 | SYNCGEN_X1 | after each rising CLK, SYNCA falls and rises again T1 - T0 after the edge, and SYNCB rises T2 - T1 after SYNCA | CLK, SYNCA, SYNCB, VDD, VSS | 21.60 x 3.78 | built |
 | XSEUFF2_X1, XSEUFF1_X1 | hardened scan flip-flops | | | pending |
 | LVDS_TX, LVDS_RX, RTERM100, ROTAP_X1 | pad blocks and test cells | | | pending |
