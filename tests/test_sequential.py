@@ -248,27 +248,29 @@ class Known:
             sent = [self.write(deck) for deck in wanted]
 
     def write(self, deck, folder=None):
+        """Every copy's outputs on one time grid, copy by copy; the output that a copy's race does not judge stays low."""
         self.decks += 1
         folder = folder or self.root / deck.name
         folder.mkdir(parents=True)
-        rows = {}
-        for segment in self.segments[deck.name]:
+        segments = self.segments[deck.name]
+        end = max(segment.end for segment in segments)
+        columns = []
+        for segment in segments:
             trial = segment.trial
             race = trial.race
             passed = trial.offset >= self.limit(race, trial.pin_slew, trial.related_slew)
             begin = min(segment.events)
             event = segment.pin_at if race.moves == "pin" else segment.related_at
             if race.moves and (passed or trial.offset > self.limit(race, trial.pin_slew, trial.related_slew) - 0.2e-9):
-                times, volts = ramp_wave(begin - 0.3e-9, event + (100e-12 if passed else 130e-12), segment.end, race.expected == 1)
+                times, volts = ramp_wave(0.0, event + (100e-12 if passed else 130e-12), end, race.expected == 1)
             elif race.moves:
-                times, volts = standing_wave(begin - 0.3e-9, segment.end, 1 - race.expected)
+                times, volts = standing_wave(0.0, end, 1 - race.expected)
             else:
-                times, volts = standing_wave(begin - 0.3e-9, segment.end, race.expected, 0.0 if passed else 0.6 * VDD, begin + 0.1e-9)
-            for time, value in zip(times, volts):
-                rows.setdefault(round(time, 15), {})[race.output] = value
+                times, volts = standing_wave(0.0, end, race.expected, 0.0 if passed else 0.6 * VDD, begin + 0.1e-9)
+            columns += [volts if output == race.output else [0.0] * len(volts) for output in ("Q", "SO")]
         with open(folder / sequential.WAVES, "w") as file:
-            for time in sorted(rows):
-                file.write(f"{time:.9e} {rows[time].get('Q', 0.0):.6e} {rows[time].get('SO', 0.0):.6e}\n")
+            for row, time in enumerate(times):
+                file.write(f"{time:.9e} " + " ".join(f"{column[row]:.6e}" for column in columns) + "\n")
         return folder
 
 
@@ -379,6 +381,23 @@ def test_trials_in_one_deck_follow_one_another_and_strobes_fall_before_others_ri
     for first, second in (("SCA", "CAPTURE"), ("CLK", "UPDATE")):
         for time in sorted({when + side * length / 2 for pin in (first, second) for when, _, length in edges[pin] for side in (-1, 1)}):
             assert not (level_at(edges[first], start[first], time) and level_at(edges[second], start[second], time)), (first, second, time)
+
+
+def test_each_trial_of_a_probe_deck_runs_on_a_copy_of_its_own_from_the_operating_point(tmp_path):
+    circuit = circuits.get("BSFF_X1")
+    netlist = decks.prepare(cdl.write(circuit, tmp_path / "BSFF_X1.cdl"), circuit, tmp_path / "prepared")
+    trials = [sequential.Trial(RACES["setup_D_rise"], 50e-12, 20e-12, 20e-12),
+              sequential.Trial(RACES["setup_SI_rise"], 80e-12, 20e-12, 200e-12)]
+    deck, segments = sequential.probe_deck(netlist, circuit, tech.corner("typ"), trials, 1e-15, "probe")
+    lines = deck.body.splitlines()
+    assert [line.split()[-1] for line in lines if line.startswith("x")] == ["BSFF_X1", "BSFF_X1"]
+    assert len([line for line in lines if re.match(r"v(d|si|clk|sca|scb|capture|update)[01] ", line)]) == 14
+    assert "wrdata waves.txt v(q0) v(so0) v(q1) v(so1)" in lines
+    # each copy starts at its own start levels: SCA and SCB high for the SI race alone
+    assert any(line.startswith("vsca1 sca1 0 pwl(0 1.2") for line in lines)
+    assert any(line.startswith("vsca0 sca0 0 pwl(0 0") for line in lines)
+    alone = [sequential.segments_of(circuit, [trial])[2][0] for trial in trials]
+    assert segments == alone
 
 
 def level_at(edges, start, time):

@@ -41,8 +41,12 @@ MOVES = 2
 # The reference trial lies this far beyond the safe end of the bracket
 REFERENCE = 0.5e-9
 
-# Trials that share a probe deck, one after another on one copy, so that ngspice loads the models once for them
-TRIALS_PER_DECK = 16
+# Trials that share a probe deck, each on a copy of its own from the operating point. Run one after another on one
+# copy, a trial's delay hung by a few ps on the trials before it, through the keeper stacks' inner nodes, which
+# float: at slow one other race before a D setup trial moved its clock to Q by up to 6 ps (1.2%), and the setup by up
+# to 2.4 ps. ngspice takes about as long for four copies side by side as for four trials in a row, and three times
+# as long for twelve.
+TRIALS_PER_DECK = 4
 
 # Quiet time after each step of a delay deck grows with the load, at under the combinational decks' 40 ps/fF. At
 # 20 ps/fF the extracted cell's SO, behind CLK, Q and LA at the slow corner, was still 1.85% from its rail at 100 fF
@@ -406,19 +410,24 @@ def segments_of(circuit, trials, apart=()):
 
 
 def probe_deck(netlist, circuit, corner, trials, load, name, apart=()):
-    """One copy of the cell that runs the trials one after another, with the load on every output; ngspice writes
-    every output to WAVES. Returns (deck, [Segment])."""
+    """A copy of the cell for each trial, each from the operating point at its trial's start levels, with the load on
+    every output; ngspice writes every output of every copy to WAVES, copy by copy. Returns (deck, [Segment]), a
+    segment for each copy in its own times."""
     vdd = corner.vdd
-    edges, start, segments = segments_of(circuit, trials, apart)
     lines = [*header_lines(netlist, PROBE_SIMULATOR), "vdd vdd 0 {vdd}"]
-    nodes = {pin: f"{pin.lower()}0" for pin in [*circuit.inputs, *circuit.outputs]} | {"VDD": "vdd", "VSS": "0"}
-    for pin in circuit.inputs:
-        lines.append(f"v{pin.lower()}0 {pin.lower()}0 0 {source(start[pin], edges[pin], vdd)}")
-    lines.append(decks.instance(netlist, 0, nodes))
-    lines += [f"cload0_{pin.lower()} {pin.lower()}0 0 {decks.number(load)}" for pin in circuit.outputs]
+    segments, columns = [], []
+    for copy, trial in enumerate(trials):
+        edges, start, (segment,) = segments_of(circuit, [trial], apart)
+        nodes = {pin: f"{pin.lower()}{copy}" for pin in [*circuit.inputs, *circuit.outputs]} | {"VDD": "vdd", "VSS": "0"}
+        for pin in circuit.inputs:
+            lines.append(f"v{pin.lower()}{copy} {pin.lower()}{copy} 0 {source(start[pin], edges[pin], vdd)}")
+        lines.append(decks.instance(netlist, copy, nodes))
+        lines += [f"cload{copy}_{pin.lower()} {pin.lower()}{copy} 0 {decks.number(load)}" for pin in circuit.outputs]
+        segments.append(segment)
+        columns += [f"v({pin.lower()}{copy})" for pin in circuit.outputs]
     shortest = min(decks.ramp(min(trial.pin_slew, trial.related_slew)) for trial in trials)
-    columns = " ".join(f"v({pin.lower()}0)" for pin in circuit.outputs)
-    control = [".control", "set wr_singlescale", transient(time_step(shortest), segments[-1].end), f"wrdata {WAVES} {columns}", "quit", ".endc"]
+    end = max(segment.end for segment in segments)
+    control = [".control", "set wr_singlescale", transient(time_step(shortest), end), f"wrdata {WAVES} {' '.join(columns)}", "quit", ".endc"]
     return spice.Deck(circuit.name, corner, name, "\n".join([*lines, *control]), ()), segments
 
 
@@ -654,10 +663,12 @@ def rounds(netlist, circuit, corner, searches, load, name, apart=()):
         if folders is None or len(folders) != len(made):
             raise SequenceError(f"{len(made)} probe decks were run, and {len(folders or ())} folders came back")
         judged = []
+        width = len(circuit.outputs)
         for (deck, pairs), folder in zip(made, folders):
-            times, columns = read_waves(Path(folder) / WAVES, len(circuit.outputs))
-            waves = dict(zip(circuit.outputs, columns))
-            judged += [(entry, segment, folder, *cut(times, waves[entry[0].race.output], segment)) for entry, segment in pairs]
+            times, columns = read_waves(Path(folder) / WAVES, width * len(pairs))
+            for copy, (entry, segment) in enumerate(pairs):
+                waves = dict(zip(circuit.outputs, columns[copy * width:(copy + 1) * width]))
+                judged.append((entry, segment, folder, *cut(times, waves[entry[0].race.output], segment)))
         # references first, since a trial is judged against its own
         judged.sort(key=lambda item: item[0][1] is not None)
         for (search, offset, trial), segment, folder, times, volts in judged:
