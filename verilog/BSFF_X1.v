@@ -19,9 +19,9 @@ module BSFF_X1 (Q, SO, D, SI, CLK, SCA, SCB, CAPTURE, UPDATE);
   reg IPH1;
 
   always @* if (~CLK) IPH2 = D;
-  always @* if (SCA | CAPTURE) ILA = (SCA & SI) | (~SCA & Q);
-  always @* if (SCB) ILB = ILA;
-  always @* if (CLK | UPDATE) IPH1 = (CLK & IPH2) | (~CLK & ILB);
+  always @* if (SCA & CAPTURE) ILA = 1'bx; else if (SCA | CAPTURE) ILA = (SCA & SI) | (~SCA & Q);
+  always @* if (CLK & UPDATE) ILB = 1'bx; else if (SCB) ILB = ILA;
+  always @* if (CLK & UPDATE) IPH1 = 1'bx; else if (CLK | UPDATE) IPH1 = (CLK & IPH2) | (~CLK & ILB);
 
   assign Q = IPH1;
   assign SO = ILB;
@@ -37,14 +37,14 @@ module BSFF_X1 (Q, SO, D, SI, CLK, SCA, SCB, CAPTURE, UPDATE);
     (posedge SCA => (SO : ILB)) = (0.340, 0.409);
     (SI +=> SO) = (0.297, 0.395);
     (posedge CAPTURE => (SO : ILB)) = (0.317, 0.356);
-    $setuphold(posedge CLK, D, 0.049, 0.087);
-    $setuphold(negedge SCA, SI, 0.128, -0.050);
-    $setuphold(negedge CAPTURE, posedge CLK, 0.405, -0.329);
-    $width(posedge CLK, 0.262);
+    $setuphold(posedge CLK, D, 0.048, 0.087);
+    $setuphold(negedge SCA, SI, 0.125, -0.052);
+    $setuphold(negedge CAPTURE, posedge CLK, 0.406, -0.332);
+    $width(posedge CLK, 0.261);
     $width(negedge CLK, 0.201);
-    $width(posedge SCA, 0.166);
+    $width(posedge SCA, 0.165);
     $width(posedge SCB, 0.311);
     $width(posedge CAPTURE, 0.188);
-    $width(posedge UPDATE, 0.275);
+    $width(posedge UPDATE, 0.281);
   endspecify
 endmodule
