@@ -852,7 +852,8 @@ def scan_flop():
     leakage = [LeakageState({}, ways), LeakageState({"CLK": 1}, ways), LeakageState({"D": 1, "SI": 1}, ways)]
 
     # Q and SO are allowed 35 fF, and every pulse width is found there, because a width has no load index and grows
-    # with the load on the output. At slow SCB needed 362 ps at 1 fF, 455 ps at 35 fF and 1029 ps at 100 fF.
+    # with the load on the output. In the recheck of tests/test_bsff_widths.py on the cell of revision 48ea364, SCB
+    # needed 363 ps at 1 fF, 457 ps at 35 fF and 993 ps at 100 fF at slow.
     return Storage(latches, {"Q": "IPH1", "SO": "ILB"}, ["CLK", "SCA", "SCB", "CAPTURE", "UPDATE"], transfers, races, leakage,
                    [("CLK", "UPDATE"), ("SCA", "CAPTURE")], 35e-15)
 
