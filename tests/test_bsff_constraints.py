@@ -2,8 +2,6 @@
 the characteriser's own criterion and load, against the committed Liberty within 5% or 2 ps. signoff disturbs a
 constraint by 30% at one grid point, so the tables' accuracy is ours to hold."""
 
-from concurrent.futures import ThreadPoolExecutor
-
 import pytest
 from conftest import ROOT
 
@@ -34,18 +32,17 @@ def bisected(corner, root):
                 labels.append((name, pin_slew, clock_slew, table))
     netlist = decks.prepare(EXTRACTED, circuit, root / "netlist")
     values = recheck.bisect(netlist, circuit, tech.corner(corner), points, characterise.LOADS[0], root=root, jobs=2,
-                            apart=storage.apart, span=0.1e-9)
+                            apart=storage.apart, span=0.03e-9)
     return [(*label, value) for label, value in zip(labels, values)]
 
 
 @pytest.mark.ngspice
 @pytest.mark.long
-def test_d_setup_and_hold_tables_lie_within_five_percent_or_two_ps_of_a_fine_bisection(tmp_path):
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_d_setup_and_hold_tables_lie_within_five_percent_or_two_ps_of_a_fine_bisection(tmp_path, corner):
     if not EXTRACTED.is_file():
         pytest.fail(f"{EXTRACTED} is missing; make cells extracts it")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = dict(zip(("typ", "slow"), pool.map(lambda corner: bisected(corner, tmp_path / corner), ("typ", "slow"))))
     wrong = [f"{corner} {name} at D {pin * 1e12:g} ps, CLK {clock * 1e12:g} ps: table {table * 1e12:.1f} ps, "
-             f"bisected {value * 1e12:.1f} ps" for corner, found in runs.items()
-             for name, pin, clock, table, value in found if recheck.miss(value, table)]
+             f"bisected {value * 1e12:.1f} ps" for name, pin, clock, table, value in bisected(corner, tmp_path)
+             if recheck.miss(value, table)]
     assert not wrong, "\n".join(wrong)

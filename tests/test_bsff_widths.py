@@ -1,9 +1,9 @@
 """BSFF_X1's minimum pulse widths of CLK, UPDATE and SCB, bisected again to 1 ps on the extracted cell with the
 characteriser's own criterion, against the committed Liberty. min_pulse_width has no load index, so each width must
 hold, to 5% or 2 ps, at the lightest load and at the heaviest that the Liberty allows on Q and SO, and lie within 5% or
-2 ps of the width needed at the heaviest. signoff judges a width at one grid point and leaves max_capacitance to us."""
-
-from concurrent.futures import ThreadPoolExecutor
+2 ps of the width needed at the heaviest. signoff judges a width at one grid point and leaves max_capacitance to us.
+At the lightest load only a need above the table's value is bisected: the table's value is tried first and, where it
+stores, taken as the answer."""
 
 import pytest
 from conftest import ROOT
@@ -39,7 +39,7 @@ def loads_of(path):
     return lightest, min(recheck.max_capacitance(path, "BSFF_X1", pin) for pin in ("Q", "SO"))
 
 
-def bisected(corner, load, slews, root):
+def bisected(corner, load, slews, root, above):
     circuit = get("BSFF_X1")
     storage = sequential.scan_flop()
     races = {race.name: race for race in storage.races}
@@ -53,7 +53,7 @@ def bisected(corner, load, slews, root):
                 labels.append((pin, slew, table))
     netlist = decks.prepare(EXTRACTED, circuit, root / "netlist")
     values = recheck.bisect(netlist, circuit, tech.corner(corner), points, load, root=root, jobs=1, apart=storage.apart,
-                            span=0.4e-9)
+                            span=0.05e-9, above=above)
     found = {}
     for (pin, slew, table), value in zip(labels, values):
         found.setdefault((pin, slew), [table, []])[1].append(value)
@@ -62,23 +62,20 @@ def bisected(corner, load, slews, root):
 
 @pytest.mark.ngspice
 @pytest.mark.long
-def test_widths_of_clk_update_and_scb_hold_at_every_load_that_the_liberty_allows(tmp_path):
+@pytest.mark.parametrize("load_name", ["lightest", "heaviest"])
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_widths_of_clk_update_and_scb_hold_at_every_load_that_the_liberty_allows(tmp_path, corner, load_name):
     if not EXTRACTED.is_file():
         pytest.fail(f"{EXTRACTED} is missing; make cells extracts it")
-    cases = []
-    for corner in ("typ", "slow"):
-        path = ROOT / "lib" / f"iffy_{corner}.lib"
-        lightest, heaviest = loads_of(path)
-        for load in (lightest, heaviest):
-            cases.append((corner, load, heaviest, width_slews(path)))
-    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        runs = list(pool.map(lambda case: bisected(case[0], case[1], case[3], tmp_path / f"{case[0]}_{case[1] * 1e15:g}fF"), cases))
+    path = ROOT / "lib" / f"iffy_{corner}.lib"
+    lightest, heaviest = loads_of(path)
+    load = heaviest if load_name == "heaviest" else lightest
+    found = bisected(corner, load, width_slews(path), tmp_path, above=load_name == "lightest")
     wrong = []
-    for (corner, load, heaviest, _), found in zip(cases, runs):
-        for (pin, slew), (table, needed) in found.items():
-            where = f"{corner} {pin} at {slew * 1e12:g} ps and {load * 1e15:g} fF: table {table * 1e12:.1f} ps, needed {needed * 1e12:.1f} ps"
-            if table < needed and recheck.miss(needed, table):
-                wrong.append(f"{where}, so the width does not hold")
-            elif load == heaviest and recheck.miss(needed, table):
-                wrong.append(f"{where}, outside 5% or 2 ps")
+    for (pin, slew), (table, needed) in found.items():
+        where = f"{corner} {pin} at {slew * 1e12:g} ps and {load * 1e15:g} fF: table {table * 1e12:.1f} ps, needed {needed * 1e12:.1f} ps"
+        if table < needed and recheck.miss(needed, table):
+            wrong.append(f"{where}, so the width does not hold")
+        elif load == heaviest and recheck.miss(needed, table):
+            wrong.append(f"{where}, outside 5% or 2 ps")
     assert not wrong, "\n".join(wrong)

@@ -42,6 +42,28 @@ def test_width_search_keeps_its_floor_and_a_setup_search_is_centred():
     assert (setup.pin_slew, setup.related_slew) == (20e-12, 200e-12)
 
 
+
+def test_search_above_the_table_tries_the_table_first_and_takes_it_where_it_passes():
+    width = recheck.search(recheck.Point(RACES["width_CLK_high_Q1"], 20e-12, 20e-12, 300e-12), span=0.05e-9, above=True)
+    assert (width.floor, width.unsafe, width.safe) == (300e-12, 300e-12, pytest.approx(350e-12)) and width.floor_first
+    assert width.next_offset() == 300e-12
+    width.record(300e-12, True)
+    assert width.next_offset() is None and width.value == 300e-12
+
+
+def test_search_above_the_table_bisects_a_need_above_it():
+    hold = recheck.search(recheck.Point(RACES["hold_D_rise"], 20e-12, 200e-12, 40e-12), span=0.05e-9, above=True)
+    assert (hold.floor, hold.safe, hold.point) == (40e-12, pytest.approx(90e-12), (20e-12, 200e-12))
+    hold.record(40e-12, False)
+    while (offset := hold.next_offset()) is not None:
+        hold.record(offset, offset >= 61.5e-12)
+    assert hold.value == pytest.approx(61.5e-12, abs=1e-12) and hold.value >= 61.5e-12
+
+
+def test_search_above_a_table_width_shorter_than_its_edges_starts_at_the_edges():
+    width = recheck.search(recheck.Point(RACES["width_SCB_SO1"], 120e-12, 120e-12, 150e-12), span=0.05e-9, above=True)
+    assert width.floor == width.unsafe == pytest.approx(200e-12) and width.safe == pytest.approx(250e-12)
+
 def test_liberty_values_are_read_at_the_given_slews():
     setup = recheck.table_value(LIBRARY, "FLOP_X1", "D", "CLK", "setup_rising", "rise_constraint", (20e-12, 200e-12))
     assert setup == pytest.approx(30e-12)

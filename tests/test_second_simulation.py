@@ -91,6 +91,7 @@ def output_pin(cell):
     return [pin for pin in cell.all("pin") if pin.names == ["Y"]][0]
 
 
+@pytest.mark.xdist_group("compared")
 @pytest.mark.ngspice
 def test_maj3_internal_energy_of_the_typ_liberty_matches_a_second_simulation(compared):
     cell, _, waves = compared
@@ -108,6 +109,7 @@ def test_maj3_internal_energy_of_the_typ_liberty_matches_a_second_simulation(com
         assert stated[kind] == close(simulated[kind], rel=0.05), (kind, stated, simulated)
 
 
+@pytest.mark.xdist_group("compared")
 @pytest.mark.ngspice
 def test_maj3_leakage_of_the_typ_liberty_matches_a_second_simulation(compared):
     cell, standing, _ = compared
@@ -363,6 +365,7 @@ def syncgen_runs(tmp_path_factory):
 # The second bench reads the first CLK edge after the operating point, and the signoff bench reads its second cycle.
 # Figures quoted below are from runs on the schematic of the clock-buffered cell, on top of revision 446d9fe.
 
+@pytest.mark.xdist_group("syncgen_runs")
 @pytest.mark.ngspice
 @pytest.mark.parametrize("case", ["ramp", "leaf"])
 def test_syncgen_t1_of_the_pulse_bench_matches_a_second_simulation(syncgen_runs, case):
@@ -372,6 +375,7 @@ def test_syncgen_t1_of_the_pulse_bench_matches_a_second_simulation(syncgen_runs,
     assert stated[case]["t1_t0"] == close(simulated[case]["t1_t0"], rel=0.05), (stated[case], simulated[case])
 
 
+@pytest.mark.xdist_group("syncgen_runs")
 @pytest.mark.ngspice
 @pytest.mark.parametrize("case", ["ramp", "leaf"])
 def test_syncgen_t2_of_the_pulse_bench_matches_a_second_simulation(syncgen_runs, case):
@@ -381,6 +385,7 @@ def test_syncgen_t2_of_the_pulse_bench_matches_a_second_simulation(syncgen_runs,
     assert stated[case]["t2_t1"] == close(simulated[case]["t2_t1"], rel=0.05), (stated[case], simulated[case])
 
 
+@pytest.mark.xdist_group("syncgen_runs")
 @pytest.mark.ngspice
 @pytest.mark.parametrize("case", ["ramp", "leaf"])
 def test_syncgen_edges_of_the_pulse_bench_match_a_second_simulation(syncgen_runs, case):
@@ -393,6 +398,7 @@ def test_syncgen_edges_of_the_pulse_bench_match_a_second_simulation(syncgen_runs
         assert said == close(found, rel=0.05), (edge, stated[case]["edge"], simulated[case]["edge"])
 
 
+@pytest.mark.xdist_group("syncgen_runs")
 @pytest.mark.ngspice
 @pytest.mark.parametrize("case", ["ramp", "leaf"])
 def test_syncgen_lows_of_the_pulse_bench_match_a_second_simulation(syncgen_runs, case):
@@ -430,6 +436,7 @@ def cycle_energy(slew):
     return sum(liberty.lookup_row(powers[0].all(kind)[0], slew, liberty.ENERGY) for kind in ("rise_power", "fall_power"))
 
 
+@pytest.mark.xdist_group("syncgen_runs")
 @pytest.mark.ngspice
 def test_syncgen_clock_to_synca_fall_of_the_typ_liberty_matches_a_second_simulation(syncgen_runs):
     """CLK to SYNCA falling at 70 ps and 1 fF, a grid point of the committed typ Liberty, against the extracted netlist
@@ -439,6 +446,7 @@ def test_syncgen_clock_to_synca_fall_of_the_typ_liberty_matches_a_second_simulat
     assert synca_table("cell_fall") == close(simulated["cell_fall"], rel=0.05), simulated["cell_fall"]
 
 
+@pytest.mark.xdist_group("syncgen_runs")
 @pytest.mark.ngspice
 def test_syncgen_synca_fall_slew_of_the_typ_liberty_matches_a_second_simulation(syncgen_runs):
     """SYNCA's 20-80% fall at the same point: 12.3 ps in the Liberty and 12.4 ps in the second bench, which takes
@@ -448,6 +456,7 @@ def test_syncgen_synca_fall_slew_of_the_typ_liberty_matches_a_second_simulation(
     assert synca_table("fall_transition") == close(simulated["fall_transition"], rel=0.10), simulated["fall_transition"]
 
 
+@pytest.mark.xdist_group("syncgen_runs")
 @pytest.mark.ngspice
 def test_syncgen_clock_capacitance_of_the_typ_liberty_matches_a_second_simulation(syncgen_runs):
     """Charge that the 70 ps CLK source delivers over its rise and takes back over its fall, over VDD, with 1 fF on
@@ -462,6 +471,7 @@ def test_syncgen_clock_capacitance_of_the_typ_liberty_matches_a_second_simulatio
     assert stated["fall_capacitance"] == close(simulated["fall_capacitance"], rel=0.05), (stated, simulated)
 
 
+@pytest.mark.xdist_group("syncgen_runs")
 @pytest.mark.ngspice
 def test_syncgen_cycle_energy_of_the_typ_liberty_matches_a_second_simulation(syncgen_runs):
     """rise_power plus fall_power of CLK at 70 ps against the supply's energy over the light copy's whole cycle, less
@@ -471,6 +481,7 @@ def test_syncgen_cycle_energy_of_the_typ_liberty_matches_a_second_simulation(syn
     assert cycle_energy(LIBERTY_SLEW) == close(simulated["energy"], rel=0.05), simulated["energy"]
 
 
+@pytest.mark.xdist_group("syncgen_runs")
 @pytest.mark.ngspice
 def test_syncgen_leakage_of_the_typ_liberty_matches_a_second_simulation(syncgen_runs):
     """Supply current of the light copy at the operating point, CLK low, times VDD: 1449.8 pW in the Liberty's !CLK

@@ -33,9 +33,15 @@ def steps_for(span, resolution=RESOLUTION):
     return max(1, math.ceil(math.log2(2 * span / resolution)))
 
 
-def search(point, span=SPAN, resolution=RESOLUTION):
-    """A search around the table's value. A width keeps its floor, the ramp of its own edges."""
+def search(point, span=SPAN, resolution=RESOLUTION, above=False):
+    """A search around the table's value. A width keeps its floor, the ramp of its own edges. With above, the table's
+    value is the floor and is tried first: where it passes it is the answer, so only a need above it is bisected."""
     steps = steps_for(span, resolution)
+    if above:
+        floor = max(point.table, decks.ramp(point.pin_slew)) if point.race.kind == "width" else point.table
+        slews = (point.pin_slew,) if point.race.kind == "width" else (point.pin_slew, point.related_slew)
+        return sequential.Search(point.race, slews, point.pin_slew, point.related_slew, floor + span, floor, steps,
+                                 floor, True)
     if point.race.kind == "width":
         floor = decks.ramp(point.pin_slew)
         unsafe = max(floor, point.table - span)
@@ -45,9 +51,11 @@ def search(point, span=SPAN, resolution=RESOLUTION):
                              point.table + span, point.table - span, steps)
 
 
-def bisect(netlist, circuit, corner, points, load, root=None, jobs=None, apart=(), span=SPAN, resolution=RESOLUTION):
-    """The bisected value of each point, in its order, with load on every output."""
-    searches = [search(point, span, resolution) for point in points]
+def bisect(netlist, circuit, corner, points, load, root=None, jobs=None, apart=(), span=SPAN, resolution=RESOLUTION,
+           above=False):
+    """The bisected value of each point, in its order, with load on every output. With above, a point whose table
+    value passes gives that value (see search)."""
+    searches = [search(point, span, resolution, above) for point in points]
     name = f"recheck_{round(load * 1e15)}fF"
     rounds = sequential.rounds(netlist, circuit, corner, searches, load, name, apart)
     wanted = next(rounds, None)
