@@ -199,8 +199,10 @@ def header_lines(netlist, simulator=SIMULATOR):
     return [f'.include "{netlist.path}"', simulator]
 
 
-def transient(step, end):
-    return f"tran {decks.number(step)} {decks.number(end)} 0 {decks.number(max(step, MAX_STEP))}"
+def transient(step, end, longest=None):
+    """The tran line; the longest step is MAX_STEP, or no shorter than the print step, unless given."""
+    limit = max(step, MAX_STEP) if longest is None else longest
+    return f"tran {decks.number(step)} {decks.number(end)} 0 {decks.number(limit)}"
 
 
 def time_step(ramp):
@@ -240,8 +242,9 @@ def transfer_times(transfer, slew, loads):
     return TransferTimes(tuple(at), tuple(lengths), at[-1] + lengths[-1] / 2 + settle)
 
 
-def transfer_deck(netlist, circuit, corner, transfer, slew, loads, name):
-    """A copy of the cell for each load, on its own supply, with that load on every output."""
+def transfer_deck(netlist, circuit, corner, transfer, slew, loads, name, longest=None):
+    """A copy of the cell for each load, on its own supply, with that load on every output. longest, where given,
+    is the longest time step."""
     vdd, times = corner.vdd, transfer_times(transfer, slew, loads)
     start = full_levels(circuit, transfer.start)
     edges, _ = edge_times(start, transfer.steps, times.at)
@@ -254,7 +257,7 @@ def transfer_deck(netlist, circuit, corner, transfer, slew, loads, name):
             lines.append(f"v{pin.lower()}{k} {pin.lower()}{k} 0 {source(start[pin], [(*edge, length) for edge in edges[pin]], vdd)}")
         lines.append(decks.instance(netlist, k, nodes))
         lines += [f"cload{k}_{pin.lower()} {pin.lower()}{k} 0 {decks.number(load)}" for pin in circuit.outputs]
-    control = [".control", transient(time_step(decks.ramp(slew)), times.end + decks.TAIL)]
+    control = [".control", transient(time_step(decks.ramp(slew)), times.end + decks.TAIL, longest)]
     threshold, results = decks.output_thresholds(vdd), []
     for measure in transfer.measured:
         number = measure.step
@@ -409,10 +412,10 @@ def segments_of(circuit, trials, apart=()):
     return edges, begin, found
 
 
-def probe_deck(netlist, circuit, corner, trials, load, name, apart=()):
+def probe_deck(netlist, circuit, corner, trials, load, name, apart=(), longest=None):
     """A copy of the cell for each trial, each from the operating point at its trial's start levels, with the load on
     every output; ngspice writes every output of every copy to WAVES, copy by copy. Returns (deck, [Segment]), a
-    segment for each copy in its own times."""
+    segment for each copy in its own times. longest, where given, is the longest time step."""
     vdd = corner.vdd
     lines = [*header_lines(netlist, PROBE_SIMULATOR), "vdd vdd 0 {vdd}"]
     segments, columns = [], []
@@ -427,7 +430,7 @@ def probe_deck(netlist, circuit, corner, trials, load, name, apart=()):
         columns += [f"v({pin.lower()}{copy})" for pin in circuit.outputs]
     shortest = min(decks.ramp(min(trial.pin_slew, trial.related_slew)) for trial in trials)
     end = max(segment.end for segment in segments)
-    control = [".control", "set wr_singlescale", transient(time_step(shortest), end), f"wrdata {WAVES} {' '.join(columns)}", "quit", ".endc"]
+    control = [".control", "set wr_singlescale", transient(time_step(shortest), end, longest), f"wrdata {WAVES} {' '.join(columns)}", "quit", ".endc"]
     return spice.Deck(circuit.name, corner, name, "\n".join([*lines, *control]), ()), segments
 
 
@@ -632,7 +635,7 @@ def slews_at(race, point, slews):
     return slews[point[0]], slews[point[1]]
 
 
-def rounds(netlist, circuit, corner, searches, load, name, apart=()):
+def rounds(netlist, circuit, corner, searches, load, name, apart=(), longest=None):
     """A generator that runs searches to their end: it yields lists of decks and is sent the run folder of each.
     Every search puts one trial into each round, and its reference trial into the first. A deck holds the trials of
     one load."""
@@ -657,7 +660,7 @@ def rounds(netlist, circuit, corner, searches, load, name, apart=()):
             for first in range(0, len(group), TRIALS_PER_DECK):
                 entries = group[first:first + TRIALS_PER_DECK]
                 deck, segments = probe_deck(netlist, circuit, corner, [trial for _, _, trial in entries], chosen,
-                                            f"{name}_turn{turn}{tag}_{first // TRIALS_PER_DECK}", apart)
+                                            f"{name}_turn{turn}{tag}_{first // TRIALS_PER_DECK}", apart, longest)
                 made.append((deck, list(zip(entries, segments))))
         folders = yield [deck for deck, _ in made]
         if folders is None or len(folders) != len(made):
