@@ -169,7 +169,7 @@ def cycle_deck(netlist, flop, corner, cycles=Cycles()):
         lines += [f"vdd_{copy} vdd_{copy} 0 {{vdd}}", *copy_lines(netlist, flop, copy, data, f"vdd_{copy}")]
     start, stop = cycles.window
     half = decks.number(vdd / 2)
-    control = [".control", sequential.transient(sequential.time_step(length), stop)]
+    control = [".control", sequential.transient(sequential.time_step(length), stop, sequential.MAX_STEP)]
     for copy in COPIES:
         control += [f"meas tran charge_{copy} integ i(vdd_{copy}) from={decks.number(start)} to={decks.number(stop)}",
                     f"meas tran q_{copy}_start find v(q_{copy}) at={decks.number(start)}",
@@ -273,7 +273,7 @@ def race_deck(netlist, flop, corner, trials, name, times=None):
     for copy, trial in enumerate(trials):
         lines += [f"vd_{copy} d_{copy} 0 {trial.data(times, vdd)}", *copy_lines(netlist, flop, copy, f"d_{copy}", "vdd")]
     columns = " ".join(f"v(q_{copy})" for copy in range(len(trials)))
-    control = [".control", "set wr_singlescale", sequential.transient(sequential.time_step(times.length), times.end),
+    control = [".control", "set wr_singlescale", sequential.transient(sequential.time_step(times.length), times.end, sequential.PROBE_MAX_STEP),
                f"wrdata {sequential.WAVES} {columns}", "quit", ".endc"]
     return spice.Deck(flop.name, corner, name, "\n".join([*lines, *control]), ())
 

@@ -229,7 +229,7 @@ class Known:
     the offset is short of limit(race, pin slew, related slew), and ends wrong when it is far short."""
 
     def __init__(self, monkeypatch, tmp_path, limit):
-        self.segments, self.limit, self.root, self.decks = {}, limit, tmp_path, 0
+        self.segments, self.limit, self.root, self.decks, self.trials = {}, limit, tmp_path, 0, 0
         made = sequential.probe_deck
 
         def probe(*arguments):
@@ -253,6 +253,7 @@ class Known:
         folder = folder or self.root / deck.name
         folder.mkdir(parents=True)
         segments = self.segments[deck.name]
+        self.trials += len(segments)
         end = max(segment.end for segment in segments)
         columns = []
         for segment in segments:
@@ -299,7 +300,7 @@ def test_tables_hold_each_point_with_the_constrained_slew_down_the_rows(monkeypa
             for j, related_slew in enumerate(slews):
                 wanted = limit_of(race, pin_slew, related_slew)
                 assert wanted <= found[race.name][i][j] < wanted + 5.1e-12, (race.name, i, j)
-    assert known.decks < 40
+    assert known.trials < 160
 
 
 def test_the_pool_runs_the_searches_to_their_end_beside_the_fixed_decks(monkeypatch, tmp_path):
@@ -350,7 +351,8 @@ def test_a_round_sent_too_few_folders_raises(tmp_path):
     circuit, corner = circuits.get("BSFF_X1"), tech.corner("typ")
     netlist = decks.prepare(cdl.write(circuit, tmp_path / "BSFF_X1.cdl"), circuit, tmp_path / "prepared")
     generator = sequential.constraint_runs(netlist, circuit, corner, [RACES["setup_D_rise"]], (20e-12, 200e-12), 1e-15)
-    assert len(generator.send(None)) == 1
+    # the reference trial and the first trial
+    assert len(generator.send(None)) == -(-2 // sequential.TRIALS_PER_DECK)
     with pytest.raises(sequential.SequenceError, match="folders came back"):
         generator.send([])
 

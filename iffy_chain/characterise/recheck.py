@@ -52,9 +52,9 @@ def search(point, span=SPAN, resolution=RESOLUTION, above=False):
 
 
 def bisect(netlist, circuit, corner, points, load, root=None, jobs=None, apart=(), span=SPAN, resolution=RESOLUTION,
-           above=False, longest=None):
+           above=False, longest=sequential.PROBE_MAX_STEP):
     """The bisected value of each point, in its order, with load on every output. With above, a point whose table
-    value passes gives that value (see search). longest, where given, is the probe decks' longest time step."""
+    value passes gives that value (see search). longest is the probe decks' longest time step."""
     searches = [search(point, span, resolution, above) for point in points]
     name = f"recheck_{round(load * 1e15)}fF"
     rounds = sequential.rounds(netlist, circuit, corner, searches, load, name, apart, longest)

@@ -25,15 +25,24 @@ NEIGHBOUR_SHARE, NEIGHBOUR_STEPS = 0.35, 8
 PLANE_SHARE, PLANE_STEPS = 0.15, 7
 BRACKET_FLOOR = 25e-12
 
-# The combinational decks' reltol of 1e-4 nearly doubles the run time here. On BSFF_X1's CLK and UPDATE decks at
-# typ, 1e-3 moved delays by under 0.3% and energies by under 0.5%, and behind the longest CAPTURE ramp it moved the
-# SO slew by 2.4%. Trap was faster still, but made that SO edge seven times too slow.
-SIMULATOR = ".option method=gear reltol=1e-3 abstol=1e-14 vntol=1e-7 chgtol=1e-17"
+# The step on an output edge is set by gear's truncation error control, not by the longest step. At ngspice's trtol
+# of 7, BSFF_X1's Q rose in 53.8 ps at 1 fF where a run with a 1 ps longest step gave 51.1 ps, and internal
+# energies at 100 fF lay up to 7.5% off; a 20 ps longest step left that Q edge as it was. With trtol=2 every delay,
+# slew and energy of the typ and slow tables lies within 0.7 of the 5% or 2 ps bar of that run (revision a412e8b),
+# for 47% more Newton iterations in these decks. Trap was faster, but made an SO edge behind CAPTURE seven times too
+# slow.
+SIMULATOR = ".option method=gear reltol=1e-3 trtol=2 abstol=1e-14 vntol=1e-7 chgtol=1e-17"
 
-# Probe decks judge a push-out of 10% against a reference in the same deck, and take 2e-3, which ran them in under
-# two thirds of the time. On D hold and SI setup races at typ and 200 ps, every trial passed or failed as at 1e-3,
-# and the reference delays lay within 1.5% of those at 1e-4.
+# Probe decks judge a push-out of 10% against a reference in the same deck. reltol 2e-3 ran them in under two thirds
+# of the time of 1e-3, and with 300 ps steps every trial of D hold and SI setup races at typ and 200 ps passed or
+# failed as at 1e-3.
 PROBE_SIMULATOR = ".option method=gear reltol=2e-3 abstol=1e-14 vntol=1e-7 chgtol=1e-17"
+
+# In a marginal race a latch node recovers slowly, and the error control takes long steps across it. With the delay
+# decks' 300 ps, the typ D falling hold at 200 ps came to -14.2 ps where the 1 ps run gave -10.9 ps. With 10 ps every
+# setup, hold and width of both corners lies within 0.55 of the bar of that run, about what the bisection's own 1 ps
+# step allows; 15 ps left one at 0.9 of it.
+PROBE_MAX_STEP = 10e-12
 
 # A search whose bracket misses the limit moves the bracket by its first width, at most this often
 MOVES = 2
@@ -44,9 +53,9 @@ REFERENCE = 0.5e-9
 # Trials that share a probe deck, each on a copy of its own from the operating point. Run one after another on one
 # copy, a trial's delay hung by a few ps on the trials before it, through the keeper stacks' inner nodes, which
 # float: at slow one other race before a D setup trial moved its clock to Q by up to 6 ps (1.2%), and the setup by up
-# to 2.4 ps. ngspice takes about as long for four copies side by side as for four trials in a row, and three times
-# as long for twelve.
-TRIALS_PER_DECK = 4
+# to 2.4 ps. With the probe decks' 10 ps longest step, copies side by side cost more Newton iterations than decks of
+# their own: over BSFF_X1's searches at both corners, four to a deck took 26% more than one, and eight 48% more.
+TRIALS_PER_DECK = 1
 
 # Quiet time after each step of a delay deck grows with the load, at under the combinational decks' 40 ps/fF. At
 # 20 ps/fF the extracted cell's SO, behind CLK, Q and LA at the slow corner, was still 1.85% from its rail at 100 fF
@@ -57,7 +66,7 @@ SETTLE_PER_FARAD = 25e-12 / 1e-15
 PREPARE = 0.8e-9
 TAIL = 1.0e-9
 
-# ngspice keeps every source corner, so quiet stretches can take long steps
+# Longest step of the delay decks. ngspice keeps every source corner, so quiet stretches can take long steps.
 MAX_STEP = 300e-12
 
 # Leakage is the mean supply current over the last stretch of a long quiet spell. The inner nodes of the keeper
@@ -199,10 +208,8 @@ def header_lines(netlist, simulator=SIMULATOR):
     return [f'.include "{netlist.path}"', simulator]
 
 
-def transient(step, end, longest=None):
-    """The tran line; the longest step is MAX_STEP, or no shorter than the print step, unless given."""
-    limit = max(step, MAX_STEP) if longest is None else longest
-    return f"tran {decks.number(step)} {decks.number(end)} 0 {decks.number(limit)}"
+def transient(step, end, longest):
+    return f"tran {decks.number(step)} {decks.number(end)} 0 {decks.number(longest)}"
 
 
 def time_step(ramp):
@@ -242,9 +249,9 @@ def transfer_times(transfer, slew, loads):
     return TransferTimes(tuple(at), tuple(lengths), at[-1] + lengths[-1] / 2 + settle)
 
 
-def transfer_deck(netlist, circuit, corner, transfer, slew, loads, name, longest=None):
-    """A copy of the cell for each load, on its own supply, with that load on every output. longest, where given,
-    is the longest time step."""
+def transfer_deck(netlist, circuit, corner, transfer, slew, loads, name, longest=MAX_STEP):
+    """A copy of the cell for each load, on its own supply, with that load on every output, run with the given
+    longest time step."""
     vdd, times = corner.vdd, transfer_times(transfer, slew, loads)
     start = full_levels(circuit, transfer.start)
     edges, _ = edge_times(start, transfer.steps, times.at)
@@ -412,10 +419,10 @@ def segments_of(circuit, trials, apart=()):
     return edges, begin, found
 
 
-def probe_deck(netlist, circuit, corner, trials, load, name, apart=(), longest=None):
+def probe_deck(netlist, circuit, corner, trials, load, name, apart=(), longest=PROBE_MAX_STEP):
     """A copy of the cell for each trial, each from the operating point at its trial's start levels, with the load on
     every output; ngspice writes every output of every copy to WAVES, copy by copy. Returns (deck, [Segment]), a
-    segment for each copy in its own times. longest, where given, is the longest time step."""
+    segment for each copy in its own times."""
     vdd = corner.vdd
     lines = [*header_lines(netlist, PROBE_SIMULATOR), "vdd vdd 0 {vdd}"]
     segments, columns = [], []
@@ -635,7 +642,7 @@ def slews_at(race, point, slews):
     return slews[point[0]], slews[point[1]]
 
 
-def rounds(netlist, circuit, corner, searches, load, name, apart=(), longest=None):
+def rounds(netlist, circuit, corner, searches, load, name, apart=(), longest=PROBE_MAX_STEP):
     """A generator that runs searches to their end: it yields lists of decks and is sent the run folder of each.
     Every search puts one trial into each round, and its reference trial into the first. A deck holds the trials of
     one load."""
