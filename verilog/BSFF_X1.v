@@ -28,18 +28,18 @@ module BSFF_X1 (Q, SO, D, SI, CLK, SCA, SCB, CAPTURE, UPDATE);
 
   specify
     (posedge CLK => (Q : IPH1)) = (0.284, 0.286);
-    (posedge UPDATE => (Q : IPH1)) = (0.178, 0.290);
-    (posedge SCB => (Q : IPH1)) = (0.299, 0.472);
-    (posedge SCA => (Q : IPH1)) = (0.435, 0.568);
-    (SI +=> Q) = (0.392, 0.554);
+    (posedge UPDATE => (Q : IPH1)) = (0.178, 0.291);
+    (posedge SCB => (Q : IPH1)) = (0.299, 0.473);
+    (posedge SCA => (Q : IPH1)) = (0.435, 0.569);
+    (SI +=> Q) = (0.393, 0.555);
     (posedge CLK => (SO : ILB)) = (0.567, 0.638);
-    (posedge SCB => (SO : ILB)) = (0.165, 0.243);
-    (posedge SCA => (SO : ILB)) = (0.340, 0.409);
-    (SI +=> SO) = (0.297, 0.395);
+    (posedge SCB => (SO : ILB)) = (0.165, 0.244);
+    (posedge SCA => (SO : ILB)) = (0.340, 0.410);
+    (SI +=> SO) = (0.298, 0.396);
     (posedge CAPTURE => (SO : ILB)) = (0.317, 0.356);
     $setuphold(posedge CLK, D, 0.048, 0.087);
     $setuphold(negedge SCA, SI, 0.125, -0.052);
-    $setuphold(negedge CAPTURE, posedge CLK, 0.406, -0.332);
+    $setuphold(negedge CAPTURE, posedge CLK, 0.406, -0.331);
     $width(posedge CLK, 0.261);
     $width(negedge CLK, 0.201);
     $width(posedge SCA, 0.165);
