@@ -415,6 +415,12 @@ row in signoff/pending.
        bisection, and its Verilog gave CLK with UPDATE a winner.
      - Bisection to about 1 ps; fought latches unknown in the Verilog.
      - tests/test_bsff_constraints.py, tests/test_verilog.py
+   * - TS-1
+     - low
+     - BSFF_X1's Q and SO rise transitions at 1 fF lay 5 to 6% slow, and
+       the typ D falling hold 3.3 ps unsafe, against 1 ps steps.
+     - trtol=2 in delay decks; 10 ps longest step in probe decks.
+     - tests/test_bsff_fine_step.py
 
 One finding left the plan unchanged. We expect the measured WMTT to come out
 near half of Eq. (2) of "Efficient Flip-Flop Designs for SET/SEU Mitigation
