@@ -53,29 +53,29 @@ Other targets: `make cells` writes fresh views and the generated chain bench und
 
 ## CI
 
-`.ci/run` installs the apt packages and the venv, runs `make cells`, `make block`, `signoff run signoff/iffy.toml`, prints the pending list, runs the tests, and prints the time of each step with the number of cores it was given. Every step takes all the cores: the characteriser's pool and ORFS follow the cores that the process may run on, signoff takes them all, and `make test` runs one pytest process for each core (pytest-xdist). The uv and pip caches lie outside the tree, because signoff copies the tree for each fault. It must finish within 60 minutes on a 2-core machine and within 40 minutes on 8 cores; with three cells built, the budget on 2 cores is 35 minutes, which one of the two 2-core runs below missed (a pending row).
+`.ci/run` installs the apt packages and the venv, runs `make cells`, `make block`, `signoff run signoff/iffy.toml`, prints the pending list, runs the tests, and prints the time of each step with the number of cores it was given. Every step takes all the cores: the characteriser's pool and ORFS follow the cores that the process may run on, signoff takes them all, and `make test` runs one pytest process for each core (pytest-xdist). The uv and pip caches lie outside the tree, because signoff copies the tree for each fault. It must finish within 60 minutes on a 2-core machine and within 40 minutes on 8 cores; with three cells built, the budget on 2 cores is 35 minutes (a pending row, since earlier runs on the same kind of machine missed it).
 
-Step times of four green runs of `.ci/run` on clean clones with an empty HOME, on an 8-core machine: at revisions 564dc70 and 7e7aed7, each once held to 2 cores with `taskset -c 0,1` and once on all 8 cores. The two revisions build, characterise and sign off the same way: 7e7aed7 changes the order and grouping of the tests, draws MAJ3_X1 once in each test process, names the decks of a load group in one function and rewords a pending row. During the 2-core run at 564dc70 a signoff run of the same revision used the other six cores for its first 6 minutes; the other runs had the machine to themselves. The 2-core run at 7e7aed7 was slower in every step, the block's ORFS run (unchanged code) by 47% and signoff's own checks by 24%, and one BSFF_X1 deck run alone on one core just after it took 18.8 s, as it had in the afternoon, so the machine's speed varies by that much from run to run. All four ended `SIGNOFF OPEN` with goals as the only open check (the area of BSFF_X1, a pending row), and pytest reported 597 passed and 4 expected failures (the listed generator misses) in each.
+Step times of three runs of `.ci/run` on clean clones with an empty HOME, on an 8-core machine: at 7c1f8f0 held to 2 cores with `taskset`, at the same time at a412e8b on two other cores, and afterwards at 7c1f8f0 on all 8 cores. a412e8b is the revision before the characteriser's present time step (trtol=2 in the delay decks, a 10 ps longest step and one trial to a deck in the probe decks); its test step failed on the five cases of `tests/test_bsff_fine_step.py` that the change mends, so its total ends with that step. The runs at 7c1f8f0 ended `SIGNOFF OPEN` with goals as the only open check (the area of BSFF_X1, a pending row), and pytest reported 664 passed and 4 expected failures (the listed generator misses).
 
-| Step | 564dc70, 2 cores (s) | 7e7aed7, 2 cores (s) | 564dc70, 8 cores (s) | 7e7aed7, 8 cores (s) |
-|---|---|---|---|---|
-| install-system | 7 | 7 | 4 | 5 |
-| install-python | 31 | 33 | 23 | 26 |
-| cells (drawing from plans, extraction, 473 characterisation runs, 68 comparison runs, 2 pulse bench runs) | 690 | 880 | 231 | 249 |
-| block (ORFS) | 288 | 424 | 258 | 283 |
-| signoff (faults 224, 269, 131 and 155 s of it) | 649 | 807 | 339 | 378 |
-| tests | 224 | 286 | 156 | 99 |
-| total | 1889 | 2437 | 1011 | 1040 |
+| Step | 7c1f8f0, 2 cores (s) | a412e8b, 2 cores (s) | 7c1f8f0, 8 cores (s) |
+|---|---|---|---|
+| install-system | 3 | 2 | 2 |
+| install-python | 16 | 15 | 14 |
+| cells (drawing from plans, extraction, characterisation, 68 comparison runs, 2 pulse bench runs) | 700 | 587 | 192 |
+| block (ORFS) | 247 | 254 | 134 |
+| signoff (faults 240, 242 and 107 s of it) | 521 | 531 | 191 |
+| tests | 322 | 286 | 153 |
+| total | 1809 | 1675 | 686 |
 
-ngspice runs and the seconds of ngspice that they took, summed over the runs, for each cell and corner, as the characteriser printed them in the runs at 7e7aed7:
+ngspice runs and the seconds of ngspice that they took, summed over the runs, for each cell and corner, as the characteriser printed them:
 
-| Cell | Corner | Runs | 2 cores (s) | 8 cores (s) |
-|---|---|---|---|---|
-| BSFF_X1 | typ | 127 | 538.1 | 514.4 |
-| BSFF_X1 | slow | 128 | 555.5 | 516.8 |
-| MAJ3_X1 | typ | 92 | 70.4 | 73.0 |
-| MAJ3_X1 | slow | 92 | 73.8 | 68.3 |
-| SYNCGEN_X1 | typ | 17 | 72.5 | 56.4 |
-| SYNCGEN_X1 | slow | 17 | 70.4 | 55.3 |
+| Cell | Corner | Runs at 7c1f8f0 | 7c1f8f0, 2 cores (s) | 7c1f8f0, 8 cores (s) | Runs at a412e8b | a412e8b, 2 cores (s) |
+|---|---|---|---|---|---|---|
+| BSFF_X1 | typ | 681 | 512.3 | 502.6 | 252 | 426.7 |
+| BSFF_X1 | slow | 749 | 589.2 | 522.1 | 270 | 450.6 |
+| MAJ3_X1 | typ | 92 | 34.6 | 28.5 | 92 | 38.9 |
+| MAJ3_X1 | slow | 92 | 29.8 | 32.8 | 92 | 36.9 |
+| SYNCGEN_X1 | typ | 17 | 27.6 | 31.9 | 17 | 33.2 |
+| SYNCGEN_X1 | slow | 17 | 26.3 | 28.4 | 17 | 33.1 |
 
-The characterisation took 692 s on 2 workers and 163 s on 8 at 7e7aed7 (562 s and 153 s at 564dc70), and the comparison with sg13g2_sdfrbpq_1 121 s and 30 s (66 s and 27 s). Each delay deck carries the loads up to 12 fF in one deck and each heavier load in a deck of its own (`iffy_chain/characterise/decks.py`), which tripled the deck count; the run at 2858abb, with all five loads in each deck, took 213 characterisation runs, and its cells step took 735 s on 2 cores.
+The characterisation took 611 s on 2 workers and 145 s on 8 at 7c1f8f0 (511 s on 2 at a412e8b), and the comparison with sg13g2_sdfrbpq_1 57 s and 16 s (45 s). Each delay deck carries the loads up to 12 fF in one deck and each heavier load in a deck of its own (`iffy_chain/characterise/decks.py`), and each constraint trial has a probe deck of its own (`iffy_chain/characterise/sequential.py`).
