@@ -1,6 +1,6 @@
 """BSFF_X1's fastest output edges and its D falling hold at typ, simulated again on the extracted cell with a longest
 time step of 1 ps, against the committed Liberty within 5% or 2 ps. signoff re-simulates one grid point of each table,
-with its own time step, so the tables' time step is ours to hold.
+so the accuracy of the other entries is ours to hold.
 
 Each rise transition comes from the characteriser's own input sequence, cut after the measured edge, at the lightest
 load of the tables on Q and SO. The hold is bisected to 1 ps with the characteriser's criterion and load."""
