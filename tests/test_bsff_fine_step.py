@@ -13,7 +13,6 @@ from conftest import ROOT
 from iffy_chain import characterise, spice, tech
 from iffy_chain.characterise import decks, recheck, sequential
 from iffy_chain.circuits import get
-from iffy_chain.views import liberty
 
 EXTRACTED = ROOT / "build" / "extracted" / "BSFF_X1.spice"
 LONGEST = 1e-12
@@ -21,19 +20,6 @@ LONGEST = 1e-12
 # transfer -> (its step on which the output rises, the output); the related pin is the transfer's own
 EDGES = {"clk": (2, "Q"), "scb": (2, "SO")}
 SLEWS = (20e-12, 200e-12, 1.5e-9)
-
-
-def rise_transition(path, pin, related, slew, load):
-    """The rise_transition of pin behind related in the functional side state (no when), in seconds."""
-    for port in recheck.cell_group(path, "BSFF_X1").all("pin"):
-        if port.names != [pin]:
-            continue
-        for timing in port.all("timing"):
-            if timing.attributes.get("related_pin") == related and "when" not in timing.attributes:
-                tables = timing.all("rise_transition")
-                if len(tables) == 1:
-                    return liberty.lookup(tables[0], slew, load, liberty.TIME)
-    raise recheck.RecheckError(f"{path} gives no rise_transition of BSFF_X1/{pin} behind {related}")
 
 
 def cut(transfer, step, output):
@@ -60,7 +46,8 @@ def fine_transitions(corner, name, root):
     for slew, (_, times), printed in zip(SLEWS, made, results):
         edges = sequential.read_transfer(printed, short, times, (load,), tech.corner(corner).vdd)
         simulated = edges[output, "rise"][""][0]["transition"]
-        found.append((slew, rise_transition(path, output, transfer.related, slew, load), simulated))
+        found.append((slew, recheck.table_value(path, "BSFF_X1", output, transfer.related, "rising_edge", "rise_transition",
+                                                (slew, load)), simulated))
     return found
 
 

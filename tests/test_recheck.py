@@ -72,11 +72,20 @@ def test_liberty_values_are_read_at_the_given_slews():
     assert recheck.max_capacitance(LIBRARY, "FLOP_X1", "Q") == pytest.approx(35e-15)
 
 
+def test_a_slew_is_read_at_the_input_slew_and_load_of_the_arc_without_a_condition():
+    # the arc with when D comes first in the file and is 40 ps slower
+    slew = recheck.table_value(LIBRARY, "FLOP_X1", "Q", "CLK", "rising_edge", "rise_transition", (200e-12, 1e-15))
+    assert slew == pytest.approx(70e-12)
+    assert recheck.table_value(LIBRARY, "FLOP_X1", "Q", "CLK", "rising_edge", "rise_transition", (20e-12, 35e-15)) == pytest.approx(150e-12)
+
+
 @pytest.mark.parametrize("call, message", [
     (lambda: recheck.table_value(LIBRARY, "FLOP_X1", "D", "CLK", "hold_rising", "rise_constraint", (20e-12, 20e-12)),
      "no rise_constraint of FLOP_X1/D hold_rising"),
     (lambda: recheck.table_value(LIBRARY, "OTHER_X1", "D", "CLK", "setup_rising", "rise_constraint", (20e-12, 20e-12)),
      "0 cells named OTHER_X1"),
+    (lambda: recheck.table_value(LIBRARY, "FLOP_X1", "Q", "CLK", "rising_edge", "fall_transition", (20e-12, 1e-15)),
+     "no fall_transition of FLOP_X1/Q rising_edge"),
     (lambda: recheck.max_capacitance(LIBRARY, "FLOP_X1", "QN"), "no max_capacitance of FLOP_X1/QN"),
     (lambda: recheck.max_capacitance(LIBRARY, "FLOP_X1", "D"), "no max_capacitance of FLOP_X1/D"),
 ])

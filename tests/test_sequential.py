@@ -300,7 +300,7 @@ def test_tables_hold_each_point_with_the_constrained_slew_down_the_rows(monkeypa
             for j, related_slew in enumerate(slews):
                 wanted = limit_of(race, pin_slew, related_slew)
                 assert wanted <= found[race.name][i][j] < wanted + 5.1e-12, (race.name, i, j)
-    assert known.trials < 160
+    assert known.trials < 150
 
 
 def test_the_pool_runs_the_searches_to_their_end_beside_the_fixed_decks(monkeypatch, tmp_path):

@@ -92,17 +92,20 @@ def max_capacitance(path, cell, pin):
     raise RecheckError(f"{path} gives no max_capacitance of {cell}/{pin}")
 
 
-def table_value(path, cell, pin, related, timing_type, kind, slews):
-    """A constraint table's value at (pin slew, related slew), or at the related slew of a width table, in seconds."""
+def table_value(path, cell, pin, related, timing_type, kind, index):
+    """A table's value in seconds: a constraint at (pin slew, related slew), a width at the related slew, or a delay or
+    slew at (input slew, load). Only the arc without a when condition is read."""
     for port in cell_group(path, cell).all("pin"):
         if port.names != [pin]:
             continue
         for timing in port.all("timing"):
-            if timing.attributes.get("related_pin") == related and timing.attributes.get("timing_type") == timing_type:
+            if (timing.attributes.get("related_pin") == related and timing.attributes.get("timing_type") == timing_type
+                    and "when" not in timing.attributes):
                 tables = timing.all(kind)
                 if len(tables) != 1:
                     break
                 if timing_type == "min_pulse_width":
-                    return liberty.lookup_row(tables[0], slews[0], liberty.TIME)
-                return liberty.lookup(tables[0], slews[0], slews[1], liberty.TIME, liberty.TIME)
+                    return liberty.lookup_row(tables[0], index[0], liberty.TIME)
+                second = liberty.TIME if kind.endswith("_constraint") else liberty.CAPACITANCE
+                return liberty.lookup(tables[0], index[0], index[1], liberty.TIME, second)
     raise RecheckError(f"{path} gives no {kind} of {cell}/{pin} {timing_type} to {related}")

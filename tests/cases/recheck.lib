@@ -33,6 +33,25 @@ library (recheck) {
     pin (Q) {
       direction : output;
       max_capacitance : 0.035;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        when : "D";
+        rise_transition (delay_template_2x2) {
+          index_1 ("0.02, 0.2");
+          index_2 ("0.001, 0.035");
+          values ("0.09, 0.19", "0.11, 0.21");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        rise_transition (delay_template_2x2) {
+          index_1 ("0.02, 0.2");
+          index_2 ("0.001, 0.035");
+          values ("0.05, 0.15", "0.07, 0.17");
+        }
+      }
     }
   }
 }
