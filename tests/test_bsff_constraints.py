@@ -32,7 +32,7 @@ def bisected(corner, root):
                 labels.append((name, pin_slew, clock_slew, table))
     netlist = decks.prepare(EXTRACTED, circuit, root / "netlist")
     values = recheck.bisect(netlist, circuit, tech.corner(corner), points, characterise.LOADS[0], root=root, jobs=2,
-                            apart=storage.apart, span=0.03e-9)
+                            apart=storage.apart, span=0.015e-9)
     return [(*label, value) for label, value in zip(labels, values)]
 
 

@@ -77,5 +77,5 @@ def test_d_falling_hold_at_typ_holds_with_a_one_ps_step(tmp_path):
     table = recheck.table_value(ROOT / "lib" / "iffy_typ.lib", "BSFF_X1", "D", "CLK", "hold_rising", "fall_constraint", slews)
     netlist = decks.prepare(EXTRACTED, circuit, tmp_path / "netlist")
     (value,) = recheck.bisect(netlist, circuit, tech.corner("typ"), [recheck.Point(race, *slews, table)], characterise.LOADS[0],
-                              root=tmp_path, jobs=1, apart=storage.apart, span=0.03e-9, longest=LONGEST)
+                              root=tmp_path, jobs=1, apart=storage.apart, span=0.015e-9, longest=LONGEST)
     assert not recheck.miss(value, table), f"typ D fall hold at 200 ps and 200 ps: table {table * 1e12:.1f} ps, bisected {value * 1e12:.1f} ps"

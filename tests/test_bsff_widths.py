@@ -39,18 +39,17 @@ def loads_of(path):
     return lightest, min(recheck.max_capacitance(path, "BSFF_X1", pin) for pin in ("Q", "SO"))
 
 
-def bisected(corner, load, slews, root, above):
+def bisected(corner, pin, load, slews, root, above):
     circuit = get("BSFF_X1")
     storage = sequential.scan_flop()
     races = {race.name: race for race in storage.races}
     path = ROOT / "lib" / f"iffy_{corner}.lib"
     points, labels = [], []
-    for pin, names in PINS.items():
-        for slew in slews:
-            table = recheck.table_value(path, "BSFF_X1", pin, pin, "min_pulse_width", "rise_constraint", (slew,))
-            for name in names:
-                points.append(recheck.Point(races[name], slew, slew, table))
-                labels.append((pin, slew, table))
+    for slew in slews:
+        table = recheck.table_value(path, "BSFF_X1", pin, pin, "min_pulse_width", "rise_constraint", (slew,))
+        for name in PINS[pin]:
+            points.append(recheck.Point(races[name], slew, slew, table))
+            labels.append((pin, slew, table))
     netlist = decks.prepare(EXTRACTED, circuit, root / "netlist")
     values = recheck.bisect(netlist, circuit, tech.corner(corner), points, load, root=root, jobs=1, apart=storage.apart,
                             span=0.05e-9, above=above)
@@ -64,13 +63,14 @@ def bisected(corner, load, slews, root, above):
 @pytest.mark.long
 @pytest.mark.parametrize("load_name", ["lightest", "heaviest"])
 @pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_widths_of_clk_update_and_scb_hold_at_every_load_that_the_liberty_allows(tmp_path, corner, load_name):
+@pytest.mark.parametrize("pin", sorted(PINS))
+def test_widths_of_clk_update_and_scb_hold_at_every_load_that_the_liberty_allows(tmp_path, pin, corner, load_name):
     if not EXTRACTED.is_file():
         pytest.fail(f"{EXTRACTED} is missing; make cells extracts it")
     path = ROOT / "lib" / f"iffy_{corner}.lib"
     lightest, heaviest = loads_of(path)
     load = heaviest if load_name == "heaviest" else lightest
-    found = bisected(corner, load, width_slews(path), tmp_path, above=load_name == "lightest")
+    found = bisected(corner, pin, load, width_slews(path), tmp_path, above=load_name == "lightest")
     wrong = []
     for (pin, slew), (table, needed) in found.items():
         where = f"{corner} {pin} at {slew * 1e12:g} ps and {load * 1e15:g} fF: table {table * 1e12:.1f} ps, needed {needed * 1e12:.1f} ps"
